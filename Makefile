@@ -1,0 +1,40 @@
+# velsense build
+
+SHELL := /bin/bash
+LEAVES := velsense_bias velsense_stage1 velsense_stage2 velsense_network
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SEQ_VVP := build/seq/velsense_seq.vvp
+CONFIGS := signoff/velsense.toml
+
+.PHONY: all netlists seq channel test signoff clean
+
+all: netlists seq
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf with a private HOME, since xschem needs a .xschem folder there
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+seq: $(SEQ_VVP)
+
+$(SEQ_VVP): rtl/velsense_seq.sv rtl/velsense_seq_cosim.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ -s velsense_seq_cosim rtl/velsense_seq_cosim.sv rtl/velsense_seq.sv
+
+# Run the main job: the whole channel at typical
+channel: all
+	signoff sim signoff/velsense.toml channel --corner tt
+
+test:
+	tclsh tests/run.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+* velsense bench parts
+
+* Reference sink: 10 uA into IBIAS through a kit mirror, with the line's 1 pF
+.subckt bench_ibias IBIAS VSS
+iref_in VSS REF 10u
+XREF REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XSINK IBIAS REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+CLINE IBIAS VSS 1p
+.ends bench_ibias
+
+* ADC input: 500 Ohm switch resistance and the 10 pF sampling capacitor
+.subckt bench_adc IN VSS
+XRSW IN HOLD VSS sky130_fd_pr__res_high_po_2p85 L=3.13 mult=1
+XCS HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1
+.ends bench_adc
+
+* Shunt and Kelvin traces: the shunt's ground side is VSS
+.subckt bench_shunt INP INN VSS HOT
+RSHUNT HOT VSS 10m
+RTRACEP HOT INP 10
+RTRACEN VSS INN 10
+.ends bench_shunt
+
+* EN driver: a kit buffer from a PWL stimulus
+.subckt bench_en_driver A X VDD VSS
+XBUF A VSS VSS VDD VDD X sky130_fd_sc_hd__buf_2
+.ends bench_en_driver
+
+* ADC sampling switch: lvt transmission gate, at most 1 kOhm over 0.42 to 1.38 V
+.subckt bench_adc_switch A B ON ONB VDD VSS
+XN A ON B VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2
+XP A ONB B VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4
+.ends bench_adc_switch
+
+* Switch resistance at one level: 10 mV across a closed switch
+.subckt bench_switch_probe VDD VSS level=0.9
+vhigh A VSS {level}
+vlow B VSS {level - 10m}
+xswitch A B VDD VSS VDD VSS bench_adc_switch
+.ends bench_switch_probe

@@ -1,0 +1,81 @@
+* velsense channel: the whole channel woken by velsense_seq, sampled by the ADC
+.include ../spice/velsense.spice
+.include bench_parts.inc
+.include channel_digital.inc
+
+.option method=gear
+.param vdd=1.8
+.param vin1=0.06 vin2=-0.06
+
+vdd vdd 0 {vdd}
+vref vref 0 0.9
+xibias ibias 0 bench_ibias
+
+* Shunt current: +60 mV for the first wake, -60 mV for the second
+ishunt 0 hot PWL(0 {vin1/10m} 10u {vin1/10m} 10.1u {vin2/10m})
+xshunt inp inn 0 hot bench_shunt
+
+xdut vdd 0 inp inn vref ibias en out velsense
+
+* ADC: track from en until the strobe, hold after its rising edge
+xnor_strobe sample ready 0 0 vdd vdd strobed sky130_fd_sc_hd__nor2_1
+xand_track en strobed 0 0 vdd vdd track sky130_fd_sc_hd__and2_1
+xinv_track track 0 0 vdd vdd track_b sky130_fd_sc_hd__inv_1
+xadc_switch out adc_in track track_b vdd 0 bench_adc_switch
+xadc_resistor adc_in hold 0 sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1
+xadc_cap hold 0 sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1
+
+* Reset the ADC capacitor to VSS before each wake
+vreset reset_in 0 PWL(0 0 0.5u 0 0.5002u {vdd} 0.9u {vdd} 0.9002u 0
++ 19.5u 0 19.5002u {vdd} 19.9u {vdd} 19.9002u 0)
+xreset_buffer reset_in 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
+xreset hold reset 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
+
+* Probe the sampling switch at the ends and middle of the output span
+xprobe_low vdd 0 bench_switch_probe level=0.42
+xprobe_mid vdd 0 bench_switch_probe level=0.9
+xprobe_high vdd 0 bench_switch_probe level=1.38
+
+.control
+save v(en) v(sample) v(hold) v(hot) v(out) v(vref)
++ i(v.xprobe_low.vhigh) i(v.xprobe_mid.vhigh) i(v.xprobe_high.vhigh)
+tran 1n 24.5u 0 5n
+
+* Time the wakes and strobes
+let half = 0.5*vecmax(v(en))
+meas tran t_en1 when v(en)=$&half rise=1
+meas tran t_sample1 when v(sample)=$&half rise=1
+meas tran t_en2 when v(en)=$&half rise=2
+meas tran t_sample2 when v(sample)=$&half rise=2
+let wait1_ns = 1e9*(t_sample1 - t_en1)
+let wait2_ns = 1e9*(t_sample2 - t_en2)
+echo "wait1_ns = $&wait1_ns"
+echo "wait2_ns = $&wait2_ns"
+
+* Read the held samples and the inputs
+meas tran held1 find v(hold) at=4u
+meas tran held2 find v(hold) at=23u
+meas tran input1 find v(hot) at=4u
+meas tran input2 find v(hot) at=23u
+meas tran ref1 find v(vref) at=4u
+let gain = (held1 - held2)/(input1 - input2)
+let error = 100*abs(gain/8 - 1)
+let sample1_error = 100*abs((held1 - ref1)/(8*input1) - 1)
+let sample2_error = 100*abs((held2 - ref1)/(8*input2) - 1)
+echo "sample_gain = $&gain"
+echo "sample1_error_pct = $&sample1_error"
+echo "sample2_error_pct = $&sample2_error"
+echo "sample_gain_error_pct = $&error"
+
+* Switch resistance at 0.42, 0.9 and 1.38 V
+meas tran i_low avg i(v.xprobe_low.vhigh) from=1u to=2u
+meas tran i_mid avg i(v.xprobe_mid.vhigh) from=1u to=2u
+meas tran i_high avg i(v.xprobe_high.vhigh) from=1u to=2u
+let r_low = abs(10m/i_low)
+let r_mid = abs(10m/i_mid)
+let r_high = abs(10m/i_high)
+echo "switch_ohm_042 = $&r_low"
+echo "switch_ohm_090 = $&r_mid"
+echo "switch_ohm_138 = $&r_high"
+.endc
+.end

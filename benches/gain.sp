@@ -1,0 +1,27 @@
+* velsense gain: closed-loop gain error at +60 and -60 mV
+.include ../spice/velsense.spice
+.include bench_parts.inc
+
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+vref vref 0 0.9
+xibias ibias 0 bench_ibias
+ven en 0 {vdd}
+
+* Shunt voltage swept by its current
+ishunt 0 hot 0
+xshunt inp inn 0 hot bench_shunt
+
+xdut vdd 0 inp inn vref ibias en out velsense
+xadc out 0 bench_adc
+
+.control
+save v(out) v(hot)
+dc ishunt -6 6 12
+let slope = (v(out)[1] - v(out)[0])/(v(hot)[1] - v(hot)[0])
+let error = 100*abs(slope/8 - 1)
+echo "gain = $&slope"
+echo "gain_error_pct = $&error"
+.endc
+.end

@@ -1,0 +1,38 @@
+* velsense ol: open-loop gain at 0.9 V output, loaded by the network and the ADC
+.include ../spice/velsense.spice
+.include bench_parts.inc
+
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+vref vref 0 0.9
+xibias ibias 0 bench_ibias
+ven en 0 {vdd}
+
+* Zero input holds OUT at VREF through the loop itself
+ishunt 0 hot dc 0 ac 100
+xshunt inp inn 0 hot bench_shunt
+
+xdut vdd 0 inp inn vref ibias en out velsense
+xadc out 0 bench_adc
+
+.control
+save all
+op
+echo "out_v = $&v(out)"
+
+* Measure headroom of pair, tail and stage-2 source
+let pair_margin = v(xdut.xcore.xstage1.tail) - v(xdut.xcore.o1) - @m.xdut.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_margin = v(vdd) - v(xdut.xcore.xstage1.tail) - @m.xdut.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[vdsat]
+let source_margin = v(vdd) - v(out) - @m.xdut.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[vdsat]
+echo "pair_margin_v = $&pair_margin"
+echo "tail_margin_v = $&tail_margin"
+echo "source_margin_v = $&source_margin"
+
+* Take the open-loop gain from the closed loop at 10 Hz
+ac lin 1 10 10
+let a = v(out)/(v(xdut.vp) - v(xdut.vn))
+let gain_db = db(a)
+echo "dc_gain_db = $&gain_db"
+.endc
+.end

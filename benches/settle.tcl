@@ -1,0 +1,266 @@
+# Wake settling measurement
+
+set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+proc fail {message} {
+    puts stderr "settle.tcl: error: $message"
+    exit 1
+}
+
+proc number_or_fail {text what} {
+    if {![regexp $::number_pattern $text]} {
+        fail "$what is not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+# Read a wrdata table into a dict of columns
+proc read_wrdata {path needed} {
+    if {![file exists $path]} {
+        fail "no such file: $path"
+    }
+    if {[catch {open $path r} channel]} {
+        fail "cannot open $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        fail "empty file: $path"
+    }
+
+    set lines [split [string trimright $text] "\n"]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $header {
+        if {[regexp $::number_pattern $name]} {
+            fail "$path has no header line (the deck must set wr_vecnames)"
+        }
+    }
+    set width [llength $header]
+
+    # Map each needed name to one column
+    set index {}
+    foreach name $needed {
+        set hits [lsearch -all -exact -nocase $header $name]
+        if {[llength $hits] == 0} {
+            fail "$path has no column '$name' (header: $header)"
+        }
+        if {[llength $hits] > 1} {
+            fail "$path has column '$name' more than once (complex vector or no wr_singlescale)"
+        }
+        dict set index $name [lindex $hits 0]
+    }
+
+    set columns {}
+    foreach name $needed {
+        dict set columns $name {}
+    }
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            fail "$path line $line_number has [llength $fields] fields, expected $width"
+        }
+        foreach field $fields {
+            if {![regexp $::number_pattern $field]} {
+                fail "$path line $line_number has a non-numeric field '$field'"
+            }
+        }
+        dict for {name column} $index {
+            dict lappend columns $name [expr {double([lindex $fields $column])}]
+        }
+    }
+    if {$line_number < 3} {
+        fail "$path holds fewer than two data rows"
+    }
+    return $columns
+}
+
+# Interpolate y at x on a non-decreasing grid
+proc interpolate {xs ys x} {
+    set low 0
+    set high [expr {[llength $xs] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    if {$x1 == $x0} {
+        return $y1
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Find the last exit from centre +- half_width, 0 if never outside
+proc last_exit {times values centre half_width} {
+    set last [expr {[llength $times] - 1}]
+    for {set k $last} {$k >= 0} {incr k -1} {
+        set deviation [expr {[lindex $values $k] - $centre}]
+        if {abs($deviation) > $half_width} {
+            break
+        }
+    }
+    if {$k < 0} {
+        return [lindex $times 0]
+    }
+    if {$k == $last} {
+        fail "signal is outside its band at the end of the window"
+    }
+    set edge [expr {$deviation > 0 ? $centre + $half_width : $centre - $half_width}]
+    set t0 [lindex $times $k]
+    set t1 [lindex $times $k+1]
+    set y0 [lindex $values $k]
+    set y1 [lindex $values $k+1]
+    return [expr {$t0 + ($t1 - $t0) * ($edge - $y0) / ($y1 - $y0)}]
+}
+
+# Parse the command line
+set options [dict create --file "" --vin "" --band 1e-3 --final-delay 12e-6 --vdd ""]
+if {[llength $argv] % 2 != 0} {
+    fail "usage: settle.tcl --file F --vin V \[--band B\] \[--final-delay T\] \[--vdd V\]"
+}
+foreach {key value} $argv {
+    if {![dict exists $options $key]} {
+        fail "unknown option $key"
+    }
+    dict set options $key $value
+}
+
+set path [dict get $options --file]
+if {$path eq ""} {
+    fail "no --file given"
+}
+# Take a relative name from the run folder, where the deck wrote it
+if {[file pathtype $path] ne "absolute" && [info exists env(SIGNOFF_DIR)]} {
+    set path [file join $env(SIGNOFF_DIR) $path]
+}
+
+set vin_text [dict get $options --vin]
+if {$vin_text eq "" && [info exists env(SIGNOFF_VIN)]} {
+    set vin_text $env(SIGNOFF_VIN)
+}
+if {$vin_text eq ""} {
+    fail "no input voltage (give --vin or set SIGNOFF_VIN)"
+}
+set vin [number_or_fail $vin_text "vin"]
+set band [number_or_fail [dict get $options --band] "--band"]
+set final_delay [number_or_fail [dict get $options --final-delay] "--final-delay"]
+if {$band <= 0 || $final_delay <= 0} {
+    fail "--band and --final-delay must be positive"
+}
+
+# Load the waveforms
+set data [read_wrdata $path {time out vref en pbias idd}]
+set time [dict get $data time]
+set out [dict get $data out]
+set vref [dict get $data vref]
+set en [dict get $data en]
+set pbias [dict get $data pbias]
+set idd [dict get $data idd]
+set rows [llength $time]
+puts stderr "settle.tcl: read $rows rows from $path"
+
+for {set k 1} {$k < $rows} {incr k} {
+    if {[lindex $time $k] < [lindex $time $k-1]} {
+        fail "time goes backwards at data row [expr {$k + 1}]"
+    }
+}
+
+# Find the rising EN edge
+if {[dict get $options --vdd] ne ""} {
+    set vdd [number_or_fail [dict get $options --vdd] "--vdd"]
+    if {$vdd <= 0} {
+        fail "--vdd must be positive"
+    }
+    set threshold [expr {$vdd / 2.0}]
+} else {
+    set en_max [tcl::mathfunc::max {*}$en]
+    if {$en_max <= 0} {
+        fail "EN never goes above 0 V"
+    }
+    set threshold [expr {$en_max / 2.0}]
+}
+
+set t_en ""
+for {set k 1} {$k < $rows} {incr k} {
+    set e0 [lindex $en $k-1]
+    set e1 [lindex $en $k]
+    if {$e0 < $threshold && $e1 >= $threshold} {
+        set t0 [lindex $time $k-1]
+        set t1 [lindex $time $k]
+        set t_en [expr {$t0 + ($t1 - $t0) * ($threshold - $e0) / ($e1 - $e0)}]
+        break
+    }
+}
+if {$t_en eq ""} {
+    fail "EN never rises through [format %.4g $threshold] V"
+}
+
+# Take the final values after EN
+set t_final [expr {$t_en + $final_delay}]
+set t_last [lindex $time end]
+if {$t_last < $t_final} {
+    fail [format "data ends at %.6g s, before t_en + %.6g s = %.6g s" $t_last $final_delay $t_final]
+}
+set out_final [interpolate $time $out $t_final]
+set vref_final [interpolate $time $vref $t_final]
+set pbias_final [interpolate $time $pbias $t_final]
+
+set expected [expr {8.0 * $vin}]
+set gain_output [expr {$out_final - $vref_final}]
+if {abs($gain_output - $expected) > 0.05 * abs($expected)} {
+    fail [format "final OUT - VREF is %.4f mV, not within 5 %% of 8 vin = %.4f mV" \
+        [expr {1e3 * $gain_output}] [expr {1e3 * $expected}]]
+}
+
+# Cut the window from EN to the final instant
+# Every figure stops at the final instant, so later events in the deck (EN falling) do not count.
+set window_time [list $t_en]
+set window_out [list [interpolate $time $out $t_en]]
+set window_vref [list [interpolate $time $vref $t_en]]
+set window_pbias [list [interpolate $time $pbias $t_en]]
+set window_idd [list [interpolate $time $idd $t_en]]
+for {set k 0} {$k < $rows} {incr k} {
+    set t [lindex $time $k]
+    if {$t > $t_en && $t < $t_final} {
+        lappend window_time $t
+        lappend window_out [lindex $out $k]
+        lappend window_vref [lindex $vref $k]
+        lappend window_pbias [lindex $pbias $k]
+        lappend window_idd [lindex $idd $k]
+    }
+}
+lappend window_time $t_final
+lappend window_out $out_final
+lappend window_vref $vref_final
+lappend window_pbias $pbias_final
+lappend window_idd [interpolate $time $idd $t_final]
+
+# Measure the wake figures
+set settle [expr {[last_exit $window_time $window_out $out_final $band] - $t_en}]
+set warmup [expr {[last_exit $window_time $window_pbias $pbias_final 10e-3] - $t_en}]
+
+set excursion 0.0
+foreach value $window_out reference $window_vref {
+    set low [expr {min($reference, $out_final)}]
+    set high [expr {max($reference, $out_final)}]
+    set excursion [expr {max($excursion, $value - $high, $low - $value)}]
+}
+
+set peak_idd 0.0
+foreach value $window_idd {
+    set peak_idd [expr {max($peak_idd, abs($value))}]
+}
+
+puts [format "t_en_ns = %.4f" [expr {1e9 * $t_en}]]
+puts [format "settle_ns = %.4f" [expr {1e9 * $settle}]]
+puts [format "excursion_mv = %.4f" [expr {1e3 * $excursion}]]
+puts [format "warmup_ns = %.4f" [expr {1e9 * $warmup}]]
+puts [format "peak_idd_ua = %.4f" [expr {1e6 * $peak_idd}]]

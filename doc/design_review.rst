@@ -1,0 +1,88 @@
+Design review
+=============
+
+The velsense plan was reviewed before any design work. Four reviewers who had no part in the plan read the requirements and the plan and worked concrete cases through them by hand, without simulation. Each hunted one kind of fault: ordinary operation, then limits, errors and mode changes, then the budgets, and the fourth had no set focus. Findings that more than one reviewer reported were merged, and the plan was fixed. A later reading of the fixed plan, also without simulation, found two more cases (S1 and S2). The last column names the bench or test that covers each case. Where that part is not built yet, you will find the case on the pending list.
+
+A case is rated high when a binding row could be missed, or a wrong sample stored, while the checks in place would pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - O1 had been pulled to VSS, so at each wake the stage-2 source turned on before M6, and the IBIAS line left at 0 V dragged PBIAS low by charge sharing. Stage 2 then ran at several times its current for tens of ns, and at -60 mV OUT went from 0.9 V to VDD and took about 2.2 us at ss_cold to come back 1.2 V.
+     - high
+     - Wake-up has a warm-up and a run phase. Until RUNA and RUNB rise, O1 is linked to MIR so that M6 carries I7 (8 x I5/2) while the bias settles, and S0 holds OUT at VREF. The bias block times RUNA and RUNB from the reference, 150 to 300 ns after EN, and S1 closes at EN (velsense architecture, Enable and power-down).
+     - wake at +60 and -60 mV at every corner, printing the excursion beyond the span from VREF to the final value (under 50 mV) and the peak supply current. model compares both signs (not built yet; listed as pending).
+   * - R2
+     - en tracked the raw wake while the count tracked the synchronised copy. A 10 ns low pulse at count 90 switched the analog off and on again, and sample still fired 190 ns later on an output that had not settled.
+     - high
+     - en, ready, the count and the abort all follow the synchronised wake, and sample is issued only after an unbroken count. A low pulse shorter than two clocks may be missed, and en is then unchanged (velsense architecture, Sequencer).
+     - seq with low pulses of 5, 10 and 15 ns, one clock and two clocks, at counts 1, 90, 99 and 100, checking that en moves only on clock edges and that every sample follows settle_cycles clocks of unbroken en (not built yet; listed as pending). channel repeats one 10 ns dropout.
+   * - R3
+     - settle_cycles was held static only while wake was low, so it could change during the count. A change from 100 to 20 at count 60 made an equality compare wrap to 276 clocks (5.5 us), and a value caught half-changed could strobe at 0.72 us.
+     - medium
+     - settle_cycles is a register in the clk domain, held static from wake rising until ready or an abort and captured when the synchronised wake rises. A value of 0 strobes on the first clock (velsense architecture, Sequencer).
+     - seq, which changes the value only while wake is low, checks each strobe against the captured value and covers 0 and 255 (not built yet; listed as pending).
+   * - R4
+     - The locked core row core_ol.dc_gain_db had no bench to produce it. The core's configuration would have failed at every corner with DRC and LVS clean.
+     - medium
+     - A core_ol bench runs the core alone into a 90 kOhm and ADC-model load, with OUT held at 0.9 V by a DC servo. It comes with the core's configuration of kind analog once the core is drawn (velsense architecture, Benches and what they print).
+     - core_ol at all five corners in the core's configuration (not built yet; listed as pending, with the layout).
+   * - R5
+     - The ADC's 500 Ohm switch in series with 10 pF splits the output pole (7.6 and 25.9 MHz in one hand model) and adds a load zero near 32 MHz. An Rz chosen from gm6/CL therefore cancels neither pole.
+     - medium
+     - The hand analysis carries the real load and C_O1, and Rz is placed against the second pole of a loaded open-loop AC fit taken with Rz = 0. Only near cancellation is claimed (velsense architecture, Signal path).
+     - ol in AC at tt with Rz = 0 and with the chosen Rz, fitted for poles and zeros. The datasheet compares the fit with the hand values.
+   * - R6
+     - PBIAS had to fall from its charge-shared level on the 10 uA reference alone. With the stage-2 source at L = 1 um (about 2 pF on PBIAS) this took about 180 ns at tt and 250 ns at ss_cold, against a budget of 100 and 200 ns.
+     - medium
+     - The warm-up phase absorbs it, budgeted at 150 ns typical and 300 ns worst. Current sources use L of 1.2 um or less, and the reference switch is NMOS because PBIAS sits near 0.3 V at ss_cold (velsense architecture, Budgets).
+     - wake at tt and ss_cold, printing the time for PBIAS to come within 10 mV of its final value beside settle_ns.
+   * - R7
+     - IBIAS was missing from the model's ports. A deck written for the transistor top would stop ngspice when the model was swapped in, and model.settle_error_pct would have no value.
+     - medium
+     - The model has the top's eight ports and sinks 10 uA at IBIAS while EN is high (velsense architecture, Model).
+     - model, running both views from one deck at tt (not built yet; listed as pending).
+   * - R8
+     - Headroom was judged at slow and cold only, although both thresholds fall as temperature rises. From -40 to 85 C the pair loses 0.12 to 0.16 V of VSD margin, and the saturation voltage of the stage-2 source grows from 0.17 to 0.22 V with 0.24 V available at OUT = 1.38 V and VDD = 1.62 V.
+     - high
+     - Headroom is budgeted at every corner, the pair and the stage-2 source at ss_hot and the tail at ss_cold with Vcm = 153 mV. The pair's n-well may be tied to VDD (velsense architecture, Budgets).
+     - ol, printing VSD minus VDsat of the pair, tail and stage-2 source at every corner. ol and gain must pass at ss_hot.
+   * - R9
+     - The noise stretch row is printed at every corner. At ss_hot R1 is about 11.7 kOhm at 358 K, so the network alone gives 22.8 nV/rtHz and the total comes to 30 to 33 nV/rtHz.
+     - medium (stretch)
+     - The amplifier is budgeted at 16 nV/rtHz at typical, and ss_hot is taken as the noise corner (velsense architecture, Budgets).
+     - noise at ss_hot, an estimate from .noise.
+   * - R10
+     - A transmission gate of standard devices passing 0.9 V at ss_cold and 1.62 V has both halves below threshold (pfet_01v8 near 1 V, the NMOS raised by body effect). The ADC switch was then megohms, so the stability rows would have seen about 1 pF instead of 10 pF. S0 had the same fault.
+     - medium
+     - The continuous benches use a fixed 500 Ohm. The channel's sampling switch and S0 are built from lvt devices, at most 1 kOhm from 0.42 to 1.38 V at every corner (velsense architecture, Benches and what they print).
+     - channel, printing the switch resistance at 0.42, 0.9 and 1.38 V at every corner, and loop at ss_cold.
+   * - R11
+     - A final value "at 12 us" could be read as t = 12 us, before EN rises at 20 us. The reference would then be the powered-down VREF, and settle_ns would pass for any design.
+     - medium
+     - The final value is taken 12 us after EN, and the deck fails unless it lies within 5 % of VREF + 8 vin (velsense architecture, Benches and what they print).
+     - ``tests/test_settle.tcl`` with a synthetic waveform of known settling time, both signs of vin, and a final value taken before EN, which must fail. wake applies the check.
+   * - R12
+     - Three budget lines were wrong. The supply line counted the network's 15 uA twice, although it comes out of the stage-2 current. The offset line left out the noise gain of 9/8, and its resistor-ratio term of 0.25 mV holds only with units at least 2.3 um wide.
+     - low
+     - Supply is budgeted at 210 uA and offset at 1.05 mV, and unit resistors are at least 2.85 um wide (velsense architecture, Budgets).
+     - supply and offset.
+   * - S1
+     - Only core_ol runs on the extracted core, and capacitance-only extraction cannot move a DC gain. A few hundred fF added at O1, MIR, VP and VN could take a 61 degree phase margin at the worst corner to 58 degrees while loop.pm_deg still reports the schematic's 61. Settling, peaking and the model's 15 % agreement are exposed in the same way.
+     - high
+     - Once the core is drawn, the gain, loop, wake, supply, powerdown and model benches are re-run with the extracted velsense_core in the channel, at each row's corners and against the same limits (velsense architecture, Layout).
+     - gain, loop, wake, supply, powerdown and model on the extracted core (not built yet; listed as pending).
+   * - S2
+     - With settle_cycles = 100 and +60 mV in, OUT has settled at 1.38 V when the synchronised wake falls at edge 100. sample is still issued on that edge, but en drops with it and S0 starts pulling OUT to 0.9 V. If the ADC held on the falling edge of sample 20 ns later, a time constant of about 15 ns into the 10 pF would lose most of the 480 mV signal under a valid strobe.
+     - high
+     - The rising edge of sample is the ADC's hold edge. Once a strobe is issued, en stays high until one clock after sample falls, even if wake falls (velsense architecture, Sequencer).
+     - seq with wake falling at each clock around the strobe (not built yet; listed as pending).
+
+No limit of the specification was eased by the review.

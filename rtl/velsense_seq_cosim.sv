@@ -1,0 +1,23 @@
+// velsense_seq wrapper for ngspice d_cosim
+
+`timescale 1ns / 1ps
+
+// Pack the ports into one input and one output vector, because the
+// co-simulation maps XSPICE nodes to ports by position. The first node of
+// each XSPICE list is the most significant bit.
+module velsense_seq_cosim (
+    input  wire [10:0] inputs,
+    output wire [2:0]  outputs
+);
+
+    velsense_seq sequencer (
+        .clk           (inputs[10]),
+        .rst_n         (inputs[9]),
+        .wake          (inputs[8]),
+        .settle_cycles (inputs[7:0]),
+        .en            (outputs[2]),
+        .sample        (outputs[1]),
+        .ready         (outputs[0])
+    );
+
+endmodule

@@ -1,0 +1,11 @@
+* velsense_core
+
+.include ../build/xschem/velsense_bias.spice
+.include ../build/xschem/velsense_stage1.spice
+.include ../build/xschem/velsense_stage2.spice
+
+.subckt velsense_core VDD VSS IBIAS EN VP VN OUT ENA ENB RUNA RUNB
+xbias VDD VSS EN IBIAS PBIAS O1 MIR ENA ENB RUNA RUNB velsense_bias
+xstage1 VDD VSS PBIAS VP VN O1 MIR velsense_stage1
+xstage2 VDD VSS PBIAS O1 OUT velsense_stage2
+.ends velsense_core

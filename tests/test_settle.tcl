@@ -1,0 +1,370 @@
+# Wake measurement tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] velsense-settle-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set passed 0
+set failed 0
+
+# Keep the caller's run folder and input out of the cases
+foreach name {SIGNOFF_DIR SIGNOFF_VIN} {
+    unset -nocomplain env($name)
+}
+
+proc report {name ok {detail ""}} {
+    if {$ok} {
+        incr ::passed
+        puts "PASS $name"
+    } else {
+        incr ::failed
+        puts "FAIL $name: $detail"
+    }
+    flush stdout
+}
+
+# Run a bench script and split its figures from any other output
+proc run_tool {script arguments} {
+    set out_file [file join $::scratch stdout.txt]
+    set err_file [file join $::scratch stderr.txt]
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::root benches $script] {*}$arguments \
+            > $out_file 2> $err_file} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "exec: $message"}]
+    }
+    set channel [open $out_file]
+    set stdout_text [read $channel]
+    close $channel
+    set channel [open $err_file]
+    set stderr_text [string trim [read $channel]]
+    close $channel
+
+    set figures {}
+    set stray {}
+    foreach line [split [string trim $stdout_text] "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        } elseif {[string trim $line] ne ""} {
+            lappend stray $line
+        }
+    }
+    return [dict create status $status figures $figures stray $stray stderr $stderr_text]
+}
+
+# Check figures against expected values and absolute tolerances
+proc expect_figures {name result expected} {
+    if {[dict get $result status] ne "0"} {
+        report $name 0 "exit [dict get $result status]: [dict get $result stderr]"
+        return
+    }
+    if {[llength [dict get $result stray]] > 0} {
+        report $name 0 "unparsed stdout: [dict get $result stray]"
+        return
+    }
+    set problems {}
+    foreach {figure value tolerance} $expected {
+        if {![dict exists $result figures $figure]} {
+            lappend problems "$figure missing"
+            continue
+        }
+        set got [dict get $result figures $figure]
+        if {abs($got - $value) > $tolerance} {
+            lappend problems [format "%s = %.6g, expected %.6g +- %.3g" $figure $got $value $tolerance]
+        }
+    }
+    report $name [expr {[llength $problems] == 0}] [join $problems "; "]
+}
+
+# Check that a run failed and printed no figure
+proc expect_failure {name result} {
+    if {[dict get $result status] eq "0"} {
+        report $name 0 "exited 0 with [dict get $result figures]"
+    } elseif {[dict size [dict get $result figures]] > 0} {
+        report $name 0 "failed but printed [dict get $result figures]"
+    } elseif {![string match "*error*" [dict get $result stderr]]} {
+        report $name 0 "failed without an error message"
+    } else {
+        report $name 1
+    }
+}
+
+# Write a synthetic wake in ngspice wrdata layout
+proc write_wake {path args} {
+    set setting [dict merge {
+        vin 0.06 gain 8.0 shape exponential tau 100e-9 zeta 0.3 natural 5e6 dip 0.02
+        edge 20e-6 length 13e-6 columns {time out vref en pbias idd}
+    } $args]
+    dict with setting {}
+    set amplitude [expr {$gain * $vin}]
+    set start [expr {$edge + 1e-9}]
+    set stop [expr {$edge + $length}]
+
+    # Build the grid, fine around the wake
+    set grid {}
+    for {set k 0} {$k * 100e-9 < min($edge, $stop) - 1e-12} {incr k} {
+        lappend grid [expr {$k * 100e-9}]
+    }
+    for {set k 0} {$k <= 6000 && $edge + $k * 0.5e-9 <= $stop} {incr k} {
+        lappend grid [expr {$edge + $k * 0.5e-9}]
+    }
+    for {set k 1} {$edge + 3e-6 + $k * 10e-9 <= $stop} {incr k} {
+        lappend grid [expr {$edge + 3e-6 + $k * 10e-9}]
+    }
+
+    set sigma [expr {$zeta * 2 * acos(-1) * $natural}]
+    set damped [expr {2 * acos(-1) * $natural * sqrt(1 - $zeta * $zeta)}]
+    set channel [open $path w]
+    puts $channel [join [lmap name $columns {format " %-15s" $name}] ""]
+    foreach time $grid {
+        set s [expr {$time - $start}]
+        set vref 0.9
+
+        # Drop EN at 5 us and raise it over 2 ns at the edge
+        if {$time < 5e-6} {
+            set en 1.8
+        } elseif {$time < $edge} {
+            set en 0.0
+        } else {
+            set en [expr {min(1.8, 1.8 * ($time - $edge) / 2e-9)}]
+        }
+
+        if {$shape eq "flat"} {
+            set out [expr {$vref + $amplitude}]
+        } elseif {$s <= 0} {
+            set out $vref
+        } elseif {$shape eq "exponential"} {
+            set out [expr {$vref + $amplitude * (1 - exp(-$s / $tau))}]
+        } elseif {$shape eq "ringing"} {
+            set error [expr {exp(-$sigma * $s) * (cos($damped * $s) + $sigma / $damped * sin($damped * $s))}]
+            set out [expr {$vref + $amplitude * (1 - $error)}]
+        } elseif {$shape eq "dip"} {
+            set direction [expr {$amplitude > 0 ? -1.0 : 1.0}]
+            if {$s < 50e-9} {
+                set out [expr {$vref + $direction * $dip * $s / 50e-9}]
+            } elseif {$s < 100e-9} {
+                set out [expr {$vref + $direction * $dip * (100e-9 - $s) / 50e-9}]
+            } else {
+                set out [expr {$vref + $amplitude * (1 - exp(-($s - 100e-9) / $tau))}]
+            }
+        }
+
+        if {$s <= 0} {
+            set pbias 1.8
+            set idd -50e-9
+        } else {
+            set pbias [expr {0.7 + 1.1 * exp(-$s / 40e-9)}]
+            set idd [expr {-(210e-6 + 800e-6 * ($s / 20e-9) * exp(1 - $s / 20e-9))}]
+        }
+
+        set row {}
+        foreach name $columns {
+            append row [format " %.8e" [set $name]]
+        }
+        puts $channel "$row "
+    }
+    close $channel
+    return $path
+}
+
+# Find the last exit of an underdamped step from the band, from its closed form
+proc ringing_settle {amplitude zeta natural band} {
+    set sigma [expr {$zeta * 2 * acos(-1) * $natural}]
+    set damped [expr {2 * acos(-1) * $natural * sqrt(1 - $zeta * $zeta)}]
+    set n 0
+    while {abs($amplitude) * exp(-$sigma * ($n + 1) * acos(-1) / $damped) > $band} {
+        incr n
+    }
+    set low [expr {$n * acos(-1) / $damped}]
+    set high [expr {$low + 0.5 * acos(-1) / $damped}]
+    for {set k 0} {$k < 200} {incr k} {
+        set middle [expr {($low + $high) / 2}]
+        set error [expr {abs($amplitude) * exp(-$sigma * $middle) \
+            * abs(cos($damped * $middle) + $sigma / $damped * sin($damped * $middle))}]
+        if {$error > $band} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+set t_en_ns 20001.0
+set warmup_ns [expr {40 * log(1.1 / 0.01)}]
+set idd_ua 1010.0
+puts "scratch folder $scratch"
+
+# Exponential settling, both signs
+foreach vin {0.06 -0.06} {
+    set file [write_wake [file join $scratch exponential.txt] vin $vin]
+    set settle [expr {100 * log(8 * abs($vin) / 1e-3)}]
+    expect_figures "exponential vin $vin" [run_tool settle.tcl [list --file $file --vin $vin]] \
+        [list t_en_ns $t_en_ns 0.01 settle_ns $settle [expr {0.005 * $settle}] excursion_mv 0 1e-3 \
+            warmup_ns $warmup_ns [expr {0.005 * $warmup_ns}] peak_idd_ua $idd_ua 0.1]
+}
+
+# Input from the environment and file relative to the run folder
+set env(SIGNOFF_DIR) $scratch
+set env(SIGNOFF_VIN) -0.045
+write_wake [file join $scratch environment.txt] vin -0.045
+set settle [expr {100 * log(0.36 / 1e-3)}]
+expect_figures "SIGNOFF_VIN and SIGNOFF_DIR" [run_tool settle.tcl {--file environment.txt}] \
+    [list settle_ns $settle [expr {0.005 * $settle}]]
+unset env(SIGNOFF_DIR) env(SIGNOFF_VIN)
+
+# Band and EN threshold options
+set file [write_wake [file join $scratch exponential.txt] vin 0.06]
+set settle [expr {100 * log(0.48 / 2e-3)}]
+expect_figures "band of 2 mV" [run_tool settle.tcl [list --file $file --vin 0.06 --band 2e-3]] \
+    [list settle_ns $settle [expr {0.005 * $settle}]]
+expect_figures "EN threshold from --vdd 1.2" [run_tool settle.tcl [list --file $file --vin 0.06 --vdd 1.2]] \
+    [list t_en_ns [expr {20000 + 2.0 / 3.0}] 0.01]
+
+# Ringing second-order response, both signs
+set overshoot [expr {480 * exp(-acos(-1) * 0.3 / sqrt(1 - 0.09))}]
+foreach vin {0.06 -0.06} {
+    set file [write_wake [file join $scratch ringing.txt] vin $vin shape ringing]
+    set settle [expr {1e9 * [ringing_settle [expr {8 * $vin}] 0.3 5e6 1e-3]}]
+    expect_figures "ringing vin $vin" [run_tool settle.tcl [list --file $file --vin $vin]] \
+        [list settle_ns $settle [expr {0.005 * $settle}] excursion_mv $overshoot [expr {0.005 * $overshoot}]]
+}
+
+# Dip beyond VREF on the far side, both signs
+foreach vin {0.06 -0.06} {
+    set file [write_wake [file join $scratch dip.txt] vin $vin shape dip]
+    set settle [expr {100 + 100 * log(0.48 / 1e-3)}]
+    expect_figures "dip beyond VREF vin $vin" [run_tool settle.tcl [list --file $file --vin $vin]] \
+        [list excursion_mv 20 0.01 settle_ns $settle [expr {0.005 * $settle}]]
+}
+
+# Output inside the band from EN onwards
+set file [write_wake [file join $scratch flat.txt] shape flat]
+expect_figures "never leaves the band" [run_tool settle.tcl [list --file $file --vin 0.06]] \
+    [list settle_ns 0 1e-6 excursion_mv 0 1e-6]
+
+# Gain at the edges of the 5 % window
+set file [write_wake [file join $scratch gain.txt] gain 7.7]
+expect_figures "final value 3.75 % low" [run_tool settle.tcl [list --file $file --vin 0.06]] \
+    [list t_en_ns $t_en_ns 0.01]
+set file [write_wake [file join $scratch gain.txt] gain 8.5]
+expect_failure "final value 6.25 % high" [run_tool settle.tcl [list --file $file --vin 0.06]]
+
+# Swapped sign of vin
+foreach vin {0.06 -0.06} {
+    set file [write_wake [file join $scratch swapped.txt] vin $vin gain -8.0]
+    expect_failure "settles to VREF - 8 vin, vin $vin" [run_tool settle.tcl [list --file $file --vin $vin]]
+}
+
+# Final value taken before EN
+set file [write_wake [file join $scratch short.txt] length 6e-6]
+expect_failure "data ends 6 us after EN" [run_tool settle.tcl [list --file $file --vin 0.06]]
+set file [write_wake [file join $scratch late.txt] edge 28e-6 length 4e-6]
+expect_failure "EN rises late" [run_tool settle.tcl [list --file $file --vin 0.06]]
+set file [write_wake [file join $scratch no_edge.txt] edge 40e-6 length -7e-6]
+expect_failure "EN never rises" [run_tool settle.tcl [list --file $file --vin 0.06]]
+
+# Broken inputs
+set good [write_wake [file join $scratch good.txt]]
+set channel [open $good]
+set good_lines [split [string trimright [read $channel]] "\n"]
+close $channel
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
+expect_failure "missing file" [run_tool settle.tcl [list --file [file join $scratch absent.txt] --vin 0.06]]
+expect_failure "empty file" [run_tool settle.tcl [list --file [write_lines [file join $scratch empty.txt] {}] --vin 0.06]]
+foreach {label bad} {
+    "garbled number" " 2.00010000e-05  9.0000x000e-01  9.00000000e-01  1.80000000e+00  1.80000000e+00 -5.00000000e-08"
+    "nan field" " 2.00010000e-05  nan  9.00000000e-01  1.80000000e+00  1.80000000e+00 -5.00000000e-08"
+    "short row" " 2.00010000e-05  9.00000000e-01  9.00000000e-01  1.80000000e+00"
+    "blank line" ""
+} {
+    set lines [lreplace $good_lines 300 300 $bad]
+    expect_failure "garbled line, $label" \
+        [run_tool settle.tcl [list --file [write_lines [file join $scratch garbled.txt] $lines] --vin 0.06]]
+}
+set file [write_wake [file join $scratch no_pbias.txt] columns {time out vref en idd}]
+expect_failure "missing column pbias" [run_tool settle.tcl [list --file $file --vin 0.06]]
+set file [write_lines [file join $scratch no_header.txt] [lrange $good_lines 1 end]]
+expect_failure "missing header line" [run_tool settle.tcl [list --file $file --vin 0.06]]
+set file [write_lines [file join $scratch duplicate.txt] \
+    [lreplace $good_lines 0 0 [string map {pbias out} [lindex $good_lines 0]]]]
+expect_failure "column out twice" [run_tool settle.tcl [list --file $file --vin 0.06]]
+expect_failure "no vin given" [run_tool settle.tcl [list --file $good]]
+expect_failure "vin not a number" [run_tool settle.tcl [list --file $good --vin 60m]]
+
+# Measure an RC wake simulated by ngspice
+proc ngspice_wake {vin} {
+    set deck [file join $::scratch rc_wake.cir]
+    set channel [open $deck w]
+    puts $channel "* rc wake for the wrdata parser
+Ven enp 0 PWL(0 0 20u 0 20.002u 1.8)
+Vref refp 0 0.9
+Vdrive drive 0 PWL(0 0.9 20u 0.9 20.002u [expr {0.9 + 8 * $vin}])
+R1 drive outp 10k
+C1 outp 0 10p
+Vbias pdrive 0 PWL(0 1.8 20u 1.8 20.002u 0.7)
+R2 pdrive pbp 4k
+C2 pbp 0 10p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 34u 0 1n
+let out = v(outp)
+let vref = v(refp)
+let en = v(enp)
+let pbias = v(pbp)
+let idd = i(Vdrive)
+wrdata rc_wake.txt out vref en pbias idd
+.endc
+.end"
+    close $channel
+    set log [file join $::scratch rc_wake.log]
+    file delete [file join $::scratch rc_wake.txt]
+    set here [pwd]
+    cd $::scratch
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    return [expr {$status ? "ngspice: $message" : ""}]
+}
+
+# Settle the ramp-driven RC from the middle of its 2 ns edge
+proc rc_settle_ns {tau amplitude band} {
+    set ramp 2e-9
+    set scale [expr {$tau / $ramp * (exp($ramp / $tau) - 1)}]
+    return [expr {1e9 * ($tau * log(abs($amplitude) * $scale / $band) - $ramp / 2)}]
+}
+
+if {[auto_execok ngspice] eq ""} {
+    report "ngspice RC wake" 0 "ngspice is not on PATH"
+} else {
+    foreach vin {0.06 -0.06} {
+        set problem [ngspice_wake $vin]
+        if {$problem ne ""} {
+            report "ngspice RC wake vin $vin" 0 $problem
+            continue
+        }
+        set settle [rc_settle_ns 100e-9 [expr {8 * $vin}] 1e-3]
+        set warmup [rc_settle_ns 40e-9 1.1 10e-3]
+        set idd_ua [expr {1e6 * abs(8 * $vin) / 10e3 * 50 * (1 - exp(-0.02))}]
+
+        # Run as the sign-off tool does, from the run folder and SIGNOFF_VIN
+        set env(SIGNOFF_DIR) $scratch
+        set env(SIGNOFF_VIN) $vin
+        expect_figures "ngspice RC wake vin $vin" [run_tool settle.tcl {--file rc_wake.txt}] \
+            [list t_en_ns 20001 0.01 settle_ns $settle [expr {0.005 * $settle}] excursion_mv 0 0.01 \
+                warmup_ns $warmup [expr {0.005 * $warmup}] peak_idd_ua $idd_ua [expr {0.01 * $idd_ua}]]
+        unset env(SIGNOFF_DIR) env(SIGNOFF_VIN)
+    }
+}
+
+file delete -force $scratch
+puts "test_settle.tcl: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

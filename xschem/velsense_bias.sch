@@ -1,0 +1,411 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 260 60 240 60 {lab=EN}
+N 300 30 300 10 {lab=ENB}
+N 300 90 300 110 {lab=VSS}
+N 300 60 380 60 {lab=VSS}
+N 560 60 540 60 {lab=EN}
+N 600 30 600 10 {lab=VDD}
+N 600 90 600 110 {lab=ENB}
+N 600 60 680 60 {lab=VDD}
+N 900 60 880 60 {lab=ENB}
+N 940 30 940 10 {lab=ENA}
+N 940 90 940 110 {lab=VSS}
+N 940 60 1020 60 {lab=VSS}
+N 1200 60 1180 60 {lab=ENB}
+N 1240 30 1240 10 {lab=VDD}
+N 1240 90 1240 110 {lab=ENA}
+N 1240 60 1320 60 {lab=VDD}
+N 260 440 240 440 {lab=ENA}
+N 300 410 300 390 {lab=PBIAS}
+N 300 470 300 490 {lab=IBIAS}
+N 300 440 380 440 {lab=VSS}
+N 734 440 714 440 {lab=PBIAS}
+N 774 410 774 390 {lab=VDD}
+N 774 470 774 490 {lab=PBIAS}
+N 774 440 854 440 {lab=VDD}
+N 1186 440 1166 440 {lab=ENA}
+N 1226 410 1226 390 {lab=VDD}
+N 1226 470 1226 490 {lab=PBIAS}
+N 1226 440 1306 440 {lab=VDD}
+N 260 820 240 820 {lab=PBIAS}
+N 300 790 300 770 {lab=VDD}
+N 300 850 300 870 {lab=CD}
+N 300 820 380 820 {lab=VDD}
+N 560 820 540 820 {lab=ENB}
+N 600 790 600 770 {lab=CD}
+N 600 850 600 870 {lab=VSS}
+N 600 820 680 820 {lab=VSS}
+N 880 790 880 770 {lab=CD}
+N 880 850 880 870 {lab=VSS}
+N 1200 820 1180 820 {lab=CD}
+N 1240 790 1240 770 {lab=D1}
+N 1240 850 1240 870 {lab=VSS}
+N 1240 820 1320 820 {lab=VSS}
+N 1500 820 1480 820 {lab=CD}
+N 1540 790 1540 770 {lab=VDD}
+N 1540 850 1540 870 {lab=D1}
+N 1540 820 1620 820 {lab=VDD}
+N 1800 820 1780 820 {lab=D1}
+N 1840 790 1840 770 {lab=RUNA}
+N 1840 850 1840 870 {lab=VSS}
+N 1840 820 1920 820 {lab=VSS}
+N 2100 820 2080 820 {lab=D1}
+N 2140 790 2140 770 {lab=VDD}
+N 2140 850 2140 870 {lab=RUNA}
+N 2140 820 2220 820 {lab=VDD}
+N 2400 820 2380 820 {lab=RUNA}
+N 2440 790 2440 770 {lab=RUNB}
+N 2440 850 2440 870 {lab=VSS}
+N 2440 820 2520 820 {lab=VSS}
+N 2700 820 2680 820 {lab=RUNA}
+N 2740 790 2740 770 {lab=VDD}
+N 2740 850 2740 870 {lab=RUNB}
+N 2740 820 2820 820 {lab=VDD}
+N 3040 820 3020 820 {lab=RUNB}
+N 3080 790 3080 770 {lab=O1}
+N 3080 850 3080 870 {lab=MIR}
+N 3080 820 3160 820 {lab=VSS}
+N 280 1170 280 1150 {lab=PBIAS}
+N 280 1230 280 1250 {lab=VSS}
+N 580 1170 580 1150 {lab=CD}
+N 580 1230 580 1250 {lab=VSS}
+N 880 1170 880 1150 {lab=O1}
+N 880 1230 880 1250 {lab=VSS}
+N 1180 1170 1180 1150 {lab=MIR}
+N 1180 1230 1180 1250 {lab=VSS}
+C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=EN}
+C {devices/iopin.sym} 0 90 0 0 {name=p4 lab=IBIAS}
+C {devices/opin.sym} 0 120 0 0 {name=p5 lab=PBIAS}
+C {devices/iopin.sym} 0 150 0 0 {name=p6 lab=O1}
+C {devices/iopin.sym} 0 180 0 0 {name=p7 lab=MIR}
+C {devices/opin.sym} 0 210 0 0 {name=p8 lab=ENA}
+C {devices/opin.sym} 0 240 0 0 {name=p9 lab=ENB}
+C {devices/opin.sym} 0 270 0 0 {name=p10 lab=RUNA}
+C {devices/opin.sym} 0 300 0 0 {name=p11 lab=RUNB}
+T {enable buffer} 220 -140 0 0 0.5 0.5 {}
+T {small first inverter for the EN
+logic input} 220 -70 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 280 60 0 0 {name=IB1
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 240 60 0 0 {name=l1 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 300 10 0 1 {name=l2 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 300 110 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 60 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 580 60 0 0 {name=IB2
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 60 0 0 {name=l5 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 600 10 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 110 0 1 {name=l7 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 680 60 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {drives S1A and S1B (0.16 pF of
+gate), long to cut its leakage when off} 860 -70 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 920 60 0 0 {name=IA1
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 880 60 0 0 {name=l9 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 940 10 0 1 {name=l10 sig_type=std_logic lab=ENA}
+C {devices/lab_pin.sym} 940 110 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 60 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 60 0 0 {name=IA2
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1180 60 0 0 {name=l13 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1240 10 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1240 110 0 1 {name=l15 sig_type=std_logic lab=ENA}
+C {devices/lab_pin.sym} 1320 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {reference} 220 240 0 0 0.5 0.5 {}
+T {NMOS switch, PBIAS sits near 0.3 V
+at ss_cold (too low for a PMOS)} 220 310 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 280 440 0 0 {name=SW
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 240 440 0 0 {name=l17 sig_type=std_logic lab=ENA}
+C {devices/lab_pin.sym} 300 390 0 1 {name=l18 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 300 490 0 1 {name=l19 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 380 440 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {diode of the PMOS mirror, 7.5 um
+fingers shared with the tail and
+M7} 694 310 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 754 440 0 0 {name=DI
+L=1
+W=15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 714 440 0 0 {name=l21 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 774 390 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 774 490 0 1 {name=l23 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 854 440 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {holds PBIAS at VDD in power-down} 1146 310 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1206 440 0 0 {name=PU
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1166 440 0 0 {name=l25 sig_type=std_logic lab=ENA}
+C {devices/lab_pin.sym} 1226 390 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1226 490 0 1 {name=l27 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 1306 440 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {warm-up delay} 220 620 0 0 0.5 0.5 {}
+T {a quarter of the reference charges
+CD, so the delay tracks IBIAS} 220 690 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 280 820 0 0 {name=MD
+L=1
+W=3.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 240 820 0 0 {name=l29 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 300 770 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 870 0 1 {name=l31 sig_type=std_logic lab=CD}
+C {devices/lab_pin.sym} 380 820 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 580 820 0 0 {name=MR
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 820 0 0 {name=l33 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 600 770 0 1 {name=l34 sig_type=std_logic lab=CD}
+C {devices/lab_pin.sym} 600 870 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 820 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 820 0 0 {name=CD
+model=cap_mim_m3_1
+W=15
+L=15
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 880 770 0 1 {name=l37 sig_type=std_logic lab=CD}
+C {devices/lab_pin.sym} 880 870 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {long first inverter limits crowbar
+current on the slow ramp} 1160 690 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 820 0 0 {name=D1N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1180 820 0 0 {name=l39 sig_type=std_logic lab=CD}
+C {devices/lab_pin.sym} 1240 770 0 1 {name=l40 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 1240 870 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 820 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 820 0 0 {name=D1P
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 820 0 0 {name=l43 sig_type=std_logic lab=CD}
+C {devices/lab_pin.sym} 1540 770 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1540 870 0 1 {name=l45 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 1620 820 0 1 {name=l46 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 820 0 0 {name=D2N
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1780 820 0 0 {name=l47 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 1840 770 0 1 {name=l48 sig_type=std_logic lab=RUNA}
+C {devices/lab_pin.sym} 1840 870 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 820 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 820 0 0 {name=D2P
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2080 820 0 0 {name=l51 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 2140 770 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2140 870 0 1 {name=l53 sig_type=std_logic lab=RUNA}
+C {devices/lab_pin.sym} 2220 820 0 1 {name=l54 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 820 0 0 {name=D3N
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2380 820 0 0 {name=l55 sig_type=std_logic lab=RUNA}
+C {devices/lab_pin.sym} 2440 770 0 1 {name=l56 sig_type=std_logic lab=RUNB}
+C {devices/lab_pin.sym} 2440 870 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 820 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 820 0 0 {name=D3P
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2680 820 0 0 {name=l59 sig_type=std_logic lab=RUNA}
+C {devices/lab_pin.sym} 2740 770 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2740 870 0 1 {name=l61 sig_type=std_logic lab=RUNB}
+C {devices/lab_pin.sym} 2820 820 0 1 {name=l62 sig_type=std_logic lab=VDD}
+T {O1-to-MIR link, closed until RUNA,
+lvt to carry the pair imbalance at 0.7 V} 3000 690 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 820 0 0 {name=LK
+L=0.15
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3020 820 0 0 {name=l63 sig_type=std_logic lab=RUNB}
+C {devices/lab_pin.sym} 3080 770 0 1 {name=l64 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 3080 870 0 1 {name=l65 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 3160 820 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {estimated wire loads} 220 1000 0 0 0.5 0.5 {}
+C {devices/capa.sym} 280 1200 0 0 {name=CWPBIAS
+m=1
+value=30f}
+C {devices/lab_pin.sym} 280 1150 0 1 {name=l67 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 280 1250 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 580 1200 0 0 {name=CWCD
+m=1
+value=5f}
+C {devices/lab_pin.sym} 580 1150 0 1 {name=l69 sig_type=std_logic lab=CD}
+C {devices/lab_pin.sym} 580 1250 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 880 1200 0 0 {name=CWO1
+m=1
+value=5f}
+C {devices/lab_pin.sym} 880 1150 0 1 {name=l71 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 880 1250 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1180 1200 0 0 {name=CWMIR
+m=1
+value=5f}
+C {devices/lab_pin.sym} 1180 1150 0 1 {name=l73 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 1180 1250 0 1 {name=l74 sig_type=std_logic lab=VSS}
