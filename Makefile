@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_VVP := build/seq/velsense_seq.vvp
 CONFIGS := signoff/velsense.toml
 
-.PHONY: all netlists seq channel test signoff clean
+.PHONY: all netlists seq channel test signoff corners clean
 
 all: netlists seq
 
@@ -38,3 +38,8 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Measure the one-corner rows at every corner, outside CI
+corners: all
+	signoff sim signoff/velsense.toml supply powerdown --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+	signoff sim signoff/velsense.toml offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 40

@@ -18,7 +18,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - O1 had been pulled to VSS, so at each wake the stage-2 source turned on before M6, and the IBIAS line left at 0 V dragged PBIAS low by charge sharing. Stage 2 then ran at several times its current for tens of ns, and at -60 mV OUT went from 0.9 V to VDD and took about 2.2 us at ss_cold to come back 1.2 V.
      - high
      - Wake-up has a warm-up and a run phase. Until RUNA and RUNB rise, O1 is linked to MIR so that M6 carries I7 (8 x I5/2) while the bias settles, and S0 holds OUT at VREF. The bias block times RUNA and RUNB from the reference, 150 to 300 ns after EN, and S1 closes at EN (velsense architecture, Enable and power-down).
-     - wake at +60 and -60 mV at every corner, printing the excursion beyond the span from VREF to the final value (under 50 mV) and the peak supply current. model compares both signs (not built yet; listed as pending).
+     - wake at +60 and -60 mV at every corner, printing the excursion beyond the span from VREF to the final value (target under 50 mV) and the peak supply current. The excursion is at most 37 mV except at ff_cold with +60 mV, where the slew overshoot reaches 51.6 mV (listed as pending). model compares both signs (not built yet; listed as pending).
    * - R2
      - en tracked the raw wake while the count tracked the synchronised copy. A 10 ns low pulse at count 90 switched the analog off and on again, and sample still fired 190 ns later on an output that had not settled.
      - high
@@ -38,7 +38,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - The ADC's 500 Ohm switch in series with 10 pF splits the output pole (7.6 and 25.9 MHz in one hand model) and adds a load zero near 32 MHz. An Rz chosen from gm6/CL therefore cancels neither pole.
      - medium
      - The hand analysis carries the real load and C_O1, and Rz is placed against the second pole of a loaded open-loop AC fit taken with Rz = 0. Only near cancellation is claimed (velsense architecture, Signal path).
-     - ol in AC at tt with Rz = 0 and with the chosen Rz, fitted for poles and zeros. The datasheet compares the fit with the hand values.
+     - ``make polezero`` (benches/polezero.sp and scripts/polezero.py), a loaded open-loop AC run at tt with Rz shorted and with the chosen Rz, fitted for poles and zeros. The datasheet compares the fit with the hand values.
    * - R6
      - PBIAS had to fall from its charge-shared level on the 10 uA reference alone. With the stage-2 source at L = 1 um (about 2 pF on PBIAS) this took about 180 ns at tt and 250 ns at ss_cold, against a budget of 100 and 200 ns.
      - medium
@@ -82,7 +82,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
    * - S2
      - With settle_cycles = 100 and +60 mV in, OUT has settled at 1.38 V when the synchronised wake falls at edge 100. sample is still issued on that edge, but en drops with it and S0 starts pulling OUT to 0.9 V. If the ADC held on the falling edge of sample 20 ns later, a time constant of about 15 ns into the 10 pF would lose most of the 480 mV signal under a valid strobe.
      - high
-     - The rising edge of sample is the ADC's hold edge. Once a strobe is issued, en stays high until one clock after sample falls, even if wake falls (velsense architecture, Sequencer).
+     - The rising edge of sample is the ADC's hold edge. Once a strobe is issued, en stays high until one clock after sample falls, even if wake falls. This changes the abort rule of velsense architecture, Sequencer, and is built into velsense_seq.
      - seq with wake falling at each clock around the strobe (not built yet; listed as pending).
 
 No limit of the specification was eased by the review.
