@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_VVP := build/seq/velsense_seq.vvp
 CONFIGS := signoff/velsense.toml
 
-.PHONY: all netlists seq channel test signoff corners clean
+.PHONY: all netlists seq channel test signoff corners plots polezero clean
 
 all: netlists seq
 
@@ -43,3 +43,10 @@ clean:
 corners: all
 	signoff sim signoff/velsense.toml supply powerdown --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 	signoff sim signoff/velsense.toml offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 40
+
+# Draw the datasheet's plots and schematic pictures (needs matplotlib, xvfb)
+plots: all
+	signoff sim signoff/velsense.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+	signoff sim signoff/velsense.toml loop --corner tt
+	python3 scripts/plots.py build/signoff
+	scripts/schematic_pngs.sh

@@ -28,8 +28,8 @@ XBUF A VSS VSS VDD VDD X sky130_fd_sc_hd__buf_2
 
 * ADC sampling switch: lvt transmission gate, at most 1 kOhm over 0.42 to 1.38 V
 .subckt bench_adc_switch A B ON ONB VDD VSS
-XN A ON B VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2
-XP A ONB B VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4
+XN A ON B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4
+XP A ONB B VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8
 .ends bench_adc_switch
 
 * Switch resistance at one level: 10 mV across a closed switch

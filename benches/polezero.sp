@@ -1,4 +1,4 @@
-* velsense polezero: loaded open-loop poles and zeros, with and without Rz
+* velsense polezero: loaded open-loop AC response and small-signal values at zero input
 .include ../spice/velsense.spice
 .include bench_parts.inc
 
@@ -6,23 +6,147 @@
 
 vdd vdd 0 {vdd}
 vref vref 0 0.9
-xibias ibias 0 bench_ibias
 ven en 0 {vdd}
 
-ishunt 0 hot 0
+* Break the loop at OUT as in the loop bench
+xibias ibias 0 bench_ibias
+ishunt 0 hot dc 0 ac 0
 xshunt inp inn 0 hot bench_shunt
+xcore vdd 0 ibias en vp vn outa ena enb runa runb velsense_core
+xnetwork vdd 0 inp inn vref vp vn outb ena enb runa runb velsense_network
+vinj outa outb dc 0 ac 0
+iinj 0 outb dc 0 ac 0
+xadc outb 0 bench_adc
 
-* Close the loop for DC only, and drive VN through a large capacitor
-xcore vdd 0 ibias en vp vn_core out ena enb runa runb velsense_core
-xnetwork vdd 0 inp inn vref vp vn out ena enb runa runb velsense_network
-lservo vn vn_core 1e9
-cdrive vn_core drive 1
-vdrive drive 0 dc 0 ac 1
-xadc out 0 bench_adc
+* Open the second copy at VN for AC only
+* The inductor closes the loop at DC and the capacitor drives VN in AC, so the
+* amplifier keeps its operating point and its real load (network and ADC).
+xibias_open ibias_open 0 bench_ibias
+ishunt_open 0 hot_open dc 0 ac 0
+xshunt_open inp_open inn_open 0 hot_open bench_shunt
+xcore_open vdd 0 ibias_open en vp_open vn_amp out_open ena_open enb_open runa_open runb_open velsense_core
+xnetwork_open vdd 0 inp_open inn_open vref vp_open vn_open out_open ena_open enb_open runa_open runb_open velsense_network
+lservo vn_open vn_amp 1e9
+cdrive vn_amp drive 1
+vdrive drive 0 dc 0 ac 0
+xadc_open out_open 0 bench_adc
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
 op
-pz drive 0 out 0 vol pz
-print all
+echo "out_v = $&v(outa)"
+echo "o1_v = $&v(xcore.o1)"
+
+* Collect transistor values
+let gm_m1 = @m.xcore.xstage1.xm1.msky130_fd_pr__pfet_01v8[gm]
+let gm_m2 = @m.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[gm]
+let gm_m3 = @m.xcore.xstage1.xm3.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_m4 = @m.xcore.xstage1.xm4.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_m6 = @m.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_m7 = @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[gm]
+let gds_m2 = @m.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[gds]
+let gds_m4 = @m.xcore.xstage1.xm4.msky130_fd_pr__nfet_01v8_lvt[gds]
+let gds_m6 = @m.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[gds]
+let gds_m7 = @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[gds]
+let cgg_m1 = @m.xcore.xstage1.xm1.msky130_fd_pr__pfet_01v8[cgg]
+let cgg_m2 = @m.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[cgg]
+let cgg_m3 = @m.xcore.xstage1.xm3.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cgg_m4 = @m.xcore.xstage1.xm4.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cgg_m6 = @m.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[cgg]
+echo "gm_m1 = $&gm_m1"
+echo "gm_m2 = $&gm_m2"
+echo "gm_m3 = $&gm_m3"
+echo "gm_m4 = $&gm_m4"
+echo "gm_m6 = $&gm_m6"
+echo "gm_m7 = $&gm_m7"
+echo "gds_m2 = $&gds_m2"
+echo "gds_m4 = $&gds_m4"
+echo "gds_m6 = $&gds_m6"
+echo "gds_m7 = $&gds_m7"
+echo "cgg_m1 = $&cgg_m1"
+echo "cgg_m2 = $&cgg_m2"
+echo "cgg_m3 = $&cgg_m3"
+echo "cgg_m4 = $&cgg_m4"
+echo "cgg_m6 = $&cgg_m6"
+
+* Sum the gate, overlap and junction parts of each node
+* cgg is the intrinsic gate capacitance only, so the overlaps are added to it.
+* cgd is reported with a negative sign, so the gate-drain part is cgdo - cgd.
+let gate_m1 = cgg_m1 + @m.xcore.xstage1.xm1.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xstage1.xm1.msky130_fd_pr__pfet_01v8[cgdo] + @m.xcore.xstage1.xm1.msky130_fd_pr__pfet_01v8[cgbo]
+let gate_m3 = cgg_m3 + @m.xcore.xstage1.xm3.msky130_fd_pr__nfet_01v8_lvt[cgso] + @m.xcore.xstage1.xm3.msky130_fd_pr__nfet_01v8_lvt[cgbo]
+let gate_m4 = cgg_m4 + @m.xcore.xstage1.xm4.msky130_fd_pr__nfet_01v8_lvt[cgso] + @m.xcore.xstage1.xm4.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xcore.xstage1.xm4.msky130_fd_pr__nfet_01v8_lvt[cgbo]
+let gate_m6 = cgg_m6 + @m.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[cgso] + @m.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[cgbo]
+let cgd_m6 = @m.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[cgdo] - @m.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[cgd]
+let drain_m1 = @m.xcore.xstage1.xm1.msky130_fd_pr__pfet_01v8[cdd] + @m.xcore.xstage1.xm1.msky130_fd_pr__pfet_01v8[capbd] + @m.xcore.xstage1.xm1.msky130_fd_pr__pfet_01v8[cgdo]
+let drain_m2 = @m.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[cdd] + @m.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[capbd] + @m.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[cgdo]
+let drain_m3 = @m.xcore.xstage1.xm3.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xcore.xstage1.xm3.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let drain_m4 = @m.xcore.xstage1.xm4.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xcore.xstage1.xm4.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let drain_m6 = @m.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let drain_m7 = @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cdd] + @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[capbd] + @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cgdo]
+let link_o1 = @m.xcore.xbias.xlk.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xcore.xbias.xlk.msky130_fd_pr__nfet_01v8_lvt[cgdo]
+let link_mir = @m.xcore.xbias.xlk.msky130_fd_pr__nfet_01v8_lvt[capbs] + @m.xcore.xbias.xlk.msky130_fd_pr__nfet_01v8_lvt[cgso]
+let s0_out = @m.xnetwork.xs0n.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xnetwork.xs0n.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xnetwork.xs0p.msky130_fd_pr__pfet_01v8_lvt[capbd] + @m.xnetwork.xs0p.msky130_fd_pr__pfet_01v8_lvt[cgdo]
+let wires_o1 = @c.xcore.xstage1.cwo1[capacitance] + @c.xcore.xstage2.cwo1[capacitance] + @c.xcore.xbias.cwo1[capacitance]
+let wires_mir = @c.xcore.xstage1.cwmir[capacitance] + @c.xcore.xbias.cwmir[capacitance]
+let wires_out = @c.xcore.xstage2.cwout[capacitance] + @c.xnetwork.cwout[capacitance] + @c.xnetwork.xr2a8.x0.xc1.c0[capacitance] + @c.xadc.xrsw.x0.xc0.c0[capacitance]
+let wires_vn = @c.xcore.xstage1.cwvn[capacitance] + @c.xnetwork.cwvn[capacitance] + @c.xnetwork.xr1a.x0.xc1.c0[capacitance] + @c.xnetwork.xr2a1.x0.xc0.c0[capacitance]
+
+let c_o1 = gate_m6 + drain_m2 + drain_m4 + link_o1 + wires_o1 + @c.xcore.xstage2.xrz.xc0.c0[capacitance]
+let c_out = drain_m6 + drain_m7 + s0_out + wires_out
+let c_mir = gate_m3 + drain_m3 + gate_m4 + drain_m1 + link_mir + wires_mir
+let c_vn = gate_m1 + wires_vn
+let cc = @c.xcore.xstage2.xcc.c1[capacitance]
+let rz = @r.xcore.xstage2.xrz.rbody[resistance] + @r.xcore.xstage2.xrz.rhead[resistance]
+let r_unit = @r.xnetwork.xr1a.x0.rbody[resistance] + @r.xnetwork.xr1a.x0.rhead[resistance]
+let r_adc = @r.xadc.xrsw.x0.rbody[resistance] + @r.xadc.xrsw.x0.rhead[resistance]
+let c_adc = @c.xadc.xcs.c1[capacitance]
+echo "gate_m6 = $&gate_m6"
+echo "cgd_m6 = $&cgd_m6"
+echo "c_o1 = $&c_o1"
+echo "c_out = $&c_out"
+echo "c_mir = $&c_mir"
+echo "c_vn = $&c_vn"
+echo "cc = $&cc"
+echo "rz = $&rz"
+echo "r_unit = $&r_unit"
+echo "r_adc = $&r_adc"
+echo "c_adc = $&c_adc"
+
+* Keep the values beside the responses
+print gm_m1 gm_m2 gm_m3 gm_m4 gm_m6 gm_m7 gds_m2 gds_m4 gds_m6 gds_m7 cgg_m1 cgg_m2 cgg_m3 cgg_m4 cgg_m6 > polezero_op.txt
+print gate_m6 cgd_m6 c_o1 c_out c_mir c_vn cc rz r_unit r_adc c_adc >> polezero_op.txt
+
+save v(outa) v(outb) i(vinj) v(out_open) v(vn_amp)
+
+* Inject voltage at OUT
+alter vinj acmag = 1
+ac dec 40 1k 1g
+set voltage_plot = $curplot
+
+* Inject current at OUT
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 1k 1g
+set current_plot = $curplot
+
+* Drive VN of the open copy
+alter iinj acmag = 0
+alter vdrive acmag = 1
+ac dec 40 1k 1g
+
+* Write T from the two injections, and A = -OUT/VN
+let tv = -{$voltage_plot}.v(outa)/{$voltage_plot}.v(outb)
+let ti = -{$current_plot}.i(vinj)/({$current_plot}.i(vinj) + 1)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tre = real(t)
+let tim = imag(t)
+wrdata polezero_loop.txt tre tim
+let a = -v(out_open)/v(vn_amp)
+let are = real(a)
+let aim = imag(a)
+wrdata polezero_open.txt are aim
 .endc
 .end
