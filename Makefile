@@ -50,3 +50,7 @@ plots: all
 	signoff sim signoff/velsense.toml loop --corner tt
 	python3 scripts/plots.py build/signoff
 	scripts/schematic_pngs.sh
+
+# Fit the loaded open-loop response with and without Rz at tt
+polezero: netlists
+	python3 scripts/polezero.py --work build/polezero --corner tt

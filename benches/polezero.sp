@@ -94,6 +94,19 @@ let wires_mir = @c.xcore.xstage1.cwmir[capacitance] + @c.xcore.xbias.cwmir[capac
 let wires_out = @c.xcore.xstage2.cwout[capacitance] + @c.xnetwork.cwout[capacitance] + @c.xnetwork.xr2a8.x0.xc1.c0[capacitance] + @c.xadc.xrsw.x0.xc0.c0[capacitance]
 let wires_vn = @c.xcore.xstage1.cwvn[capacitance] + @c.xnetwork.cwvn[capacitance] + @c.xnetwork.xr1a.x0.xc1.c0[capacitance] + @c.xnetwork.xr2a1.x0.xc0.c0[capacitance]
 
+let gate_m5 = @m.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[cgdo] + @m.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[cgbo]
+let gate_m7 = @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cgdo] + @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cgbo]
+let gate_md = @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgdo] + @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgbo]
+let diode = @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[cgbo] + @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[capbd]
+let pullup = @m.xcore.xbias.xpu.msky130_fd_pr__pfet_01v8[capbd] + @m.xcore.xbias.xpu.msky130_fd_pr__pfet_01v8[cgdo]
+let switch = @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8[capbd] + @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8[cgdo] + @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8[capbs] + @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8[cgso]
+
+* IBIAS hangs on PBIAS through the reference switch, a few kOhm, so its line
+* capacitance counts at PBIAS up to tens of MHz.
+let line = @c.xibias.cline[capacitance] + @m.xibias.xsink.msky130_fd_pr__nfet_01v8[capbd] + @m.xibias.xsink.msky130_fd_pr__nfet_01v8[cgdo]
+let c_pbias = gate_m5 + gate_m7 + gate_md + diode + pullup + switch + line + @c.xcore.xbias.cwpbias[capacitance]
+let gm_di = @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[gm]
+
 let c_o1 = gate_m6 + drain_m2 + drain_m4 + link_o1 + wires_o1 + @c.xcore.xstage2.xrz.xc0.c0[capacitance]
 let c_out = drain_m6 + drain_m7 + s0_out + wires_out
 let c_mir = gate_m3 + drain_m3 + gate_m4 + drain_m1 + link_mir + wires_mir
@@ -114,10 +127,12 @@ echo "rz = $&rz"
 echo "r_unit = $&r_unit"
 echo "r_adc = $&r_adc"
 echo "c_adc = $&c_adc"
+echo "gm_di = $&gm_di"
+echo "c_pbias = $&c_pbias"
 
 * Keep the values beside the responses
 print gm_m1 gm_m2 gm_m3 gm_m4 gm_m6 gm_m7 gds_m2 gds_m4 gds_m6 gds_m7 cgg_m1 cgg_m2 cgg_m3 cgg_m4 cgg_m6 > polezero_op.txt
-print gate_m6 cgd_m6 c_o1 c_out c_mir c_vn cc rz r_unit r_adc c_adc >> polezero_op.txt
+print gate_m6 cgd_m6 c_o1 c_out c_mir c_vn cc rz r_unit r_adc c_adc gm_di c_pbias >> polezero_op.txt
 
 save v(outa) v(outb) i(vinj) v(out_open) v(vn_amp)
 
