@@ -207,7 +207,7 @@ Headroom at 0.9 V output, from the ol bench, as VSD minus VDsat:
 Whole channel with the sequencer
 --------------------------------
 
-The channel bench runs velsense with velsense_seq in ngspice's d_cosim at 50 MHz and settle_cycles = 100. Two wakes sample +60 and -60 mV, and the second wake has a 10 ns dropout of wake that the synchroniser misses. Both strobes come 2000 ns after en rises, at every corner. The gain taken from the two held samples is within 0.44 % of 8 at every corner, including the ADC switch's charge injection. The bench's ADC switch, a transmission gate of lvt devices, measures at most 588 Ohm from 0.42 to 1.38 V, at ss_cold and 0.9 V.
+The channel bench runs velsense with velsense_seq in ngspice's d_cosim at 50 MHz and settle_cycles = 100. Two wakes sample +60 and -60 mV, and the second wake has a 10 ns dropout of wake that the synchroniser misses. Both strobes come 2000 ns after en rises, at every corner. The gain taken from the two held samples is within 0.44 % of 8 at every corner. The bench's ADC switch, a transmission gate of lvt devices, measures at most 588 Ohm from 0.42 to 1.38 V, at ss_cold and 0.9 V.
 
 velsense_seq
 ------------
