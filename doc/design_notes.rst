@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the channel was designed, with its cause and the fix. Figures are from the schematic and name the run that showed them. Runs named ``signoff sim`` used ``signoff/velsense.toml``.
+Each note records a failure met while the channel was designed, with its cause and the fix. The first drafts of the four xschem schematics were typed out by a one-off script from reference SPICE netlists of the leaf cells, and compared device by device with them; that script is not kept, and the schematics have been edited as schematics since. Figures are from the schematic and name the run that showed them. Runs named ``signoff sim`` used ``signoff/velsense.toml``.
 
 Second pole too low with a long mirror
 --------------------------------------

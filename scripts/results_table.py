@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
 # Results table for the README
-"""Types out the README's results table from a sign-off run's spec/values.csv.
-
-Usage: python3 scripts/results_table.py [build/signoff/velsense/spec/values.csv]
-"""
-
 import csv
 import re
 import sys

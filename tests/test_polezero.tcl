@@ -1,40 +1,11 @@
 # Pole-zero fit tests
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] velsense-polezero-[pid]]
-file delete -force $scratch
-file mkdir $scratch
-set passed 0
-set failed 0
-
-proc report {name ok {detail ""}} {
-    if {$ok} {
-        incr ::passed
-        puts "PASS $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-    flush stdout
-}
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 # Run the fit and collect its roots and DC gain
 proc run_fit {paths} {
-    set out_file [file join $::scratch stdout.txt]
-    set err_file [file join $::scratch stderr.txt]
-    set status 0
-    if {[catch {exec python3 [file join $::root scripts polezero.py] --fit-only {*}$paths \
-            > $out_file 2> $err_file} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "exec: $message"}]
-    }
-    set channel [open $out_file]
-    set stdout_text [read $channel]
-    close $channel
-    set channel [open $err_file]
-    set stderr_text [string trim [read $channel]]
-    close $channel
-
+    lassign [run_command [list python3 [file join $::root scripts polezero.py] --fit-only {*}$paths]] \
+        status stdout_text stderr_text
     set poles {}
     set zeros {}
     set gain ""

@@ -1,93 +1,6 @@
 # Wake measurement tests
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] velsense-settle-[pid]]
-file delete -force $scratch
-file mkdir $scratch
-set passed 0
-set failed 0
-
-# Keep the caller's run folder and input out of the cases
-foreach name {SIGNOFF_DIR SIGNOFF_VIN} {
-    unset -nocomplain env($name)
-}
-
-proc report {name ok {detail ""}} {
-    if {$ok} {
-        incr ::passed
-        puts "PASS $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-    flush stdout
-}
-
-# Run a bench script and split its figures from any other output
-proc run_tool {script arguments} {
-    set out_file [file join $::scratch stdout.txt]
-    set err_file [file join $::scratch stderr.txt]
-    set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root benches $script] {*}$arguments \
-            > $out_file 2> $err_file} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "exec: $message"}]
-    }
-    set channel [open $out_file]
-    set stdout_text [read $channel]
-    close $channel
-    set channel [open $err_file]
-    set stderr_text [string trim [read $channel]]
-    close $channel
-
-    set figures {}
-    set stray {}
-    foreach line [split [string trim $stdout_text] "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        } elseif {[string trim $line] ne ""} {
-            lappend stray $line
-        }
-    }
-    return [dict create status $status figures $figures stray $stray stderr $stderr_text]
-}
-
-# Check figures against expected values and absolute tolerances
-proc expect_figures {name result expected} {
-    if {[dict get $result status] ne "0"} {
-        report $name 0 "exit [dict get $result status]: [dict get $result stderr]"
-        return
-    }
-    if {[llength [dict get $result stray]] > 0} {
-        report $name 0 "unparsed stdout: [dict get $result stray]"
-        return
-    }
-    set problems {}
-    foreach {figure value tolerance} $expected {
-        if {![dict exists $result figures $figure]} {
-            lappend problems "$figure missing"
-            continue
-        }
-        set got [dict get $result figures $figure]
-        if {abs($got - $value) > $tolerance} {
-            lappend problems [format "%s = %.6g, expected %.6g +- %.3g" $figure $got $value $tolerance]
-        }
-    }
-    report $name [expr {[llength $problems] == 0}] [join $problems "; "]
-}
-
-# Check that a run failed and printed no figure
-proc expect_failure {name result} {
-    if {[dict get $result status] eq "0"} {
-        report $name 0 "exited 0 with [dict get $result figures]"
-    } elseif {[dict size [dict get $result figures]] > 0} {
-        report $name 0 "failed but printed [dict get $result figures]"
-    } elseif {![string match "*error*" [dict get $result stderr]]} {
-        report $name 0 "failed without an error message"
-    } else {
-        report $name 1
-    }
-}
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 # Write a synthetic wake in ngspice wrdata layout
 proc write_wake {path args} {
@@ -266,16 +179,7 @@ expect_failure "EN never rises" [run_tool settle.tcl [list --file $file --vin 0.
 
 # Broken inputs
 set good [write_wake [file join $scratch good.txt]]
-set channel [open $good]
-set good_lines [split [string trimright [read $channel]] "\n"]
-close $channel
-
-proc write_lines {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-    return $path
-}
+set good_lines [read_lines $good]
 
 expect_failure "missing file" [run_tool settle.tcl [list --file [file join $scratch absent.txt] --vin 0.06]]
 expect_failure "empty file" [run_tool settle.tcl [list --file [write_lines [file join $scratch empty.txt] {}] --vin 0.06]]
