@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Results table for the README
+
 import csv
 import re
 import sys
