@@ -1,11 +1,11 @@
 * velsense bench parts
 
-* Reference sink: 10 uA into IBIAS through a kit mirror, with the line's 1 pF
-.subckt bench_ibias IBIAS VSS
-iref_in VSS REF 10u
+* Reference sink: iref into IBIAS through a kit mirror, with the line's capacitance
+.subckt bench_ibias IBIAS VSS iref=10u cline=1p
+iref_in VSS REF {iref}
 XREF REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
 XSINK IBIAS REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
-CLINE IBIAS VSS 1p
+CLINE IBIAS VSS {cline}
 .ends bench_ibias
 
 * ADC input: 500 Ohm switch resistance and the 10 pF sampling capacitor
@@ -38,3 +38,12 @@ vhigh A VSS {level}
 vlow B VSS {level - 10m}
 xswitch A B VDD VSS VDD VSS bench_adc_switch
 .ends bench_switch_probe
+
+* Reference buffer: 0.9 V behind 100 Ohm of closed-loop output resistance,
+* with 20 pF of on-chip decoupling. vpin meters the VREF pin's current.
+.subckt bench_vref VREF VSS level=0.9
+vbuffer source VSS {level}
+rout source decoupled 100
+xdecoupling decoupled VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
+vpin decoupled VREF 0
+.ends bench_vref

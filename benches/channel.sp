@@ -8,14 +8,14 @@
 .param vin1=0.06 vin2=-0.06
 
 vdd vdd 0 {vdd}
-vref vref 0 0.9
+xvref vref 0 bench_vref
 xibias ibias 0 bench_ibias
 
 * Shunt current: +60 mV for the first wake, -60 mV for the second
 ishunt 0 hot PWL(0 {vin1/10m} 10u {vin1/10m} 10.1u {vin2/10m})
 xshunt inp inn 0 hot bench_shunt
 
-xdut vdd 0 inp inn vref ibias en out velsense
+xdut vdd 0 inp inn vref ibias en out run velsense
 
 * ADC: track from en until the strobe, hold after its rising edge
 xnor_strobe sample ready 0 0 vdd vdd strobed sky130_fd_sc_hd__nor2_1

@@ -5,7 +5,7 @@
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-vref vref 0 0.9
+xvref vref 0 bench_vref
 xibias ibias 0 bench_ibias
 ven en 0 {vdd}
 

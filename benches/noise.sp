@@ -6,7 +6,7 @@
 .options klu=0
 
 vdd vdd 0 {vdd}
-vref vref 0 0.9
+xvref vref 0 bench_vref
 xibias ibias 0 bench_ibias
 ven en 0 {vdd}
 
@@ -14,7 +14,7 @@ ven en 0 {vdd}
 vshunt hot 0 dc 0 ac 1
 xshunt inp inn 0 hot bench_shunt
 
-xdut vdd 0 inp inn vref ibias en out velsense
+xdut vdd 0 inp inn vref ibias en out run velsense
 xadc out 0 bench_adc
 
 .control

@@ -5,14 +5,14 @@
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-vref vref 0 0.9
+xvref vref 0 bench_vref
 xibias ibias 0 bench_ibias
 ven en 0 {vdd}
 
 ishunt 0 hot 0
 xshunt inp inn 0 hot bench_shunt
 
-xdut vdd 0 inp inn vref ibias en out velsense
+xdut vdd 0 inp inn vref ibias en out run velsense
 xadc out 0 bench_adc
 
 .control

@@ -5,7 +5,7 @@
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-vref vref 0 0.9
+xvref vref 0 bench_vref
 ven en 0 {vdd}
 
 * Break the loop at OUT as in the loop bench

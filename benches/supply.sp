@@ -6,7 +6,7 @@
 .param vdd=1.8 vin=0.06
 
 vdd vdd 0 {vdd}
-vref vref 0 0.9
+xvref vref 0 bench_vref
 xibias ibias 0 bench_ibias
 
 ishunt 0 hot {vin/10m}
@@ -16,7 +16,7 @@ xshunt inp inn 0 hot bench_shunt
 ven en_in 0 PWL(0 0 1u 0 1.0002u {vdd})
 xen en_in en vdd 0 bench_en_driver
 
-xdut vdd 0 inp inn vref ibias en out velsense
+xdut vdd 0 inp inn vref ibias en out run velsense
 xadc out 0 bench_adc
 
 .control

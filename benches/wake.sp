@@ -8,7 +8,7 @@
 
 * Supplies and reference
 vdd vdd 0 {vdd}
-vref vref 0 0.9
+xvref vref 0 bench_vref
 xibias ibias 0 bench_ibias
 
 * Shunt current for vin across 10 mOhm
@@ -19,7 +19,7 @@ xshunt inp inn 0 hot bench_shunt
 ven en_in 0 PWL(0 0 {t_en} 0 {t_en + 0.2n} {vdd})
 xen en_in en vdd 0 bench_en_driver
 
-xdut vdd 0 inp inn vref ibias en out velsense
+xdut vdd 0 inp inn vref ibias en out run velsense
 xadc out 0 bench_adc
 
 .control
