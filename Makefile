@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_VVP := build/seq/velsense_seq.vvp
 CONFIGS := signoff/velsense.toml
 
-.PHONY: all netlists seq channel test signoff corners plots polezero clean
+.PHONY: all netlists seq channel test signoff corners crossings plots polezero clean
 
 all: netlists seq
 
@@ -43,6 +43,13 @@ clean:
 corners: all
 	signoff sim signoff/velsense.toml supply powerdown --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 	signoff sim signoff/velsense.toml offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 40
+
+# Run each block's shortest benches at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high,sf_cold,sf_hot,fs_cold,fs_hot,tt_iref_8u,tt_iref_12u
+crossings: all
+	for bench in ol gain loop wake channel; do \
+	  signoff sim signoff/crossings/velsense_crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
+	done
 
 # Draw the datasheet's plots and schematic pictures (needs matplotlib, xvfb)
 plots: all

@@ -1,5 +1,8 @@
 * velsense bench parts
 
+* Reference current and IBIAS line, set per corner or per run
+.param iref=10u cline=1p
+
 * Reference sink: iref into IBIAS through a kit mirror, with the line's capacitance
 .subckt bench_ibias IBIAS VSS iref=10u cline=1p
 iref_in VSS REF {iref}

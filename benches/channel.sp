@@ -9,7 +9,7 @@
 
 vdd vdd 0 {vdd}
 xvref vref 0 bench_vref
-xibias ibias 0 bench_ibias
+xibias ibias 0 bench_ibias iref={iref} cline={cline}
 
 * Shunt current: +60 mV for the first wake, -60 mV for the second
 ishunt 0 hot PWL(0 {vin1/10m} 10u {vin1/10m} 10.1u {vin2/10m})
@@ -17,19 +17,27 @@ xshunt inp inn 0 hot bench_shunt
 
 xdut vdd 0 inp inn vref ibias en out run velsense
 
-* ADC: track from en until the strobe, hold after its rising edge
+* ADC: track from en until the strobe, bottom plate first
+* The bottom-plate switch opens at the strobe's rising edge and the input
+* switch about 1 ns later, so the charge that the input switch injects does
+* not depend on the signal.
 xnor_strobe sample ready 0 0 vdd vdd strobed sky130_fd_sc_hd__nor2_1
 xand_track en strobed 0 0 vdd vdd track sky130_fd_sc_hd__and2_1
-xinv_track track 0 0 vdd vdd track_b sky130_fd_sc_hd__inv_1
-xadc_switch out adc_in track track_b vdd 0 bench_adc_switch
-xadc_resistor adc_in hold 0 sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1
-xadc_cap hold 0 sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1
+xdelay_track track 0 0 vdd vdd track_delayed sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_track_more track_delayed 0 0 vdd vdd track_late sky130_fd_sc_hd__dlygate4sd3_1
+xinv_track track_late 0 0 vdd vdd track_late_b sky130_fd_sc_hd__inv_1
+xadc_switch out adc_in track_late track_late_b vdd 0 bench_adc_switch
+xadc_resistor adc_in top 0 sky130_fd_pr__res_high_po_2p85 L=0.5 mult=1
+xadc_cap top bottom sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1
+xor_bottom track reset 0 0 vdd vdd bottom_or sky130_fd_sc_hd__or2_1
+xbuffer_bottom bottom_or 0 0 vdd vdd bottom_on sky130_fd_sc_hd__buf_4
+xbottom bottom bottom_on 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1
 
 * Reset the ADC capacitor to VSS before each wake
 vreset reset_in 0 PWL(0 0 0.5u 0 0.5002u {vdd} 0.9u {vdd} 0.9002u 0
 + 19.5u 0 19.5002u {vdd} 19.9u {vdd} 19.9002u 0)
 xreset_buffer reset_in 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
-xreset hold reset 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
+xreset top reset 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 
 * Probe the sampling switch at the ends and middle of the output span
 xprobe_low vdd 0 bench_switch_probe level=0.42
@@ -37,7 +45,7 @@ xprobe_mid vdd 0 bench_switch_probe level=0.9
 xprobe_high vdd 0 bench_switch_probe level=1.38
 
 .control
-save v(en) v(sample) v(hold) v(hot) v(out) v(vref)
+save v(en) v(sample) v(top) v(bottom) v(hot) v(out) v(vref)
 + i(v.xprobe_low.vhigh) i(v.xprobe_mid.vhigh) i(v.xprobe_high.vhigh)
 tran 1n 24.5u 0 5n
 
@@ -52,16 +60,30 @@ let wait2_ns = 1e9*(t_sample2 - t_en2)
 echo "wait1_ns = $&wait1_ns"
 echo "wait2_ns = $&wait2_ns"
 
-* Read the held samples and the inputs
-meas tran held1 find v(hold) at=4u
-meas tran held2 find v(hold) at=23u
+* Take OUT at each hold edge
+meas tran out_hold1 find v(out) when v(sample)=$&half rise=1
+meas tran out_hold2 find v(out) when v(sample)=$&half rise=2
+
+* Read the held samples across the capacitor, and the inputs
+let held = v(top) - v(bottom)
+meas tran held1 find held at=4u
+meas tran held2 find held at=23u
 meas tran input1 find v(hot) at=4u
 meas tran input2 find v(hot) at=23u
 meas tran ref1 find v(vref) at=4u
+meas tran ref2 find v(vref) at=23u
+let hold_step1 = 1000*abs(held1 - out_hold1)
+let hold_step2 = 1000*abs(held2 - out_hold2)
+let hold_step = max(hold_step1, hold_step2)
+echo "hold_step1_mv = $&hold_step1"
+echo "hold_step2_mv = $&hold_step2"
+echo "hold_step_mv = $&hold_step"
+
+* Judge each sample against VREF + 8 vin, so an offset cannot cancel
 let gain = (held1 - held2)/(input1 - input2)
-let error = 100*abs(gain/8 - 1)
 let sample1_error = 100*abs((held1 - ref1)/(8*input1) - 1)
-let sample2_error = 100*abs((held2 - ref1)/(8*input2) - 1)
+let sample2_error = 100*abs((held2 - ref2)/(8*input2) - 1)
+let error = max(sample1_error, sample2_error)
 echo "sample_gain = $&gain"
 echo "sample1_error_pct = $&sample1_error"
 echo "sample2_error_pct = $&sample2_error"
