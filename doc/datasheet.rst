@@ -62,6 +62,11 @@ Wake-up has two phases, timed by the bias block from the reference current.
      - high
      - RUNA rises when a capacitor charged by a quarter of the reference crosses an inverter's threshold. S0 and the O1 link open, and the loop settles.
 
+Power-up order
+--------------
+
+Bring up VDD before VREF, or together with it. The PMOS half of S0 has its n-well on VDD and its source on VREF, so a VREF above VDD forward-biases that junction and feeds VDD from the reference buffer. The design review (case C11) saw 162 uA flow this way at VDD = 0.2 V with VREF present, at ff_hot on the schematic. VREF must not exceed VDD by more than a diode drop, and you should keep the difference under 0.3 V. Hold EN low until VDD is within its range.
+
 Electrical characteristics
 --------------------------
 
