@@ -70,14 +70,6 @@ N 3040 820 3020 820 {lab=RUNB}
 N 3080 790 3080 770 {lab=O1}
 N 3080 850 3080 870 {lab=MIR}
 N 3080 820 3160 820 {lab=VSS}
-N 280 1170 280 1150 {lab=PBIAS}
-N 280 1230 280 1250 {lab=VSS}
-N 580 1170 580 1150 {lab=CD}
-N 580 1230 580 1250 {lab=VSS}
-N 880 1170 880 1150 {lab=O1}
-N 880 1230 880 1250 {lab=VSS}
-N 1180 1170 1180 1150 {lab=MIR}
-N 1180 1230 1180 1250 {lab=VSS}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=EN}
@@ -388,24 +380,3 @@ C {devices/lab_pin.sym} 3020 820 0 0 {name=l63 sig_type=std_logic lab=RUNB}
 C {devices/lab_pin.sym} 3080 770 0 1 {name=l64 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 3080 870 0 1 {name=l65 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 3160 820 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 220 1000 0 0 0.5 0.5 {}
-C {devices/capa.sym} 280 1200 0 0 {name=CWPBIAS
-m=1
-value=30f}
-C {devices/lab_pin.sym} 280 1150 0 1 {name=l67 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 280 1250 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 580 1200 0 0 {name=CWCD
-m=1
-value=5f}
-C {devices/lab_pin.sym} 580 1150 0 1 {name=l69 sig_type=std_logic lab=CD}
-C {devices/lab_pin.sym} 580 1250 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 880 1200 0 0 {name=CWO1
-m=1
-value=5f}
-C {devices/lab_pin.sym} 880 1150 0 1 {name=l71 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 880 1250 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1180 1200 0 0 {name=CWMIR
-m=1
-value=5f}
-C {devices/lab_pin.sym} 1180 1150 0 1 {name=l73 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 1180 1250 0 1 {name=l74 sig_type=std_logic lab=VSS}

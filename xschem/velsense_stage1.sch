@@ -24,16 +24,6 @@ N 1641 60 1621 60 {lab=MIR}
 N 1681 30 1681 10 {lab=O1}
 N 1681 90 1681 110 {lab=VSS}
 N 1681 60 1761 60 {lab=VSS}
-N 280 410 280 390 {lab=TAIL}
-N 280 470 280 490 {lab=VSS}
-N 580 410 580 390 {lab=O1}
-N 580 470 580 490 {lab=VSS}
-N 880 410 880 390 {lab=MIR}
-N 880 470 880 490 {lab=VSS}
-N 1180 410 1180 390 {lab=VP}
-N 1180 470 1180 490 {lab=VSS}
-N 1480 410 1480 390 {lab=VN}
-N 1480 470 1480 490 {lab=VSS}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=PBIAS}
@@ -134,29 +124,3 @@ C {devices/lab_pin.sym} 1621 60 0 0 {name=l17 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 1681 10 0 1 {name=l18 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 1681 110 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1761 60 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 220 240 0 0 0.5 0.5 {}
-C {devices/capa.sym} 280 440 0 0 {name=CWTAIL
-m=1
-value=10f}
-C {devices/lab_pin.sym} 280 390 0 1 {name=l21 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 280 490 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 580 440 0 0 {name=CWO1
-m=1
-value=15f}
-C {devices/lab_pin.sym} 580 390 0 1 {name=l23 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 580 490 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 880 440 0 0 {name=CWMIR
-m=1
-value=15f}
-C {devices/lab_pin.sym} 880 390 0 1 {name=l25 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} 880 490 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1180 440 0 0 {name=CWVP
-m=1
-value=10f}
-C {devices/lab_pin.sym} 1180 390 0 1 {name=l27 sig_type=std_logic lab=VP}
-C {devices/lab_pin.sym} 1180 490 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1480 440 0 0 {name=CWVN
-m=1
-value=10f}
-C {devices/lab_pin.sym} 1480 390 0 1 {name=l29 sig_type=std_logic lab=VN}
-C {devices/lab_pin.sym} 1480 490 0 1 {name=l30 sig_type=std_logic lab=VSS}

@@ -17,12 +17,6 @@ N 280 470 280 490 {lab=O1}
 N 260 440 240 440 {lab=VSS}
 N 699 410 699 390 {lab=CZ}
 N 699 470 699 490 {lab=OUT}
-N 280 790 280 770 {lab=O1}
-N 280 850 280 870 {lab=VSS}
-N 580 790 580 770 {lab=CZ}
-N 580 850 580 870 {lab=VSS}
-N 880 790 880 770 {lab=OUT}
-N 880 850 880 870 {lab=VSS}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=PBIAS}
@@ -88,19 +82,3 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 699 390 0 1 {name=l12 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 699 490 0 1 {name=l13 sig_type=std_logic lab=OUT}
-T {estimated wire loads} 220 620 0 0 0.5 0.5 {}
-C {devices/capa.sym} 280 820 0 0 {name=CWO1
-m=1
-value=10f}
-C {devices/lab_pin.sym} 280 770 0 1 {name=l14 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 280 870 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 580 820 0 0 {name=CWCZ
-m=1
-value=5f}
-C {devices/lab_pin.sym} 580 770 0 1 {name=l16 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 580 870 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 880 820 0 0 {name=CWOUT
-m=1
-value=30f}
-C {devices/lab_pin.sym} 880 770 0 1 {name=l18 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 880 870 0 1 {name=l19 sig_type=std_logic lab=VSS}
