@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_VVP := build/seq/velsense_seq.vvp
 CONFIGS := signoff/velsense.toml
 
-.PHONY: all netlists seq channel test signoff corners plots polezero clean
+.PHONY: all netlists seq channel test signoff corners plots polezero layout clean
 
 all: netlists seq
 
@@ -54,3 +54,15 @@ plots: all
 # Fit the loaded open-loop response with and without Rz at tt
 polezero: netlists
 	python3 scripts/polezero.py --work build/polezero --corner tt
+
+# Draw the core in Magic: build/layout/velsense_core.mag and .gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/velsense_core.gds
+
+build/layout/velsense_core.gds: layout/velsense_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/velsense_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep '^velsense_core:' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
