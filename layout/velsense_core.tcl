@@ -38,7 +38,7 @@ set bias_pmos {IB2 IA2 PU MD D1P D2P D3P}
 
 # Ports, and the nets that run in the channel right of the amplifier
 set ports {VDD VSS IBIAS EN VP VN OUT ENA ENB RUNA RUNB}
-set right_nets {O1 OUT}
+set right_nets {OUT O1}
 set wide_nets {VDD VSS}
 
 # Rules and pitches (um)
@@ -85,8 +85,11 @@ proc contact {kind x y} {
     $draw
 }
 
-# Read the rectangles of a generated cell, by layer, in um
+# Read the rectangles of a generated cell, by layer, in um. Each cell is
+# written once: writing it again after it has been placed upsets Magic's timestamps.
 proc read_cell {cell} {
+    global cell_rects
+    if {[info exists cell_rects($cell)]} {return $cell_rects($cell)}
     writeall force $cell
     set file [open $cell.mag]
     set layer ""
@@ -100,6 +103,7 @@ proc read_cell {cell} {
         }
     }
     close $file
+    set cell_rects($cell) $rects
     return $rects
 }
 
@@ -574,6 +578,17 @@ set pmos_stripe_nets [pin_nets $pmos_pins stripe]
 set nmos_gate_nets [pin_nets $nmos_pins gate]
 set pmos_gate_nets [pin_nets $pmos_pins gate]
 if {[lsearch $nmos_stripe_nets VSS] < 0} {lappend nmos_stripe_nets VSS}
+
+# Put the nets that run right on the top NMOS tracks, so Rz can stand below them
+set crossing {}
+foreach net $right_nets {
+    if {$net in $nmos_stripe_nets} {lappend crossing $net}
+}
+set others {}
+foreach net $nmos_stripe_nets {
+    if {$net ni $right_nets} {lappend others $net}
+}
+set nmos_stripe_nets [concat $crossing $others]
 if {[lsearch $pmos_stripe_nets VDD] < 0} {lappend pmos_stripe_nets VDD}
 
 # Stack the bias rows from the bottom: stripe tracks, ring, devices, gate tracks
@@ -645,41 +660,40 @@ foreach {ring net side} [list $nmos_ring VSS low $pmos_ring VDD high] {
     }
 }
 
-# Place the amplifier rows above the bias block, centred on one axis
-set axis [expr {$block_x + 1.0 + $amp_width / 2}]
-set y [expr {$bias_top + $row_gap}]
-set mirror [place xmirror sky130_fd_pr__nfet_01v8_lvt \
-    [expr {$axis - [lindex $mirror_size 0] / 2}] $y $mirror_params]
-wire_row $mirror [list $mirror_pattern] VSS VSS
-set y [expr {$y + [lindex $mirror_size 1] + $row_gap}]
-set mirror_top $y
-set pair [place xpair sky130_fd_pr__pfet_01v8 \
-    [expr {$axis - [lindex $pair_size 0] / 2}] $y $pair_params]
-wire_row $pair $pair_patterns TAIL VDD
-set y [expr {$y + [lindex $pair_size 1] + $row_gap}]
-set supply [place xsupply sky130_fd_pr__pfet_01v8 \
-    [expr {$axis - [lindex $supply_size 0] / 2}] $y $supply_params]
-wire_row $supply [list $supply_pattern] VDD VDD
-set amp_top [expr {$y + [lindex $supply_size 1]}]
-
-# Lay out the right channel
-set x [expr {$axis + $amp_width / 2 + 1.0}]
-foreach net $right_nets {
-    set column($net) [list [expr {$x + 0.2}] 0.4]
-    set x [expr {$x + $column_pitch}]
-}
-
-# Place Cc against the OUT column, its top plate facing Rz
-set out_edge [expr {[lindex $column(OUT) 0] + 0.2}]
+# Size the passives
 set cc_params [list w [dict get $device(CC) w] l [dict get $device(CC) l]]
-set cc [place xcc sky130_fd_pr__cap_mim_m3_1 [expr {$out_edge - 0.1}] [expr {$bias_top + $row_gap}] $cc_params 1]
-lassign [bounds $cc] cx1 cy1 cx2 cy2
-
-# Place Rz upright beside Cc, CZ end low and O1 end high
+set cd_params [list w [dict get $device(CD) w] l [dict get $device(CD) l]]
 set rz_params [list w [dict get $device(RZ) w] l [dict get $device(RZ) l] guard 0]
 set rz_generator [resistor_generator [dict get $device(RZ) w]]
 if {[string match *0p69 $rz_generator]} {lappend rz_params wmax 0}
-set rz [place xrz $rz_generator [expr {$cx2 + 2.0}] [expr {$cy1 + 1.0}] $rz_params]
+set cc_size [probe_size sky130_fd_pr__cap_mim_m3_1 $cc_params]
+set cd_size [probe_size sky130_fd_pr__cap_mim_m3_1 $cd_params]
+set rz_size [probe_size $rz_generator $rz_params]
+
+# Lay out the right channel, far enough out for CD, Rz and Cc to fit
+# side by side under the amplifier rows, right of the bias block
+set axis [expr {$block_x + 1.0 + $amp_width / 2}]
+set bias_right [expr {max([lindex $nmos_ring 2], [lindex $pmos_ring 2]) + 0.5}]
+set x [expr {max($axis + $amp_width / 2 + 1.2, $bias_right + 2.0 + [lindex $cd_size 0] + 2.0 \
+    + [lindex $rz_size 0] + 2.0 + [lindex $cc_size 0] + 0.1)}]
+foreach net $right_nets {
+    set column($net) [list $x 0.4]
+    set x [expr {$x + $column_pitch}]
+}
+
+# Place Cc against the OUT column, its bottom plate joined to the column
+set cc_right [expr {[lindex $column(OUT) 0] - 0.1}]
+set cc [place xcc sky130_fd_pr__cap_mim_m3_1 [expr {$cc_right - [lindex $cc_size 0]}] 0.5 $cc_params]
+lassign [bounds $cc] cx1 cy1 cx2 cy2
+track OUT none [expr {($cy1 + $cy2) / 2}] $cx2 $cx2
+
+# Place Rz upright left of Cc, with the CZ end low beside Cc's top plate and
+# the O1 end above Cc. Its low end must clear the bias tracks that run right.
+set crossing_low [expr {$nmos_track_top - $track_pitch * ([llength $crossing] - 1) - 0.5}]
+set rz_y 0.5
+if {$rz_y + 2.6 > $crossing_low} {set rz_y [expr {$nmos_track_top + 1.0}]}
+set rz [place xrz $rz_generator [expr {$cx1 - 2.0 - [lindex $rz_size 0]}] $rz_y $rz_params]
+lassign [bounds $rz] rx1 ry1 rx2 ry2
 set ends [lsort -real -index 1 [dict get $rz xpolycontact]]
 set rz_low [lindex $ends 0]
 set rz_high [lindex $ends end]
@@ -694,14 +708,14 @@ foreach end [list $rz_low $rz_high] {
     paint_rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 lassign [centre $rz_low] x y
-paint_rect m4 [expr {$cx2 - 3.0}] [expr {$y - 0.5}] [expr {$x + 0.3}] [expr {$y + 0.5}]
+paint_rect m4 [expr {$x - 0.3}] [expr {$y - 0.5}] [expr {$cx1 + 3.0}] [expr {$y + 0.5}]
 lassign [centre $rz_high] x y
-track O1 m4 $y [lindex $column(O1) 0] [expr {$x + 0.3}] 0.8
+track O1 m4 $y [expr {$x - 0.3}] [lindex $column(O1) 0] 0.8
 
-# Place CD beside the bias block, bottom plate strip to the left
-set cd_params [list w [dict get $device(CD) w] l [dict get $device(CD) l]]
-set cd [place xcd sky130_fd_pr__cap_mim_m3_1 [expr {max($nx2, $px2) + $ring_margin + 3.0}] 0.5 $cd_params 1]
+# Place CD left of Rz, bottom plate strip to the left
+set cd [place xcd sky130_fd_pr__cap_mim_m3_1 [expr {$rx1 - 2.0 - [lindex $cd_size 0]}] 0.5 $cd_params 1]
 lassign [bounds $cd] dx1 dy1 dx2 dy2
+if {$dx1 < $bias_right + 1.0} {error "CD overlaps the bias block"}
 set strip [lindex [lsort -real -index 0 [dict get $cd via3]] 0]
 lassign [centre $strip] x y
 track VSS m4 $y [lindex $column(VSS) 0] $x 0.8
@@ -709,10 +723,28 @@ set x [expr {($dx1 + $dx2) / 2 + 2.0}]
 paint_rect m4 [expr {$x - 0.4}] [expr {$dy2 - 4.0}] [expr {$x + 0.4}] [expr {$dy2 + 1.2}]
 track CD m4 [expr {$dy2 + 0.8}] [lindex $column(CD) 0] [expr {$x + 0.4}] 0.8
 
+# Place the amplifier rows above all that, centred on one axis
+set y [expr {max($bias_top, $ry2, $cy2, $dy2 + 1.5) + $row_gap}]
+set mirror [place xmirror sky130_fd_pr__nfet_01v8_lvt \
+    [expr {$axis - [lindex $mirror_size 0] / 2}] $y $mirror_params]
+wire_row $mirror [list $mirror_pattern] VSS VSS
+set y [expr {$y + [lindex $mirror_size 1] + $row_gap}]
+set pair [place xpair sky130_fd_pr__pfet_01v8 \
+    [expr {$axis - [lindex $pair_size 0] / 2}] $y $pair_params]
+wire_row $pair $pair_patterns TAIL VDD
+set y [expr {$y + [lindex $pair_size 1] + $row_gap}]
+set supply [place xsupply sky130_fd_pr__pfet_01v8 \
+    [expr {$axis - [lindex $supply_size 0] / 2}] $y $supply_params]
+wire_row $supply [list $supply_pattern] VDD VDD
+
 # Draw every track out to its net's column, then the columns
 set spans [dict create]
 foreach t $tracks {
     lassign $t net layer y x1 x2 width
+    if {$layer eq "none"} {
+        dict lappend spans $net $y
+        continue
+    }
     if {![info exists column($net)]} {
         paint_rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
         continue
