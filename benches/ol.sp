@@ -1,4 +1,4 @@
-* velsense ol: open-loop gain at 0.9 V output, loaded by the network and the ADC
+* velsense ol: open-loop gain and headroom at 0.9 V output and at both ends of the range
 .include ../spice/velsense.spice
 .include bench_parts.inc
 
@@ -21,18 +21,43 @@ save all
 op
 echo "out_v = $&v(out)"
 
-* Measure headroom of pair, tail and stage-2 source
+* Measure headroom of pair, tail, stage-2 source and stage-2 sink
 let pair_margin = v(xdut.xcore.xstage1.tail) - v(xdut.xcore.o1) - @m.xdut.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[vdsat]
 let tail_margin = v(vdd) - v(xdut.xcore.xstage1.tail) - @m.xdut.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[vdsat]
 let source_margin = v(vdd) - v(out) - @m.xdut.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[vdsat]
+let sink_margin = v(out) - @m.xdut.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 echo "pair_margin_v = $&pair_margin"
 echo "tail_margin_v = $&tail_margin"
 echo "source_margin_v = $&source_margin"
+echo "sink_margin_v = $&sink_margin"
 
 * Take the open-loop gain from the closed loop at 10 Hz
 ac lin 1 10 10
 let a = v(out)/(v(xdut.vp) - v(xdut.vn))
 let gain_db = db(a)
 echo "dc_gain_db = $&gain_db"
+
+* Repeat at +60 and -60 mV (shunt current in A over 10 mOhm)
+* Each end makes its own plots, so no value is carried over from the last one.
+foreach current 6 -6
+  set end = neg
+  if $current > 0
+    set end = pos
+  end
+  alter ishunt dc = $current
+  op
+  echo "out_{$end}_v = $&v(out)"
+  let pair_margin_end = v(xdut.xcore.xstage1.tail) - v(xdut.xcore.o1) - @m.xdut.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[vdsat]
+  let tail_margin_end = v(vdd) - v(xdut.xcore.xstage1.tail) - @m.xdut.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[vdsat]
+  let source_margin_end = v(vdd) - v(out) - @m.xdut.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[vdsat]
+  let sink_margin_end = v(out) - @m.xdut.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  echo "pair_margin_{$end}_v = $&pair_margin_end"
+  echo "tail_margin_{$end}_v = $&tail_margin_end"
+  echo "source_margin_{$end}_v = $&source_margin_end"
+  echo "sink_margin_{$end}_v = $&sink_margin_end"
+  ac lin 1 10 10
+  let gain_end_db = db(v(out)/(v(xdut.vp) - v(xdut.vn)))
+  echo "dc_gain_{$end}_db = $&gain_end_db"
+end
 .endc
 .end

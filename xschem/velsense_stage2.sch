@@ -17,12 +17,6 @@ N 280 470 280 490 {lab=O1}
 N 260 440 240 440 {lab=VSS}
 N 699 410 699 390 {lab=CZ}
 N 699 470 699 490 {lab=OUT}
-N 280 790 280 770 {lab=O1}
-N 280 850 280 870 {lab=VSS}
-N 580 790 580 770 {lab=CZ}
-N 580 850 580 870 {lab=VSS}
-N 880 790 880 770 {lab=OUT}
-N 880 850 880 870 {lab=VSS}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=PBIAS}
@@ -32,7 +26,7 @@ T {output stage} 220 -140 0 0 0.5 0.5 {}
 T {8 x M4 at the mirror L, 160 uA at
 the mirror VGS} 220 -70 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 60 0 0 {name=M6
-L=3
+L=5
 W=64
 nf=16
 mult=1
@@ -71,7 +65,7 @@ T {nulling resistor, zero on the
 loaded second pole} 220 310 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 280 440 0 0 {name=RZ
 W=1
-L=40
+L=30.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -82,25 +76,9 @@ T {sized for a pole Q near 0.65 in
 the gain-8 loop} 639 310 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 699 440 0 0 {name=CC
 model=cap_mim_m3_1
-W=25
-L=25
+W=33
+L=33
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 699 390 0 1 {name=l12 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 699 490 0 1 {name=l13 sig_type=std_logic lab=OUT}
-T {estimated wire loads} 220 620 0 0 0.5 0.5 {}
-C {devices/capa.sym} 280 820 0 0 {name=CWO1
-m=1
-value=10f}
-C {devices/lab_pin.sym} 280 770 0 1 {name=l14 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 280 870 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 580 820 0 0 {name=CWCZ
-m=1
-value=5f}
-C {devices/lab_pin.sym} 580 770 0 1 {name=l16 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 580 870 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 880 820 0 0 {name=CWOUT
-m=1
-value=30f}
-C {devices/lab_pin.sym} 880 770 0 1 {name=l18 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 880 870 0 1 {name=l19 sig_type=std_logic lab=VSS}
