@@ -1,7 +1,7 @@
 # velsense build
 
 SHELL := /bin/bash
-LEAVES := velsense_bias velsense_stage1 velsense_stage2 velsense_network
+LEAVES := velsense_bias velsense_stage1 velsense_stage2 velsense_network velsense_runbuf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_VVP := build/seq/velsense_seq.vvp

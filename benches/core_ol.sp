@@ -5,7 +5,7 @@
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-xibias ibias 0 bench_ibias
+xibias ibias 0 bench_ibias iref={iref} cline={cline}
 ven en 0 {vdd}
 
 * Inputs near the real common mode, AC drive on VP

@@ -6,7 +6,7 @@
 
 vdd vdd 0 {vdd}
 xvref vref 0 bench_vref
-xibias ibias 0 bench_ibias
+xibias ibias 0 bench_ibias iref={iref} cline={cline}
 ven en 0 {vdd}
 
 * Shunt voltage swept by its current

@@ -9,7 +9,7 @@ xvref vref 0 bench_vref
 ven en 0 {vdd}
 
 * Break the loop at OUT as in the loop bench
-xibias ibias 0 bench_ibias
+xibias ibias 0 bench_ibias iref={iref} cline={cline}
 ishunt 0 hot dc 0 ac 0
 xshunt inp inn 0 hot bench_shunt
 xcore vdd 0 ibias en vp vn outa ena enb runa runb velsense_core

@@ -7,7 +7,7 @@
 
 vdd vdd 0 {vdd}
 xvref vref 0 bench_vref
-xibias ibias 0 bench_ibias
+xibias ibias 0 bench_ibias iref={iref} cline={cline}
 
 ishunt 0 hot {vin/10m}
 xshunt inp inn 0 hot bench_shunt

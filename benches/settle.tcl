@@ -95,13 +95,14 @@ if {$band <= 0 || $final_delay <= 0} {
 }
 
 # Load the waveforms
-set data [read_wrdata $path {time out vref en pbias idd}]
+set data [read_wrdata $path {time out vref en pbias idd run}]
 set time [dict get $data time]
 set out [dict get $data out]
 set vref [dict get $data vref]
 set en [dict get $data en]
 set pbias [dict get $data pbias]
 set idd [dict get $data idd]
+set run [dict get $data run]
 set rows [llength $time]
 puts stderr "settle.tcl: read $rows rows from $path"
 
@@ -197,8 +198,28 @@ foreach value $window_idd {
     set peak_idd [expr {max($peak_idd, abs($value))}]
 }
 
+# Time RUN's first rise after EN, and how far PBIAS still was from its final value then
+set t_run ""
+for {set k 1} {$k < $rows} {incr k} {
+    set t1 [lindex $time $k]
+    if {$t1 <= $t_en} continue
+    set r0 [lindex $run $k-1]
+    set r1 [lindex $run $k]
+    if {$r0 < $threshold && $r1 >= $threshold} {
+        set t0 [lindex $time $k-1]
+        set t_run [expr {$t0 + ($t1 - $t0) * ($threshold - $r0) / ($r1 - $r0)}]
+        break
+    }
+}
+if {$t_run eq "" || $t_run > $t_final} {
+    fail "RUN never rises after EN, though the reference is present"
+}
+set pbias_at_run [expr {abs([interpolate $time $pbias $t_run] - $pbias_final)}]
+
 puts [format "t_en_ns = %.4f" [expr {1e9 * $t_en}]]
 puts [format "settle_ns = %.4f" [expr {1e9 * $settle}]]
 puts [format "excursion_mv = %.4f" [expr {1e3 * $excursion}]]
 puts [format "warmup_ns = %.4f" [expr {1e9 * $warmup}]]
 puts [format "peak_idd_ua = %.4f" [expr {1e6 * $peak_idd}]]
+puts [format "run_ns = %.4f" [expr {1e9 * ($t_run - $t_en)}]]
+puts [format "pbias_at_run_mv = %.4f" [expr {1e3 * $pbias_at_run}]]

@@ -9,7 +9,7 @@
 * Supplies and reference
 vdd vdd 0 {vdd}
 xvref vref 0 bench_vref
-xibias ibias 0 bench_ibias
+xibias ibias 0 bench_ibias iref={iref} cline={cline}
 
 * Shunt current for vin across 10 mOhm
 ishunt 0 hot {vin/10m}
@@ -23,16 +23,17 @@ xdut vdd 0 inp inn vref ibias en out run velsense
 xadc out 0 bench_adc
 
 .control
-save v(out) v(vref) v(en) v(xdut.xcore.pbias) i(vdd)
+save v(out) v(vref) v(en) v(run) v(xdut.xcore.pbias) v(xdut.xcore.xbias.cd) i(vdd)
 tran 1n 33u 0 10n
 let out = v(out)
 let vref = v(vref)
 let en = v(en)
 let pbias = v(xdut.xcore.pbias)
 let idd = i(vdd)
+let run = v(run)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake.txt out vref en pbias idd
+wrdata wake.txt out vref en pbias idd run
 .endc
 .end

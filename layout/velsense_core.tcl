@@ -4,14 +4,14 @@
 # nets. Resistors and capacitors give W and L of the body or plate, and their
 # two terminals (a capacitor's top plate first).
 set devices {
-    M1   pfet_01v8       140   1     8   MIR   VN    TAIL
-    M2   pfet_01v8       140   1     8   O1    VP    TAIL
+    M1   pfet_01v8       200   1     8   MIR   VN    TAIL
+    M2   pfet_01v8       200   1     8   O1    VP    TAIL
     M5   pfet_01v8        60   1     8   TAIL  PBIAS VDD
     M7   pfet_01v8       240   1    32   OUT   PBIAS VDD
     DI   pfet_01v8        15   1     2   PBIAS PBIAS VDD
-    M3   nfet_01v8_lvt     8   3     2   MIR   MIR   VSS
-    M4   nfet_01v8_lvt     8   3     2   O1    MIR   VSS
-    M6   nfet_01v8_lvt    64   3    16   OUT   O1    VSS
+    M3   nfet_01v8_lvt     8   5     2   MIR   MIR   VSS
+    M4   nfet_01v8_lvt     8   5     2   O1    MIR   VSS
+    M6   nfet_01v8_lvt    64   5    16   OUT   O1    VSS
     IB1  nfet_01v8         1   0.15  1   ENB   EN    VSS
     IA1  nfet_01v8         2   0.15  1   ENA   ENB   VSS
     MR   nfet_01v8         1   0.15  1   CD    ENB   VSS
@@ -20,20 +20,26 @@ set devices {
     D3N  nfet_01v8         1   0.15  1   RUNB  RUNA  VSS
     SW   nfet_01v8         4   0.15  1   PBIAS ENA   IBIAS
     LK   nfet_01v8_lvt     5   0.15  1   O1    RUNB  MIR
+    PDM  nfet_01v8      0.42   0.15  1   MIR   ENB   VSS
+    PDO  nfet_01v8      0.42   0.15  1   O1    ENB   VSS
+    NL1  nfet_01v8      0.42   8     1   CD    VDD   NL1
+    NL2  nfet_01v8      0.42   8     1   NL1   VDD   NL2
+    NL3  nfet_01v8      0.42   8     1   NL2   VDD   NL3
+    NL4  nfet_01v8      0.42   8     1   NL3   VDD   VSS
     IB2  pfet_01v8         2   0.15  1   ENB   EN    VDD
     IA2  pfet_01v8         4   0.5   1   ENA   ENB   VDD
     PU   pfet_01v8         1   0.15  1   PBIAS ENA   VDD
-    MD   pfet_01v8      3.75   1     1   CD    PBIAS VDD
+    MD   pfet_01v8       7.5   1     1   CD    PBIAS VDD
     D1P  pfet_01v8      0.42   0.5   1   D1    CD    VDD
     D2P  pfet_01v8         2   0.5   1   RUNA  D1    VDD
     D3P  pfet_01v8         2   0.15  1   RUNB  RUNA  VDD
-    RZ   res_high_po       1   40    -   O1    CZ    -
-    CC   cap_mim_m3_1     25   25    -   CZ    OUT   -
-    CD   cap_mim_m3_1     15   15    -   CD    VSS   -
+    RZ   res_high_po       1   30.5  -   O1    CZ    -
+    CC   cap_mim_m3_1     33   33    -   CZ    OUT   -
+    CD   cap_mim_m3_1     18   18    -   CD    VSS   -
 }
 
 # Bias block rows, left to right
-set bias_nmos {IB1 IA1 MR D1N D2N D3N SW LK}
+set bias_nmos {IB1 IA1 MR D1N D2N D3N SW LK PDM PDO NL1 NL2 NL3 NL4}
 set bias_pmos {IB2 IA2 PU MD D1P D2P D3P}
 
 # Ports, and the nets that run in the channel right of the amplifier
@@ -661,7 +667,8 @@ foreach {ring net side} [list $nmos_ring VSS low $pmos_ring VDD high] {
 }
 
 # Size the passives
-set cc_params [list w [dict get $device(CC) w] l [dict get $device(CC) l]]
+# The generator stops at 30 um a side unless told otherwise
+set cc_params [list w [dict get $device(CC) w] l [dict get $device(CC) l] wmax 40 lmax 40]
 set cd_params [list w [dict get $device(CD) w] l [dict get $device(CD) l]]
 set rz_params [list w [dict get $device(RZ) w] l [dict get $device(RZ) l] guard 0]
 set rz_generator [resistor_generator [dict get $device(RZ) w]]
@@ -692,6 +699,12 @@ track OUT none [expr {($cy1 + $cy2) / 2}] $cx2 $cx2
 set crossing_low [expr {$nmos_track_top - $track_pitch * ([llength $crossing] - 1) - 0.5}]
 set rz_y 0.5
 if {$rz_y + 2.6 > $crossing_low} {set rz_y [expr {$nmos_track_top + 1.0}]}
+
+# Raise a short Rz until its O1 end clears Cc
+set rz_y [expr {max($rz_y, $cy2 + 3.0 - [lindex $rz_size 1])}]
+if {$rz_y > 0.5 && $rz_y + 2.6 > $crossing_low && $rz_y < $nmos_track_top + 1.0} {
+    set rz_y [expr {$nmos_track_top + 1.0}]
+}
 set rz [place xrz $rz_generator [expr {$cx1 - 2.0 - [lindex $rz_size 0]}] $rz_y $rz_params]
 lassign [bounds $rz] rx1 ry1 rx2 ry2
 set ends [lsort -real -index 1 [dict get $rz xpolycontact]]

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 proc write_wake {path args} {
     set setting [dict merge {
         vin 0.06 gain 8.0 shape exponential tau 100e-9 zeta 0.3 natural 5e6 dip 0.02
-        edge 20e-6 length 13e-6 columns {time out vref en pbias idd}
+        edge 20e-6 length 13e-6 run_at 150e-9 columns {time out vref en pbias idd run}
     } $args]
     dict with setting {}
     set amplitude [expr {$gain * $vin}]
@@ -65,7 +65,10 @@ proc write_wake {path args} {
         if {$s <= 0} {
             set pbias 1.8
             set idd -50e-9
+            set run 0.0
         } else {
+            # RUN rises run_at after EN
+            set run [expr {$s > $run_at ? 1.8 : 0.0}]
             set pbias [expr {0.7 + 1.1 * exp(-$s / 40e-9)}]
             set idd [expr {-(210e-6 + 800e-6 * ($s / 20e-9) * exp(1 - $s / 20e-9))}]
         }
@@ -193,7 +196,9 @@ foreach {label bad} {
     expect_failure "garbled line, $label" \
         [run_tool settle.tcl [list --file [write_lines [file join $scratch garbled.txt] $lines] --vin 0.06]]
 }
-set file [write_wake [file join $scratch no_pbias.txt] columns {time out vref en idd}]
+set file [write_wake [file join $scratch no_run.txt] run_at 1.0]
+expect_failure "RUN never rises" [run_tool settle.tcl [list --file $file --vin 0.06]]
+set file [write_wake [file join $scratch no_pbias.txt] columns {time out vref en idd run}]
 expect_failure "missing column pbias" [run_tool settle.tcl [list --file $file --vin 0.06]]
 set file [write_lines [file join $scratch no_header.txt] [lrange $good_lines 1 end]]
 expect_failure "missing header line" [run_tool settle.tcl [list --file $file --vin 0.06]]
@@ -214,6 +219,7 @@ Vdrive drive 0 PWL(0 0.9 20u 0.9 20.002u [expr {0.9 + 8 * $vin}])
 R1 drive outp 10k
 C1 outp 0 10p
 Vbias pdrive 0 PWL(0 1.8 20u 1.8 20.002u 0.7)
+Vrun runp 0 PWL(0 0 20.15u 0 20.152u 1.8)
 R2 pdrive pbp 4k
 C2 pbp 0 10p
 .control
@@ -226,7 +232,8 @@ let vref = v(refp)
 let en = v(enp)
 let pbias = v(pbp)
 let idd = i(Vdrive)
-wrdata rc_wake.txt out vref en pbias idd
+let run = v(runp)
+wrdata rc_wake.txt out vref en pbias idd run
 .endc
 .end"
     close $channel

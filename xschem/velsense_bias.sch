@@ -70,6 +70,30 @@ N 3040 820 3020 820 {lab=RUNB}
 N 3080 790 3080 770 {lab=O1}
 N 3080 850 3080 870 {lab=MIR}
 N 3080 820 3160 820 {lab=VSS}
+N 280 1200 260 1200 {lab=VDD}
+N 300 1170 300 1150 {lab=CD}
+N 300 1230 300 1250 {lab=NL1}
+N 300 1200 380 1200 {lab=VSS}
+N 580 1200 560 1200 {lab=VDD}
+N 600 1170 600 1150 {lab=NL1}
+N 600 1230 600 1250 {lab=NL2}
+N 600 1200 680 1200 {lab=VSS}
+N 880 1200 860 1200 {lab=VDD}
+N 900 1170 900 1150 {lab=NL2}
+N 900 1230 900 1250 {lab=NL3}
+N 900 1200 980 1200 {lab=VSS}
+N 1180 1200 1160 1200 {lab=VDD}
+N 1200 1170 1200 1150 {lab=NL3}
+N 1200 1230 1200 1250 {lab=VSS}
+N 1200 1200 1280 1200 {lab=VSS}
+N 1480 1200 1460 1200 {lab=ENB}
+N 1500 1170 1500 1150 {lab=MIR}
+N 1500 1230 1500 1250 {lab=VSS}
+N 1500 1200 1580 1200 {lab=VSS}
+N 1780 1200 1760 1200 {lab=ENB}
+N 1800 1170 1800 1150 {lab=O1}
+N 1800 1230 1800 1250 {lab=VSS}
+N 1800 1200 1880 1200 {lab=VSS}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=EN}
@@ -213,11 +237,11 @@ C {devices/lab_pin.sym} 1226 390 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1226 490 0 1 {name=l27 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1306 440 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {warm-up delay} 220 620 0 0 0.5 0.5 {}
-T {a quarter of the reference charges
-CD, so the delay tracks IBIAS} 220 690 0 0 0.3 0.3 {layer=4}
+T {half the reference charges CD,
+so the delay tracks IBIAS} 220 690 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 280 820 0 0 {name=MD
 L=1
-W=3.75
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -251,8 +275,8 @@ C {devices/lab_pin.sym} 600 870 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 820 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 820 0 0 {name=CD
 model=cap_mim_m3_1
-W=15
-L=15
+W=18
+L=18
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 880 770 0 1 {name=l37 sig_type=std_logic lab=CD}
@@ -380,3 +404,112 @@ C {devices/lab_pin.sym} 3020 820 0 0 {name=l63 sig_type=std_logic lab=RUNB}
 C {devices/lab_pin.sym} 3080 770 0 1 {name=l64 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 3080 870 0 1 {name=l65 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 3160 820 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {reference presence} 220 1000 0 0 0.5 0.5 {}
+T {a 32 um long leak on CD, below the
+timer current, so CD decays and RUN
+falls if the reference is lost} 220 1070 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 280 1200 0 0 {name=NL1
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 260 1200 0 0 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 1150 0 1 {name=l101 sig_type=std_logic lab=CD}
+C {devices/lab_pin.sym} 300 1250 0 1 {name=l102 sig_type=std_logic lab=NL1}
+C {devices/lab_pin.sym} 380 1200 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 580 1200 0 0 {name=NL2
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 560 1200 0 0 {name=l104 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 1150 0 1 {name=l105 sig_type=std_logic lab=NL1}
+C {devices/lab_pin.sym} 600 1250 0 1 {name=l106 sig_type=std_logic lab=NL2}
+C {devices/lab_pin.sym} 680 1200 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1200 0 0 {name=NL3
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 860 1200 0 0 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 1150 0 1 {name=l109 sig_type=std_logic lab=NL2}
+C {devices/lab_pin.sym} 900 1250 0 1 {name=l110 sig_type=std_logic lab=NL3}
+C {devices/lab_pin.sym} 980 1200 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 1200 0 0 {name=NL4
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1200 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 1150 0 1 {name=l113 sig_type=std_logic lab=NL3}
+C {devices/lab_pin.sym} 1200 1250 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 1200 0 1 {name=l115 sig_type=std_logic lab=VSS}
+T {power-down clamps} 1420 1000 0 0 0.5 0.5 {}
+T {hold MIR and O1 at VSS so stage 2
+stays off while EN is low} 1420 1070 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1200 0 0 {name=PDM
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1200 0 0 {name=l116 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1500 1150 0 1 {name=l117 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 1500 1250 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 1200 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1200 0 0 {name=PDO
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1760 1200 0 0 {name=l120 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1800 1150 0 1 {name=l121 sig_type=std_logic lab=O1}
+C {devices/lab_pin.sym} 1800 1250 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1880 1200 0 1 {name=l123 sig_type=std_logic lab=VSS}

@@ -51,8 +51,8 @@ C {devices/lab_pin.sym} 240 60 0 0 {name=l1 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 300 10 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 300 110 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 380 60 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {140 um2 each for 0.7 mV of pair
-offset, gm/ID near 17} 661 -70 0 0 0.3 0.3 {layer=4}
+T {200 um2 each against pair offset
+and flicker noise} 661 -70 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 721 60 0 0 {name=M1
 L=1
 W=200
@@ -88,8 +88,8 @@ C {devices/lab_pin.sym} 1041 10 0 1 {name=l10 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1041 110 0 1 {name=l11 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 1121 60 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {lvt mirror keeps the pair
-saturated at low VGS, 24 um2 at
-gm/ID near 8 for 0.75 mV of offset} 1301 -70 0 0 0.3 0.3 {layer=4}
+saturated at low VGS, 40 um2 and
+5 um long, the largest offset term} 1301 -70 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1361 60 0 0 {name=M3
 L=5
 W=8
