@@ -21,15 +21,15 @@ save all
 op
 echo "out_v = $&v(out)"
 
-* Measure headroom of pair, tail, stage-2 source and stage-2 sink
-let pair_margin = v(xdut.xcore.xstage1.tail) - v(xdut.xcore.o1) - @m.xdut.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[vdsat]
-let tail_margin = v(vdd) - v(xdut.xcore.xstage1.tail) - @m.xdut.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[vdsat]
-let source_margin = v(vdd) - v(out) - @m.xdut.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[vdsat]
-let sink_margin = v(out) - @m.xdut.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "pair_margin_v = $&pair_margin"
-echo "tail_margin_v = $&tail_margin"
-echo "source_margin_v = $&source_margin"
-echo "sink_margin_v = $&sink_margin"
+* Measure the voltage across pair, tail, stage-2 source and stage-2 sink
+let pair_vds = v(xdut.xcore.tail) - v(xdut.xcore.o1)
+let tail_vds = v(vdd) - v(xdut.xcore.tail)
+let source_vds = v(vdd) - v(out)
+let sink_vds = v(out)
+echo "pair_vds_v = $&pair_vds"
+echo "tail_vds_v = $&tail_vds"
+echo "source_vds_v = $&source_vds"
+echo "sink_vds_v = $&sink_vds"
 
 * Take the open-loop gain from the closed loop at 10 Hz
 ac lin 1 10 10
@@ -47,14 +47,14 @@ foreach current 6 -6
   alter ishunt dc = $current
   op
   echo "out_{$end}_v = $&v(out)"
-  let pair_margin_end = v(xdut.xcore.xstage1.tail) - v(xdut.xcore.o1) - @m.xdut.xcore.xstage1.xm2.msky130_fd_pr__pfet_01v8[vdsat]
-  let tail_margin_end = v(vdd) - v(xdut.xcore.xstage1.tail) - @m.xdut.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[vdsat]
-  let source_margin_end = v(vdd) - v(out) - @m.xdut.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[vdsat]
-  let sink_margin_end = v(out) - @m.xdut.xcore.xstage2.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  echo "pair_margin_{$end}_v = $&pair_margin_end"
-  echo "tail_margin_{$end}_v = $&tail_margin_end"
-  echo "source_margin_{$end}_v = $&source_margin_end"
-  echo "sink_margin_{$end}_v = $&sink_margin_end"
+  let pair_vds_end = v(xdut.xcore.tail) - v(xdut.xcore.o1)
+  let tail_vds_end = v(vdd) - v(xdut.xcore.tail)
+  let source_vds_end = v(vdd) - v(out)
+  let sink_vds_end = v(out)
+  echo "pair_vds_{$end}_v = $&pair_vds_end"
+  echo "tail_vds_{$end}_v = $&tail_vds_end"
+  echo "source_vds_{$end}_v = $&source_vds_end"
+  echo "sink_vds_{$end}_v = $&sink_vds_end"
   ac lin 1 10 10
   let gain_end_db = db(v(out)/(v(xdut.vp) - v(xdut.vn)))
   echo "dc_gain_{$end}_db = $&gain_end_db"

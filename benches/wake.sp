@@ -23,7 +23,7 @@ xdut vdd 0 inp inn vref ibias en out run velsense
 xadc out 0 bench_adc
 
 .control
-save v(out) v(vref) v(en) v(run) v(xdut.xcore.pbias) v(xdut.xcore.xbias.cd) i(vdd)
+save v(out) v(vref) v(en) v(run) v(xdut.xcore.pbias) i(vdd)
 tran 1n 33u 0 10n
 let out = v(out)
 let vref = v(vref)

@@ -18,7 +18,7 @@ set devices {
     D1N  nfet_01v8      0.42   0.5   1   D1    CD    VSS
     D2N  nfet_01v8         1   0.15  1   RUNA  D1    VSS
     D3N  nfet_01v8         1   0.15  1   RUNB  RUNA  VSS
-    SW   nfet_01v8         4   0.15  1   PBIAS ENA   IBIAS
+    SW   nfet_01v8         1   0.15  1   PBIAS ENA   IBIAS
     LK   nfet_01v8_lvt     5   0.15  1   O1    RUNB  MIR
     PDM  nfet_01v8      0.42   0.15  1   MIR   ENB   VSS
     PDO  nfet_01v8      0.42   0.15  1   O1    ENB   VSS
@@ -26,6 +26,11 @@ set devices {
     NL2  nfet_01v8      0.42   8     1   NL1   VDD   NL2
     NL3  nfet_01v8      0.42   8     1   NL2   VDD   NL3
     NL4  nfet_01v8      0.42   8     1   NL3   VDD   VSS
+    NW   nfet_01v8      0.42   0.15  1   CW    ENB   VSS
+    CW   nfet_01v8         3   4     1   VSS   CW    VSS
+    W1N  nfet_01v8      0.42   0.5   1   W1    CW    VSS
+    W2N  nfet_01v8      0.42   0.15  1   W2    W1    VSS
+    MRH  nfet_01v8         1   0.15  1   CD    W1    VSS
     IB2  pfet_01v8         2   0.15  1   ENB   EN    VDD
     IA2  pfet_01v8         4   0.5   1   ENA   ENB   VDD
     PU   pfet_01v8         1   0.15  1   PBIAS ENA   VDD
@@ -33,14 +38,19 @@ set devices {
     D1P  pfet_01v8      0.42   0.5   1   D1    CD    VDD
     D2P  pfet_01v8         2   0.5   1   RUNA  D1    VDD
     D3P  pfet_01v8         2   0.15  1   RUNB  RUNA  VDD
+    PW   pfet_01v8      0.84   8     1   CW    ENB   VDD
+    W1P  pfet_01v8      0.42   0.5   1   W1    CW    VDD
+    W2P  pfet_01v8      0.84   0.5   1   W2    W1    VDD
+    SB   pfet_01v8        10   0.5   2   BD    W2    PBIAS
+    DB   pfet_01v8       120   1    16   BD    PBIAS VDD
     RZ   res_high_po       1   30.5  -   O1    CZ    -
     CC   cap_mim_m3_1     33   33    -   CZ    OUT   -
-    CD   cap_mim_m3_1     18   18    -   CD    VSS   -
+    CD   cap_mim_m3_1     14   14    -   CD    VSS   -
 }
 
 # Bias block rows, left to right
-set bias_nmos {IB1 IA1 MR D1N D2N D3N SW LK PDM PDO NL1 NL2 NL3 NL4}
-set bias_pmos {IB2 IA2 PU MD D1P D2P D3P}
+set bias_nmos {IB1 IA1 MR D1N D2N D3N SW LK PDM PDO NL1 NL2 NL3 NL4 NW CW W1N W2N MRH}
+set bias_pmos {IB2 IA2 PU MD D1P D2P D3P PW W1P W2P SB DB}
 
 # Ports, and the nets that run in the channel right of the amplifier
 set ports {VDD VSS IBIAS EN VP VN OUT ENA ENB RUNA RUNB}

@@ -94,6 +94,46 @@ N 1780 1200 1760 1200 {lab=ENB}
 N 1800 1170 1800 1150 {lab=O1}
 N 1800 1230 1800 1250 {lab=VSS}
 N 1800 1200 1880 1200 {lab=VSS}
+N 280 1600 260 1600 {lab=ENB}
+N 300 1570 300 1550 {lab=VDD}
+N 300 1630 300 1650 {lab=CW}
+N 300 1600 380 1600 {lab=VDD}
+N 580 1600 560 1600 {lab=ENB}
+N 600 1570 600 1550 {lab=CW}
+N 600 1630 600 1650 {lab=VSS}
+N 600 1600 680 1600 {lab=VSS}
+N 880 1600 860 1600 {lab=CW}
+N 900 1570 900 1550 {lab=VSS}
+N 900 1630 900 1650 {lab=VSS}
+N 900 1600 980 1600 {lab=VSS}
+N 1180 1600 1160 1600 {lab=CW}
+N 1200 1570 1200 1550 {lab=W1}
+N 1200 1630 1200 1650 {lab=VSS}
+N 1200 1600 1280 1600 {lab=VSS}
+N 1480 1600 1460 1600 {lab=CW}
+N 1500 1570 1500 1550 {lab=VDD}
+N 1500 1630 1500 1650 {lab=W1}
+N 1500 1600 1580 1600 {lab=VDD}
+N 1780 1600 1760 1600 {lab=W1}
+N 1800 1570 1800 1550 {lab=W2}
+N 1800 1630 1800 1650 {lab=VSS}
+N 1800 1600 1880 1600 {lab=VSS}
+N 2080 1600 2060 1600 {lab=W1}
+N 2100 1570 2100 1550 {lab=VDD}
+N 2100 1630 2100 1650 {lab=W2}
+N 2100 1600 2180 1600 {lab=VDD}
+N 2380 1600 2360 1600 {lab=W1}
+N 2400 1570 2400 1550 {lab=CD}
+N 2400 1630 2400 1650 {lab=VSS}
+N 2400 1600 2480 1600 {lab=VSS}
+N 2680 1600 2660 1600 {lab=PBIAS}
+N 2700 1570 2700 1550 {lab=VDD}
+N 2700 1630 2700 1650 {lab=BD}
+N 2700 1600 2780 1600 {lab=VDD}
+N 2980 1600 2960 1600 {lab=W2}
+N 3000 1570 3000 1550 {lab=PBIAS}
+N 3000 1630 3000 1650 {lab=BD}
+N 3000 1600 3080 1600 {lab=VDD}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=EN}
@@ -179,11 +219,12 @@ C {devices/lab_pin.sym} 1240 10 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 110 0 1 {name=l15 sig_type=std_logic lab=ENA}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {reference} 220 240 0 0 0.5 0.5 {}
-T {NMOS switch, PBIAS sits near 0.3 V
-at ss_cold (too low for a PMOS)} 220 310 0 0 0.3 0.3 {layer=4}
+T {NMOS switch, since PBIAS sits near 0.4 V
+at ss_cold. Only 1 um wide, so the line's
+charge does not yank PBIAS and M7 at EN} 220 310 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 280 440 0 0 {name=SW
 L=0.15
-W=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -275,8 +316,8 @@ C {devices/lab_pin.sym} 600 870 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 820 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 820 0 0 {name=CD
 model=cap_mim_m3_1
-W=18
-L=18
+W=14
+L=14
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 880 770 0 1 {name=l37 sig_type=std_logic lab=CD}
@@ -513,3 +554,181 @@ C {devices/lab_pin.sym} 1760 1200 0 0 {name=l120 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1800 1150 0 1 {name=l121 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 1800 1250 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1880 1200 0 1 {name=l123 sig_type=std_logic lab=VSS}
+T {line charge window} 220 1400 0 0 0.5 0.5 {}
+T {a weak PMOS ramps CW after EN. Until W1 falls
+(50 to 80 ns at typical), DB helps DI charge the IBIAS line
+and MRH holds CD, so the timer counts only after the line
+has been brought up. DB is 8 DI wide, so the line ends the
+window above its final level and PBIAS settles from above,
+where the timer runs slow rather than fast} 220 1440 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 280 1600 0 0 {name=PW
+L=8
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 260 1600 0 0 {name=l200 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 300 1550 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 1650 0 1 {name=l202 sig_type=std_logic lab=CW}
+C {devices/lab_pin.sym} 380 1600 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 580 1600 0 0 {name=NW
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 560 1600 0 0 {name=l204 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 600 1550 0 1 {name=l205 sig_type=std_logic lab=CW}
+C {devices/lab_pin.sym} 600 1650 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 1600 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1600 0 0 {name=CW
+L=4
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 860 1600 0 0 {name=l208 sig_type=std_logic lab=CW}
+C {devices/lab_pin.sym} 900 1550 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 1650 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 1600 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 1600 0 0 {name=W1N
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1600 0 0 {name=l212 sig_type=std_logic lab=CW}
+C {devices/lab_pin.sym} 1200 1550 0 1 {name=l213 sig_type=std_logic lab=W1}
+C {devices/lab_pin.sym} 1200 1650 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 1600 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 1600 0 0 {name=W1P
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1600 0 0 {name=l216 sig_type=std_logic lab=CW}
+C {devices/lab_pin.sym} 1500 1550 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1500 1650 0 1 {name=l218 sig_type=std_logic lab=W1}
+C {devices/lab_pin.sym} 1580 1600 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1600 0 0 {name=W2N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1760 1600 0 0 {name=l220 sig_type=std_logic lab=W1}
+C {devices/lab_pin.sym} 1800 1550 0 1 {name=l221 sig_type=std_logic lab=W2}
+C {devices/lab_pin.sym} 1800 1650 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1880 1600 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1600 0 0 {name=W2P
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2060 1600 0 0 {name=l224 sig_type=std_logic lab=W1}
+C {devices/lab_pin.sym} 2100 1550 0 1 {name=l225 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 1650 0 1 {name=l226 sig_type=std_logic lab=W2}
+C {devices/lab_pin.sym} 2180 1600 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 1600 0 0 {name=MRH
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2360 1600 0 0 {name=l228 sig_type=std_logic lab=W1}
+C {devices/lab_pin.sym} 2400 1550 0 1 {name=l229 sig_type=std_logic lab=CD}
+C {devices/lab_pin.sym} 2400 1650 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2480 1600 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 1600 0 0 {name=DB
+L=1
+W=120
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2660 1600 0 0 {name=l232 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 2700 1550 0 1 {name=l233 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2700 1650 0 1 {name=l234 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} 2780 1600 0 1 {name=l235 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 1600 0 0 {name=SB
+L=0.5
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2960 1600 0 0 {name=l236 sig_type=std_logic lab=W2}
+C {devices/lab_pin.sym} 3000 1550 0 1 {name=l237 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 3000 1650 0 1 {name=l238 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} 3080 1600 0 1 {name=l239 sig_type=std_logic lab=VDD}
+T {MOS capacitor, 12 um2 of gate} 820 1700 0 0 0.3 0.3 {layer=4}

@@ -31,6 +31,7 @@ C {devices/ipin.sym} 0 90 0 0 {name=p4 lab=VP}
 C {devices/ipin.sym} 0 120 0 0 {name=p5 lab=VN}
 C {devices/opin.sym} 0 150 0 0 {name=p6 lab=O1}
 C {devices/iopin.sym} 0 180 0 0 {name=p7 lab=MIR}
+C {devices/iopin.sym} 0 210 0 0 {name=p8 lab=TAIL}
 T {input stage} 220 -140 0 0 0.5 0.5 {}
 T {tail at 4 x the reference diode
 (40 uA)} 220 -70 0 0 0.3 0.3 {layer=4}

@@ -27,6 +27,8 @@ L 4 120 -20 140 -20 {}
 T {O1} 115 -24 0 1 0.2 0.2 {}
 L 4 120 0 140 0 {}
 T {MIR} 115 -4 0 1 0.2 0.2 {}
+L 4 120 20 140 20 {}
+T {TAIL} 115 16 0 1 0.2 0.2 {}
 B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 B 5 -142.5 -22.5 -137.5 -17.5 {name=PBIAS dir=in}
@@ -34,3 +36,4 @@ B 5 -142.5 -2.5 -137.5 2.5 {name=VP dir=in}
 B 5 -142.5 17.5 -137.5 22.5 {name=VN dir=in}
 B 5 137.5 -22.5 142.5 -17.5 {name=O1 dir=out}
 B 5 137.5 -2.5 142.5 2.5 {name=MIR dir=inout}
+B 5 137.5 17.5 142.5 22.5 {name=TAIL dir=inout}

@@ -1,0 +1,51 @@
+* velsense run: RUN against the reference, present, absent and cut
+.include ../spice/velsense.spice
+.include bench_parts.inc
+
+.param vdd=1.8 vin=0.06
+.param t_en=2u t_cut=4u
+.option method=gear
+
+vdd vdd 0 {vdd}
+xvref vref 0 bench_vref
+
+* Reference sink whose current stops at t_cut, with the line's capacitance
+iref_in 0 ref PWL(0 {iref} {t_cut} {iref} {t_cut + 10n} 0)
+xref ref ref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+xsink ibias ref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+cline ibias 0 {cline}
+
+ishunt 0 hot {vin/10m}
+xshunt inp inn 0 hot bench_shunt
+
+ven en_in 0 PWL(0 0 {t_en} 0 {t_en + 0.2n} {vdd})
+xen en_in en vdd 0 bench_en_driver
+
+xdut vdd 0 inp inn vref ibias en out run velsense
+xadc out 0 bench_adc
+
+.control
+save v(run) v(en)
+tran 1n 8u 0 10n
+let half = 0.5 * v(en)[length(v(en)) - 1]
+
+* Highest RUN between EN and the cut, then the time to RUN if it rose
+meas tran run_peak max v(run) from=2u to=3.99u
+echo "run_high_v = $&run_peak"
+if run_peak > half
+  meas tran t_run when v(run)=half rise=1
+  let run_ns = 1e9 * (t_run - 2u)
+  echo "run_ns = $&run_ns"
+
+  * Time from the cut to RUN low, or the whole rest of the run if it stayed
+  meas tran run_end find v(run) at=7.99u
+  if run_end < half
+    meas tran t_fall when v(run)=half fall=1 from=4u
+    let cut_fall_ns = 1e9 * (t_fall - 4u)
+  else
+    let cut_fall_ns = 1e9 * (8u - 4u)
+  end
+  echo "cut_fall_ns = $&cut_fall_ns"
+end
+.endc
+.end
