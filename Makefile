@@ -5,11 +5,11 @@ LEAVES := velsense_bias velsense_stage1 velsense_stage2 velsense_network velsens
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_VVP := build/seq/velsense_seq.vvp
-CONFIGS := signoff/velsense.toml
+CONFIGS := signoff/velsense_core.toml signoff/velsense.toml
 
-.PHONY: all netlists seq channel test signoff corners crossings plots polezero layout clean
+.PHONY: all netlists seq channel test signoff corners crossings margins plots polezero layout clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -57,6 +57,11 @@ plots: all
 	signoff sim signoff/velsense.toml loop --corner tt
 	python3 scripts/plots.py build/signoff
 	scripts/schematic_pngs.sh
+
+# Measure each amplifier device's margin over VDSAT on the schematic, outside CI,
+# since the extraction renumbers the devices that the probes name
+margins: all
+	signoff sim signoff/crossings/velsense_crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # Fit the loaded open-loop response with and without Rz at tt
 polezero: netlists

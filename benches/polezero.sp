@@ -89,13 +89,12 @@ let drain_m7 = @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cdd] + @m.xcore.xst
 let link_o1 = @m.xcore.xbias.xlk.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xcore.xbias.xlk.msky130_fd_pr__nfet_01v8_lvt[cgdo]
 let link_mir = @m.xcore.xbias.xlk.msky130_fd_pr__nfet_01v8_lvt[capbs] + @m.xcore.xbias.xlk.msky130_fd_pr__nfet_01v8_lvt[cgso]
 let s0_out = @m.xnetwork.xs0n.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xnetwork.xs0n.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xnetwork.xs0p.msky130_fd_pr__pfet_01v8_lvt[capbd] + @m.xnetwork.xs0p.msky130_fd_pr__pfet_01v8_lvt[cgdo]
-let wires_o1 = @c.xcore.xstage1.cwo1[capacitance] + @c.xcore.xstage2.cwo1[capacitance] + @c.xcore.xbias.cwo1[capacitance]
-let wires_mir = @c.xcore.xstage1.cwmir[capacitance] + @c.xcore.xbias.cwmir[capacitance]
-let wires_out = @c.xcore.xstage2.cwout[capacitance] + @c.xnetwork.cwout[capacitance] + @c.xnetwork.xr2a8.x0.xc1.c0[capacitance] + @c.xadc.xrsw.x0.xc0.c0[capacitance]
-let wires_vn = @c.xcore.xstage1.cwvn[capacitance] + @c.xnetwork.cwvn[capacitance] + @c.xnetwork.xr1a.x0.xc1.c0[capacitance] + @c.xnetwork.xr2a1.x0.xc0.c0[capacitance]
+let wires_out = @c.xnetwork.cwout[capacitance] + @c.xnetwork.xr2a8.x0.xc1.c0[capacitance] + @c.xadc.xrsw.x0.xc0.c0[capacitance]
+let wires_vn = @c.xnetwork.cwvn[capacitance] + @c.xnetwork.xr1a.x0.xc1.c0[capacitance] + @c.xnetwork.xr2a1.x0.xc0.c0[capacitance]
 
 let gate_m5 = @m.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[cgdo] + @m.xcore.xstage1.xm5.msky130_fd_pr__pfet_01v8[cgbo]
 let gate_m7 = @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cgdo] + @m.xcore.xstage2.xm7.msky130_fd_pr__pfet_01v8[cgbo]
+let gate_db = @m.xcore.xbias.xdb.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xbias.xdb.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xbias.xdb.msky130_fd_pr__pfet_01v8[cgdo] + @m.xcore.xbias.xdb.msky130_fd_pr__pfet_01v8[cgbo]
 let gate_md = @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgdo] + @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgbo]
 let diode = @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[cgbo] + @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[capbd]
 let pullup = @m.xcore.xbias.xpu.msky130_fd_pr__pfet_01v8[capbd] + @m.xcore.xbias.xpu.msky130_fd_pr__pfet_01v8[cgdo]
@@ -104,12 +103,12 @@ let switch = @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8[capbd] + @m.xcore.xbias
 * IBIAS hangs on PBIAS through the reference switch, a few kOhm, so its line
 * capacitance counts at PBIAS up to tens of MHz.
 let line = @c.xibias.cline[capacitance] + @m.xibias.xsink.msky130_fd_pr__nfet_01v8[capbd] + @m.xibias.xsink.msky130_fd_pr__nfet_01v8[cgdo]
-let c_pbias = gate_m5 + gate_m7 + gate_md + diode + pullup + switch + line + @c.xcore.xbias.cwpbias[capacitance]
+let c_pbias = gate_m5 + gate_m7 + gate_md + gate_db + diode + pullup + switch + line
 let gm_di = @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[gm]
 
-let c_o1 = gate_m6 + drain_m2 + drain_m4 + link_o1 + wires_o1 + @c.xcore.xstage2.xrz.xc0.c0[capacitance]
+let c_o1 = gate_m6 + drain_m2 + drain_m4 + link_o1 + @c.xcore.xstage2.xrz.xc0.c0[capacitance]
 let c_out = drain_m6 + drain_m7 + s0_out + wires_out
-let c_mir = gate_m3 + drain_m3 + gate_m4 + drain_m1 + link_mir + wires_mir
+let c_mir = gate_m3 + drain_m3 + gate_m4 + drain_m1 + link_mir
 let c_vn = gate_m1 + wires_vn
 let cc = @c.xcore.xstage2.xcc.c1[capacitance]
 let rz = @r.xcore.xstage2.xrz.rbody[resistance] + @r.xcore.xstage2.xrz.rhead[resistance]

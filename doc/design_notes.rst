@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the channel was designed, with its cause and the fix. The first drafts of the four xschem schematics were typed out by a one-off script from reference SPICE netlists of the leaf cells, and compared device by device with them; that script is not kept, and the schematics have been edited as schematics since. Figures are from the schematic and name the run that showed them. Runs named ``signoff sim`` used ``signoff/velsense.toml``.
+Each note records a failure met while the channel was designed, with its cause and the fix. Notes after the section on the drawn core come from the extracted core unless they say schematic. The first drafts of the four xschem schematics were typed out by a one-off script from reference SPICE netlists of the leaf cells, and compared device by device with them; that script is not kept, and the schematics have been edited as schematics since. Figures are from the schematic and name the run that showed them. Runs named ``signoff sim`` used ``signoff/velsense.toml``.
 
 Second pole too low with a long mirror
 --------------------------------------
@@ -42,3 +42,43 @@ Noise analysis and measure
 --------------------------
 
 ngspice's ``meas`` does not work on a noise analysis. The noise bench runs a single frequency point at 10 kHz and prints ``inoise_spectrum`` directly.
+
+Offset and noise margin (first noise attempt)
+---------------------------------------------
+
+The review of the built channel asked for an offset sigma of 1.05 mV at tt, against 1.22 mV then (mirror 0.92, pair 0.73, resistors 0.21 mV). The mirror was lengthened from L = 3 um to L = 5 um at W = 8 um (40 um2 a device), and the pair was widened from 140 to 200 um2 a device at L = 1 um. M6 follows the mirror's L, and Rz was shortened from L = 40 um to 30.5 um and Cc grown to 33 um x 33 um to hold the pole Q. The offset bench then gave 0.863 mV at tt over 40 samples on the extracted core (``signoff sim signoff/velsense.toml ... --corner tt``, the run of this section). The same change was the first of the three recorded attempts on the noise stretch row. It moved the input noise at 10 kHz and tt from 38.1 to 33.3 nV/rtHz, against 30. The row stays unmet and printed, and two attempts remain (see the open list).
+
+The kit's nfet_01v8 at L = 20 um gave a negative output conductance at ss (the BSIM model's pclm goes negative there), and at L = 40 um the kit has no bin at all. Mirror lengths were therefore kept at 8 um or less.
+
+Hold step of the bench ADC
+--------------------------
+
+Once the bench ADC sampled on its bottom plate, the held value moved from OUT at the hold edge by the charge of the bottom-plate switch. With that switch at W = 20 um the step was 1.03 mV at tt, over the 1 mV bar of the hold_step row, and at W = 10 um it was 0.675 mV. At W = 4 um it is 0.343 mV (channel bench at tt, schematic), and the on-resistance still leaves the sample settled.
+
+Warm-up that ended before PBIAS settled
+---------------------------------------
+
+With a 5 pF IBIAS line, RUN rose 13 to 81 ns after EN at the five corners, while PBIAS was still 16 to 339 mV below its final value, and OUT left the span from VREF to its final value by up to 537 mV (wake bench at cline = 5p, schematic). The timer capacitor was charged by a plain mirror of PBIAS, and the line left at 0 V in power-down pulls PBIAS down through the reference switch, so the mirror ran many times faster than its final rate just when the bias was furthest from settled. The same mirror charged the timer with the reference absent, because the diode recharging the line looks like a reference to it. With the leak below already added, RUN still rose 19 to 44 ns after EN with no reference and a 5 pF line (tt and ff_cold).
+
+Three detectors were tried on the schematic before the fix:
+
+* A comparator of two PMOS devices, one with its gate at IBIAS and one at PBIAS, holding the timer while the drop across the reference switch showed the line charging, with a wide diode switched in parallel to speed the charge. It met the excursion bar at every corner, but the boost made it a latch whose release sat on a knife edge of the switch drop. Five of ten mismatch samples at ss_hot and at ff_hot (12 uA, 5 pF) never released, so RUN never rose.
+* A capacitor from IBIAS into an NMOS mirror that subtracted the line's charging current from the timer current. The mirror's input node starts at 0 V in power-down, so it followed the line up by a threshold before it could sink anything, and the first 0.5 V of the line's rise still ran the timer. RUN rose 11 to 35 ns after EN at 5 pF.
+* A fixed current against a PMOS with its gate at IBIAS. The threshold spreads by 3.4 times over the corners, so no size both released at the final current and held during the charge. RUN rose 25 ns after EN at tt and 5 pF.
+
+The fix gives the line its charge before the timer starts. For a fixed window after EN (a weak PMOS ramping a 12 um2 MOS capacitor, 50 to 80 ns at tt), a diode eight times the size of DI is switched in parallel with DI and the timer capacitor is held at 0 V. The line therefore ends the window above its final level, PBIAS approaches from above, and while it does the timer runs slower than its final rate rather than faster. The reference switch was narrowed from W = 4 um to 1 um so that the charge sharing at EN no longer drags PBIAS down to about 0.5 V, which had pushed 47 mV through S0 at tt within 4 ns. A 32 um long NMOS leak on the timer capacitor makes RUN fall when the reference is lost, and keeps it low with the reference absent. With this bias, the excursion at 5 pF is at most 28.7 mV (ss_cold, -60 mV), RUN stays below 0.1 mV with no reference at 1 and 5 pF, and RUN falls within 1.2 us of a cut (``signoff sim signoff/velsense.toml wake run`` at the five corners, extracted core).
+
+Warm-up window longer on the extracted core
+-------------------------------------------
+
+On the extracted core the line-charge window ran about 1.7 times longer than on the schematic, and EN to RUN reached 470 ns at ss_cold with 8 uA and 5 pF, over the 400 ns run_time row. The window's capacitor node carries 57 fF of wiring (16 fF of it to W1, which swings the other way) beside about 90 fF of gate. The charging PMOS was doubled to W = 0.84 um and the timer capacitor reduced from 18 um x 18 um to 14 um x 14 um, which gives 389 ns at that corner and 246 ns at tt with a 1 pF line. The plan's 150 ns typical and 300 ns worst are therefore not met; the sequencer's run window takes its bounds from the run bench.
+
+Drawing limits that shaped the core
+-----------------------------------
+
+The kit's MIM generator stops at 30 um a side unless told otherwise, so Cc at 33 um x 33 um first came out as a 30 um plate and LVS failed on its area. The script now lifts the generator's limit for Cc. The shorter Rz could no longer clear Cc with its O1 end, so the script raises Rz until it does. The layout script refuses a mirror row of unequal finger widths or an odd finger count, so the planted mirror slip is a finger-count slip (four fingers for two) rather than W = 7 um.
+
+Device probes on the extracted core
+-----------------------------------
+
+ol printed the margin of each amplifier device over its VDSAT through device probes, which the extraction renumbers, so on the extracted core ol stopped with an error and its gain rows had no value. ol now prints the voltage across each device by node, and TAIL is brought up to the core's level so that it has the same name in both views. The VDSAT margins moved to ``make margins``, which runs on the schematic.

@@ -18,7 +18,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - O1 had been pulled to VSS, so at each wake the stage-2 source turned on before M6, and the IBIAS line left at 0 V dragged PBIAS low by charge sharing. Stage 2 then ran at several times its current for tens of ns, and at -60 mV OUT went from 0.9 V to VDD and took about 2.2 us at ss_cold to come back 1.2 V.
      - high
      - Wake-up has a warm-up and a run phase. Until RUNA and RUNB rise, O1 is linked to MIR so that M6 carries I7 (8 x I5/2) while the bias settles, and S0 holds OUT at VREF. The bias block times RUNA and RUNB from the reference, 150 to 300 ns after EN, and S1 closes at EN (velsense architecture, Enable and power-down).
-     - wake at +60 and -60 mV at every corner, printing the excursion beyond the span from VREF to the final value (target under 50 mV) and the peak supply current. The excursion is at most 37 mV except at ff_cold with +60 mV, where the slew overshoot reaches 51.6 mV (listed as pending). model compares both signs (not built yet; listed as pending).
+     - wake at +60 and -60 mV at every corner, printing the excursion beyond the span from VREF to the final value and the peak supply current, with the row wake_excursion (under 50 mV with a 5 pF IBIAS line). model compares both signs (not built yet; listed as pending).
    * - R2
      - en tracked the raw wake while the count tracked the synchronised copy. A 10 ns low pulse at count 90 switched the analog off and on again, and sample still fired 190 ns later on an output that had not settled.
      - high
@@ -33,7 +33,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - The locked core row core_ol.dc_gain_db had no bench to produce it. The core's configuration would have failed at every corner with DRC and LVS clean.
      - medium
      - A core_ol bench runs the core alone into a 90 kOhm and ADC-model load, with OUT held at 0.9 V by a DC servo. It comes with the core's configuration of kind analog once the core is drawn (velsense architecture, Benches and what they print).
-     - core_ol at all five corners in the core's configuration (not built yet; listed as pending, with the layout).
+     - core_ol at all five corners in signoff/velsense_core.toml, on the extracted core.
    * - R5
      - The ADC's 500 Ohm switch in series with 10 pF splits the output pole (7.6 and 25.9 MHz in one hand model) and adds a load zero near 32 MHz. An Rz chosen from gm6/CL therefore cancels neither pole.
      - medium
@@ -53,7 +53,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - Headroom was judged at slow and cold only, although both thresholds fall as temperature rises. From -40 to 85 C the pair loses 0.12 to 0.16 V of VSD margin, and the saturation voltage of the stage-2 source grows from 0.17 to 0.22 V with 0.24 V available at OUT = 1.38 V and VDD = 1.62 V.
      - high
      - Headroom is budgeted at every corner, the pair and the stage-2 source at ss_hot and the tail at ss_cold with Vcm = 153 mV. The pair's n-well may be tied to VDD (velsense architecture, Budgets).
-     - ol, printing VSD minus VDsat of the pair, tail and stage-2 source at every corner. ol and gain must pass at ss_hot.
+     - ol, printing the voltage across the pair, tail, stage-2 source and sink at 0.9 V and at both ends of the range at every corner, with DC gain rows at both ends; ``make margins`` prints VSD minus VDsat of each on the schematic. ol and gain must pass at ss_hot.
    * - R9
      - The noise stretch row is printed at every corner. At ss_hot R1 is about 11.7 kOhm at 358 K, so the network alone gives 22.8 nV/rtHz and the total comes to 30 to 33 nV/rtHz.
      - medium (stretch)
@@ -78,7 +78,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - Only core_ol runs on the extracted core, and capacitance-only extraction cannot move a DC gain. A few hundred fF added at O1, MIR, VP and VN could take a 61 degree phase margin at the worst corner to 58 degrees while loop.pm_deg still reports the schematic's 61. Settling, peaking and the model's 15 % agreement are exposed in the same way.
      - high
      - Once the core is drawn, the gain, loop, wake, supply, powerdown and model benches are re-run with the extracted velsense_core in the channel, at each row's corners and against the same limits (velsense architecture, Layout).
-     - gain, loop, wake, supply, powerdown and model on the extracted core (not built yet; listed as pending).
+     - Every bench of signoff/velsense.toml runs on the extracted velsense_core. model is not built yet and is listed as pending.
    * - S2
      - With settle_cycles = 100 and +60 mV in, OUT has settled at 1.38 V when the synchronised wake falls at edge 100. sample is still issued on that edge, but en drops with it and S0 starts pulling OUT to 0.9 V. If the ADC held on the falling edge of sample 20 ns later, a time constant of about 15 ns into the 10 pF would lose most of the 480 mV signal under a valid strobe.
      - high
@@ -86,3 +86,98 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - seq with wake falling at each clock around the strobe (not built yet; listed as pending).
 
 No limit of the specification was eased by the review.
+
+Review of the built channel
+---------------------------
+
+The channel as first built, every leaf at transistor level on the schematic, was reviewed by reading its netlists, benches and waveforms and by running modified copies of its benches. Each case below was shown by such a run. The fixes for C3 to C5 were then reviewed in the same way, which gave A1 to A4. A1 and C12 belong to the sequencer's own bench, which is not built yet, and both stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The function figure was the slope between the +60 and -60 mV samples, so an offset cancelled out of it. With M4 one digit narrower than M3, each held sample sat about 77 mV off at the output while the function row read 0.19 %.
+     - high
+     - The function figure is the worse of the two per-sample errors, held minus (VREF + 8 vin), over 8 vin. The offset bench's 40 samples also have the row offset_spread on three sigma about the mean, at most 4.5 mV.
+     - channel at every corner (function, function_tt); offset with 40 samples (offset_spread); the planted fault tests/faults/mirror_slip.patch (M4 with four fingers for two), which the function row catches.
+   * - C2
+     - The bench ADC's sampling switch injected charge that depends on the signal, so the held samples sat 5 to 8 mV outward of the settled output.
+     - high
+     - The bench ADC samples on its bottom plate. Its bottom-plate switch opens first, at the rising edge of sample.
+     - channel prints OUT at the hold edge and the held value, with the row hold_step at 1 mV at every corner.
+   * - C3
+     - O1 and MIR floated in power-down, so after a wake M6 conducted from OUT through S0 into VREF (96 nA at ff_hot), while the powerdown bench started cold and read 0.52 nA.
+     - high
+     - PDM and PDO pull MIR and O1 to VSS while EN is low.
+     - powerdown wakes the channel for 4 us, powers it down and averages the VDD pin (judged) and the VREF pin (printed) from 5 to 20 us after EN falls, with the row powerdown_wake checking that RUN rose during the wake.
+   * - C4
+     - With the reference absent the channel never ran, and the sequencer still strobed a zero reading with no flag.
+     - medium
+     - velsense brings out RUN, buffered, high while the warm-up has ended and the reference is present. The sequencer's half is A1.
+     - run (see A2 to A4). The channel with the reference absent needs the sequencer's run input and is listed with A1.
+   * - C5
+     - A 5 pF IBIAS line pulled PBIAS far below its operating point at EN, the timer mirror of PBIAS then ran fast, and the warm-up ended before the bias had settled (276 mV of excursion at ff_cold).
+     - medium
+     - For a fixed window after EN a diode eight times DI's size charges the line in parallel with DI while the timer is held, so PBIAS settles from above. The reference switch is 1 um wide (design notes, Warm-up that ended before PBIAS settled).
+     - wake at 1 and 5 pF, both signs, every corner, with the row wake_excursion (under 50 mV at 5 pF); run_time on EN to RUN.
+   * - C6
+     - ol printed headroom and open-loop gain at 0.9 V only, while at +60 mV and ss_hot the open-loop gain was 69.7 dB.
+     - medium
+     - ol prints headroom and gain at +60 and -60 mV under names of their own.
+     - ol at every corner, with the rows dc_gain_pos and dc_gain_neg at 66 dB.
+   * - C7
+     - Offset sigma 1.22 mV against 1.5 mV, and noise 38 nV/rtHz at tt against the 30 nV/rtHz stretch row.
+     - medium
+     - The mirror went to L = 5 um and the pair to 200 um2 a device.
+     - offset at every corner (``make corners``) and the stretch row offset_margin at 1.05 mV; noise at every corner. The noise stretch row stays unmet after its first attempt and is listed.
+   * - C8
+     - The on-current left out the VREF pin.
+     - low
+     - The supply figure counts the VDD and VREF pins.
+     - supply prints both pins and their sum.
+   * - C9
+     - VREF was an ideal source in every bench.
+     - low
+     - bench_vref in benches/bench_parts.inc puts 100 Ohm of buffer output resistance and 20 pF of decoupling in front of VREF.
+     - every bench.
+   * - C10
+     - Gain error was judged without resistor mismatch.
+     - low
+     - The gain bench also runs 40 mismatch samples at tt.
+     - gain with 40 samples, row gain_error_samples (every sample within 1.2 %).
+   * - C11
+     - During a supply ramp with VREF present, VREF fed VDD through S0's PMOS well (162 uA at VDD = 0.2 V).
+     - low
+     - The datasheet states the power-up order and how far VREF may exceed VDD.
+     - datasheet, Power-up order.
+   * - C12
+     - The channel's 10 ns wake dropout fell between clock edges and tested nothing.
+     - low
+     - The sequencer's own bench covers dropouts at each clock around the count's end and the strobe.
+     - seq (not built yet; listed as pending).
+   * - A1
+     - A weak reference still gave a wrong sample with fault low, because RUN rose before a long count ended.
+     - high
+     - The sequencer requires run to rise inside a window of clocks after en, set from the warm-up times at 8 and 12 uA, and to stay high until the strobe.
+     - seq with run early, late, absent and glitching (not built yet; listed as pending). run prints EN to RUN at 2, 8, 10 and 12 uA for the window's bounds.
+   * - A2
+     - With the reference absent and a 5 pF line, RUN rose 27 ns after EN, because the diode recharging the line charged the timer.
+     - high
+     - The timer is held while the line is charged, and a leak keeps the timer capacitor low without a reference.
+     - run with the reference absent at 1 and 5 pF, every corner, row run_absent (RUN at most 0.2 V).
+   * - A3
+     - RUN latched, so a reference lost during a run left RUN high.
+     - medium
+     - A 32 um long NMOS leak discharges the timer capacitor when the reference current stops, so RUN falls.
+     - run with the reference cut 2 us after EN, row run_cut (RUN low within 2 us).
+   * - A4
+     - The RUN buffer's PMOS, off in power-down, leaked 137 nA at ff_hot at L = 0.15 um.
+     - medium
+     - The RUN buffer (velsense_runbuf) has a 0.5 um PMOS, and every PMOS that is off in power-down has an L of 0.5 um or more.
+     - powerdown after a wake at every corner, with the buffer in place.
