@@ -37,13 +37,17 @@ if run_peak > half
   let run_ns = 1e9 * (t_run - 2u)
   echo "run_ns = $&run_ns"
 
-  * Time from the cut to RUN low, or the whole rest of the run if it stayed
+  * Time from the cut to RUN low: zero if RUN was already low at the cut,
+  * the whole rest of the run if it stayed high
+  meas tran run_at_cut find v(run) at=4u
   meas tran run_end find v(run) at=7.99u
-  if run_end < half
-    meas tran t_fall when v(run)=half fall=1 from=4u
-    let cut_fall_ns = 1e9 * (t_fall - 4u)
-  else
+  let cut_fall_ns = 0
+  if run_at_cut > half
     let cut_fall_ns = 1e9 * (8u - 4u)
+    if run_end < half
+      meas tran t_fall when v(run)=half fall=1 from=4u
+      let cut_fall_ns = 1e9 * (t_fall - 4u)
+    end
   end
   echo "cut_fall_ns = $&cut_fall_ns"
 end

@@ -66,12 +66,12 @@ Three detectors were tried on the schematic before the fix:
 * A capacitor from IBIAS into an NMOS mirror that subtracted the line's charging current from the timer current. The mirror's input node starts at 0 V in power-down, so it followed the line up by a threshold before it could sink anything, and the first 0.5 V of the line's rise still ran the timer. RUN rose 11 to 35 ns after EN at 5 pF.
 * A fixed current against a PMOS with its gate at IBIAS. The threshold spreads by 3.4 times over the corners, so no size both released at the final current and held during the charge. RUN rose 25 ns after EN at tt and 5 pF.
 
-The fix gives the line its charge before the timer starts. For a fixed window after EN (a weak PMOS ramping a 12 um2 MOS capacitor, 50 to 80 ns at tt), a diode eight times the size of DI is switched in parallel with DI and the timer capacitor is held at 0 V. The line therefore ends the window above its final level, PBIAS approaches from above, and while it does the timer runs slower than its final rate rather than faster. The reference switch was narrowed from W = 4 um to 1 um so that the charge sharing at EN no longer drags PBIAS down to about 0.5 V, which had pushed 47 mV through S0 at tt within 4 ns. A 32 um long NMOS leak on the timer capacitor makes RUN fall when the reference is lost, and keeps it low with the reference absent. With this bias, the excursion at 5 pF is at most 28.7 mV (ss_cold, -60 mV), RUN stays below 0.1 mV with no reference at 1 and 5 pF, and RUN falls within 1.2 us of a cut (``signoff sim signoff/velsense.toml wake run`` at the five corners, extracted core).
+The fix gives the line its charge before the timer starts. For a fixed window after EN (a weak PMOS ramping a 22 um2 MOS capacitor, 65 ns at tt on the extracted core and 36 ns on the schematic), a diode six times the size of DI is switched in parallel with DI and the timer capacitor is held at 0 V. The line therefore ends the window above its final level, PBIAS approaches from above, and while it does the timer runs slower than its final rate rather than faster. The reference switch was narrowed from W = 4 um to 1 um so that the charge sharing at EN no longer drags PBIAS down to about 0.5 V, which had pushed 47 mV through S0 at tt within 4 ns. A 32 um long NMOS leak on the timer capacitor makes RUN fall when the reference is lost, and keeps it low with the reference absent. The sizes that were drawn, and the figures they give, are in the next note.
 
 Warm-up window longer on the extracted core
 -------------------------------------------
 
-On the extracted core the line-charge window ran about 1.7 times longer than on the schematic, and EN to RUN reached 470 ns at ss_cold with 8 uA and 5 pF, over the 400 ns run_time row. The window's capacitor node carries 57 fF of wiring (16 fF of it to W1, which swings the other way) beside about 90 fF of gate. The charging PMOS was doubled to W = 0.84 um and the timer capacitor reduced from 18 um x 18 um to 14 um x 14 um, which gives 389 ns at that corner and 246 ns at tt with a 1 pF line. The plan's 150 ns typical and 300 ns worst are therefore not met; the sequencer's run window takes its bounds from the run bench.
+On the extracted core the line-charge window ran about 1.7 times longer than on the schematic, and EN to RUN reached 470 ns at ss_cold with 8 uA and 5 pF, over the 400 ns run_time row. The window's capacitor node carries 57 fF of wiring (16 fF of it to W1, which swings the other way) beside about 90 fF of gate. Shortening the window by a stronger PMOS alone then made it too short on the schematic, where with no reference and a 5 pF line RUN rose at ff_hot, so the window must not rest on the wiring. The window's capacitor was grown to 22 um2 and its PMOS to W = 1 um, the boost diode reduced from eight to six times DI (W = 90 um), which shortens the approach from above at 5 pF, and the timer capacitor reduced from 18 um x 18 um to 14 um x 14 um. On the extracted core this gives at most 394 ns from EN to RUN (ss_cold, 8 uA, 5 pF), 231 ns at tt with 10 uA and 1 pF, at most 31.6 mV of excursion at 5 pF, RUN below 0.04 mV with no reference at 1 and 5 pF, and RUN low within 1.2 us of a cut (``signoff sim signoff/velsense.toml run wake`` at the five corners). On the schematic the same sizes keep RUN low with no reference at 5 pF at every corner, and the window can be made 1.6 times shorter before that fails at ff_hot. The plan's 150 ns typical and 300 ns worst are not met, and the sequencer's run window takes its bounds from the run bench.
 
 Drawing limits that shaped the core
 -----------------------------------
@@ -82,3 +82,13 @@ Device probes on the extracted core
 -----------------------------------
 
 ol printed the margin of each amplifier device over its VDSAT through device probes, which the extraction renumbers, so on the extracted core ol stopped with an error and its gain rows had no value. ol now prints the voltage across each device by node, and TAIL is brought up to the core's level so that it has the same name in both views. The VDSAT margins moved to ``make margins``, which runs on the schematic.
+
+Noise stretch row, second and third attempts
+--------------------------------------------
+
+After the first attempt (see Offset and noise margin) the input noise at 10 kHz was 33.3 nV/rtHz at tt against the 30 nV/rtHz stretch row. A per-device .noise breakdown at tt on the schematic gave the mirror M3 and M4 37 % of the output noise power (30 % of it flicker noise), the pair 29 % (21 % flicker), the two R1 units 30 % and the R2 strings 4 %. Two more attempts were run on a copy of the schematic, with ``signoff sim ... --schematic``:
+
+* Second attempt: the pair doubled to W = 400 um at L = 1 um (16 fingers). Noise at tt fell to 31.2 nV/rtHz and the offset sigma to 0.78 mV, but the phase margin at tt fell from 73.6 to 67.3 degrees and the pair's area doubled. The row stays unmet, so this was not adopted.
+* Third attempt: the second plus the network's unit resistors halved in length (L = 43.25 um), which halves R1. Noise was 28.1 nV/rtHz at tt, 24.2 at ss_cold and 23.0 at ff_cold, but 31.7 at ss_hot and 30.4 at ff_hot. The gain error rose to 1.04 % at ff_hot, and one of 40 mismatch samples at ff_hot reached 1.34 %, over the 1.2 % of gain_error_samples. Trading a binding row's margin for a stretch row was not accepted, so this was not adopted either.
+
+The drawn design is that of the first attempt. The stretch row stays printed as unmet; its best figure over all corners in the three attempts is 31.7 nV/rtHz (third attempt, ss_hot), and the drawn design gives 33.3 nV/rtHz at tt on the extracted core. Meeting 30 nV/rtHz at ss_hot would need both more gate area in the mirror, which M6 shares the length of, and a lower R1, which costs gain accuracy.

@@ -124,7 +124,7 @@ The channel as first built, every leaf at transistor level on the schematic, was
    * - C5
      - A 5 pF IBIAS line pulled PBIAS far below its operating point at EN, the timer mirror of PBIAS then ran fast, and the warm-up ended before the bias had settled (276 mV of excursion at ff_cold).
      - medium
-     - For a fixed window after EN a diode eight times DI's size charges the line in parallel with DI while the timer is held, so PBIAS settles from above. The reference switch is 1 um wide (design notes, Warm-up that ended before PBIAS settled).
+     - For a fixed window after EN a diode six times the size of DI charges the line in parallel with DI while the timer is held, so PBIAS settles from above. The reference switch is 1 um wide (design notes, Warm-up that ended before PBIAS settled).
      - wake at 1 and 5 pF, both signs, every corner, with the row wake_excursion (under 50 mV at 5 pF); run_time on EN to RUN.
    * - C6
      - ol printed headroom and open-loop gain at 0.9 V only, while at +60 mV and ss_hot the open-loop gain was 69.7 dB.

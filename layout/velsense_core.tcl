@@ -27,7 +27,7 @@ set devices {
     NL3  nfet_01v8      0.42   8     1   NL2   VDD   NL3
     NL4  nfet_01v8      0.42   8     1   NL3   VDD   VSS
     NW   nfet_01v8      0.42   0.15  1   CW    ENB   VSS
-    CW   nfet_01v8         3   4     1   VSS   CW    VSS
+    CW   nfet_01v8       5.5   4     1   VSS   CW    VSS
     W1N  nfet_01v8      0.42   0.5   1   W1    CW    VSS
     W2N  nfet_01v8      0.42   0.15  1   W2    W1    VSS
     MRH  nfet_01v8         1   0.15  1   CD    W1    VSS
@@ -38,11 +38,11 @@ set devices {
     D1P  pfet_01v8      0.42   0.5   1   D1    CD    VDD
     D2P  pfet_01v8         2   0.5   1   RUNA  D1    VDD
     D3P  pfet_01v8         2   0.15  1   RUNB  RUNA  VDD
-    PW   pfet_01v8      0.84   8     1   CW    ENB   VDD
+    PW   pfet_01v8         1   8     1   CW    ENB   VDD
     W1P  pfet_01v8      0.42   0.5   1   W1    CW    VDD
     W2P  pfet_01v8      0.84   0.5   1   W2    W1    VDD
     SB   pfet_01v8        10   0.5   2   BD    W2    PBIAS
-    DB   pfet_01v8       120   1    16   BD    PBIAS VDD
+    DB   pfet_01v8        90   1    12   BD    PBIAS VDD
     RZ   res_high_po       1   30.5  -   O1    CZ    -
     CC   cap_mim_m3_1     33   33    -   CZ    OUT   -
     CD   cap_mim_m3_1     14   14    -   CD    VSS   -

@@ -556,14 +556,14 @@ C {devices/lab_pin.sym} 1800 1250 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1880 1200 0 1 {name=l123 sig_type=std_logic lab=VSS}
 T {line charge window} 220 1400 0 0 0.5 0.5 {}
 T {a weak PMOS ramps CW after EN. Until W1 falls
-(50 to 80 ns at typical), DB helps DI charge the IBIAS line
+(about 65 ns at typical), DB helps DI charge the IBIAS line
 and MRH holds CD, so the timer counts only after the line
-has been brought up. DB is 8 DI wide, so the line ends the
+has been brought up. DB is 6 DI wide, so the line ends the
 window above its final level and PBIAS settles from above,
 where the timer runs slow rather than fast} 220 1440 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 280 1600 0 0 {name=PW
 L=8
-W=0.84
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -597,7 +597,7 @@ C {devices/lab_pin.sym} 600 1650 0 1 {name=l206 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 1600 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 1600 0 0 {name=CW
 L=4
-W=3
+W=5.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -699,8 +699,8 @@ C {devices/lab_pin.sym} 2400 1650 0 1 {name=l230 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2480 1600 0 1 {name=l231 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 1600 0 0 {name=DB
 L=1
-W=120
-nf=16
+W=90
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -731,4 +731,4 @@ C {devices/lab_pin.sym} 2960 1600 0 0 {name=l236 sig_type=std_logic lab=W2}
 C {devices/lab_pin.sym} 3000 1550 0 1 {name=l237 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 3000 1650 0 1 {name=l238 sig_type=std_logic lab=BD}
 C {devices/lab_pin.sym} 3080 1600 0 1 {name=l239 sig_type=std_logic lab=VDD}
-T {MOS capacitor, 12 um2 of gate} 820 1700 0 0 0.3 0.3 {layer=4}
+T {MOS capacitor, 22 um2 of gate} 820 1700 0 0 0.3 0.3 {layer=4}
