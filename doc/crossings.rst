@@ -122,31 +122,31 @@ These figures come from one run of ``make crossings`` on 2026-12-25, at the comm
      - 0.3841
      - 0.5507
      - 0.435
-     - 0.4276
+     - 0.4275
    * - Gain error, worst of 40 mismatch samples (%)
      - at most 1.2
-     - 0.6476
-     - 0.9042
-     - 0.907
-     - 0.5946
-     - 0.6557
-     - 0.7925
-     - 0.6762
-     - 0.842
-     - 0.7273
-     - 0.7194
+     - 0.5163
+     - 0.7698
+     - 0.7724
+     - 0.4623
+     - 0.525
+     - 0.6592
+     - 0.5445
+     - 0.7061
+     - 0.5939
+     - 0.5861
    * - Phase margin (deg)
      - at least 60
-     - 76.16
-     - 71.55
-     - 70.9
-     - 76.27
-     - 73.98
-     - 73.89
+     - 76.14
+     - 71.53
+     - 70.88
+     - 76.25
+     - 73.95
+     - 73.87
+     - 73.63
      - 73.66
-     - 73.67
-     - 74.59
-     - 72.65
+     - 74.58
+     - 72.63
    * - Closed-loop peaking (dB)
      - at most 0.5
      - 0
@@ -161,28 +161,28 @@ These figures come from one run of ``make crossings`` on 2026-12-25, at the comm
      - 0
    * - Settling to 1 mV after EN, ±60 mV (ns)
      - at most 2000
-     - 633.2
-     - 518.7
-     - 541.4
-     - 601
-     - 564.1
-     - 607.5
-     - 540.3
-     - 593.1
-     - 671.1
-     - 481.8
+     - 634.4
+     - 519.7
+     - 544.8
+     - 588.4
+     - 559.4
+     - 609.2
+     - 538.2
+     - 596.8
+     - 663.7
+     - 481.1
    * - Wake excursion, 5 pF IBIAS line (mV)
      - at most 50
-     - 28.66
-     - 18.97
-     - 24.68
-     - 13.85
-     - 20.11
-     - 19.97
-     - 14.63
-     - 21.38
-     - 16.93
-     - 17.13
+     - 25.79
+     - 24.4
+     - 32.14
+     - 17.44
+     - 17.44
+     - 25.55
+     - 18.91
+     - 27.67
+     - 21.79
+     - 22.09
    * - Sampled gain error, whole channel (%)
      - at most 1.2
      - 0.3778
@@ -208,4 +208,4 @@ These figures come from one run of ``make crossings`` on 2026-12-25, at the comm
      - 0.341
      - 0.341
 
-Every row was met at every crossing, so no case had to be mended or listed. The smallest margin is the open-loop gain at the ends of the output range on the fs corner at 85 C (67.6 dB at +60 mV against 66 dB), where the slow PMOS stage-2 source has the least headroom at OUT = 1.38 V. The longest settling is 671 ns with the reference at 8 uA, since the warm-up is timed by the reference.
+Every row was met at every crossing, so no case had to be mended or listed. The smallest margin is the open-loop gain at the ends of the output range on the fs corner at 85 C (67.6 dB at +60 mV against 66 dB), where the slow PMOS stage-2 source has the least headroom at OUT = 1.38 V. The longest settling is 664 ns with the reference at 8 uA, since the warm-up is timed by the reference, and the largest wake excursion is 32.1 mV with the passives low on the slow corner.

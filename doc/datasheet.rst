@@ -9,7 +9,7 @@ The output is
 
 where VREF is a 0.9 V mid-rail that you supply. An input of ±60 mV gives an output from 0.42 to 1.38 V.
 
-Every figure in this datasheet comes from the schematic: xschem leaf cells under hand-written SPICE, with estimated wire loads and junction areas. The core is not drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet. Unless a line says otherwise, figures come from ``signoff run signoff/velsense.toml`` on 2026-12-25.
+The amplifier and its bias (velsense_core) are drawn in Magic, and unless a line says otherwise every figure here comes from the extracted core: Magic's extraction with wiring capacitance, in the channel with the schematic feedback network and RUN buffer. These figures come from ``signoff run signoff/velsense.toml`` (``make signoff``) on 2026-12-25. Where the schematic core gives other figures, they stand in a table of their own beside, from ``signoff sim signoff/velsense.toml ... --schematic`` on the same day. The Verilog-A model is not built yet.
 
 Pins
 ----
@@ -38,13 +38,16 @@ Pins
    * - OUT
      - output
      - to the ADC input
+   * - RUN
+     - output
+     - VDD-level status to velsense_seq, high while the warm-up has ended and the reference is present
 
 Operation
 ---------
 
-The amplifier is a two-stage Miller design. A PMOS pair (pfet_01v8) with an nfet_01v8_lvt mirror load keeps its inputs saturated near ground, and an nfet_01v8_lvt common source with a pfet_01v8 current source drives OUT. The Miller capacitor Cc (cap_mim_m3_1, 25 um x 25 um) runs from O1 to OUT in series with the nulling resistor Rz (res_high_po, about 13 kOhm). Rz moves the Miller zero into the left half-plane near the loaded second pole, and Cc is sized for a closed-loop pole Q near 0.65 in the gain-8 loop. The feedback network is built from 10 kOhm res_high_po unit resistors, one for R1 and eight for R2 in each leg.
+The amplifier is a two-stage Miller design. A PMOS pair (pfet_01v8) with an nfet_01v8_lvt mirror load keeps its inputs saturated near ground, and an nfet_01v8_lvt common source with a pfet_01v8 current source drives OUT. The Miller capacitor Cc (cap_mim_m3_1, 33 um x 33 um) runs from O1 to OUT in series with the nulling resistor Rz (res_high_po, about 10 kOhm). Rz moves the Miller zero into the left half-plane near the loaded second pole, and Cc is sized for a closed-loop pole Q near 0.65 in the gain-8 loop. The feedback network is built from 10 kOhm res_high_po unit resistors, one for R1 and eight for R2 in each leg.
 
-Wake-up has two phases, timed by the bias block from the reference current.
+Wake-up has two phases. The bias block times the warm-up from the reference current, after a fixed window in which it charges the IBIAS line.
 
 .. list-table::
    :header-rows: 1
@@ -54,13 +57,54 @@ Wake-up has two phases, timed by the bias block from the reference current.
      - What happens
    * - Power-down
      - low
-     - IBIAS is disconnected and PBIAS is pulled to VDD, so every current source is off. S1a and S1b isolate the inputs, S0 ties OUT to VREF, and O1 is linked to the mirror's diode node.
+     - IBIAS is disconnected and PBIAS is pulled to VDD, so every current source is off. S1a and S1b isolate the inputs, S0 ties OUT to VREF, and O1 and MIR are held at VSS. RUN is low.
    * - Warm-up
      - high
-     - The reference is connected and PBIAS settles. O1 stays linked to the mirror so that M6 carries the stage-2 current, and S0 still holds OUT at VREF. The inputs are connected.
+     - The reference is connected and PBIAS settles. For the first 65 ns or so (tt) a diode six times the size of the bias diode helps charge the IBIAS line, which was pulled to 0 V in power-down, and the timer is held. O1 is linked to the mirror so that M6 carries the stage-2 current, and S0 still holds OUT at VREF. The inputs are connected.
    * - Run
      - high
-     - RUNA rises when a capacitor charged by a quarter of the reference crosses an inverter's threshold. S0 and the O1 link open, and the loop settles.
+     - RUNA rises when a capacitor charged by half the reference crosses an inverter's threshold. S0 and the O1 link open, the loop settles, and RUN rises.
+
+Status output RUN
+-----------------
+
+RUN is high while the warm-up has ended and the reference is present. A leak on the timer capacitor watches the reference all the time, so RUN falls when the reference current stops during a run, and it stays low with no reference at all. Because the warm-up is timed by the reference, the time from EN to RUN measures the reference's strength, and velsense_seq takes its run window from it. The run bench gives these times from EN to RUN in ns, with a 1 pF IBIAS line (extracted core, ``signoff sim signoff/velsense.toml run --at iref=2u,8u,10u,12u --at cline=1p`` on 2026-12-25). At 2 uA the timer current falls below the leak at four corners, and RUN does not rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 2 uA
+     - stays low
+     - stays low
+     - 1583
+     - stays low
+     - stays low
+   * - 8 uA
+     - 280
+     - 356
+     - 302
+     - 339
+     - 253
+   * - 10 uA
+     - 231
+     - 299
+     - 263
+     - 243
+     - 207
+   * - 12 uA
+     - 202
+     - 267
+     - 238
+     - 197
+     - 180
+
+With a 5 pF line, EN to RUN is at most 394 ns (ss_cold, 8 uA). With no reference, RUN stays below 0.1 mV for lines of 1 and 5 pF at every corner. When the reference is cut 2 us after EN, RUN falls within 1.2 us at every corner. The IBIAS line may be 1 to 5 pF.
 
 Power-up order
 --------------
@@ -70,10 +114,12 @@ Bring up VDD before VREF, or together with it. The PMOS half of S0 has its n-wel
 Electrical characteristics
 --------------------------
 
+Each cell is the worst value at that corner, typed out by ``python3 scripts/results_table.py`` from the run's ``build/signoff/velsense/spec/values.csv``. The wake rows run at +60 and -60 mV, the run rows at 8, 10 and 12 uA with 1 and 5 pF lines. Rows that the specification states at one corner, and the mismatch rows, are judged there; the corner table below gives them everywhere. Settling 1 us, the offset margin and noise are stretch rows, which gate nothing, and the noise figure is an estimate from ``.noise``.
+
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
+   * - Row
      - Limit
      - tt
      - ss_cold
@@ -82,32 +128,46 @@ Electrical characteristics
      - ff_hot
    * - Open-loop DC gain at 0.9 V (dB)
      - at least 66
-     - 77.6
-     - 80.3
-     - 76.3
-     - 78.8
-     - 75.3
+     - 77.12
+     - 80.31
+     - 75.12
+     - 78.78
+     - 74.31
+   * - Open-loop DC gain at +60 mV (dB)
+     - at least 66
+     - 75.88
+     - 75.92
+     - 68.49
+     - 78.29
+     - 73.89
+   * - Open-loop DC gain at -60 mV (dB)
+     - at least 66
+     - 74.64
+     - 79.19
+     - 69.92
+     - 77.59
+     - 69.78
    * - Closed-loop gain error (%)
      - at most 1.2
-     - 0.43
-     - 0.37
-     - 0.47
-     - 0.40
-     - 0.56
-   * - Phase margin, gain-8 loop (deg)
+     - 0.429
+     - 0.3567
+     - 0.4894
+     - 0.3863
+     - 0.5686
+   * - Gain error, worst of 40 mismatch samples (%)
+     - at most 1.2
+     - 0.5877
+     - 
+     - 
+     - 
+     - 
+   * - Phase margin (deg)
      - at least 60
-     - 70.2
-     - 71.9
-     - 73.3
-     - 66.3
-     - 67.9
-   * - Loop crossover (MHz)
-     -
-     - 4.21
-     - 4.61
-     - 3.13
-     - 5.92
-     - 4.09
+     - 73.61
+     - 76.14
+     - 75.88
+     - 70.54
+     - 70.92
    * - Closed-loop peaking (dB)
      - at most 0.5
      - 0
@@ -115,104 +175,297 @@ Electrical characteristics
      - 0
      - 0
      - 0
-   * - Settling to 1 mV after EN, worst of ±60 mV (ns)
+   * - Settling to 1 mV after EN, ±60 mV (ns)
      - at most 2000
-     - 318
-     - 379
-     - 409
-     - 304
-     - 289
-   * - Warm-up, PBIAS within 10 mV (ns)
-     -
-     - 75
-     - 110
-     - 88
-     - 65
-     - 6
-   * - Excursion beyond the span from VREF to final, worst sign (mV)
-     -
-     - 21
-     - 37
-     - 25
-     - 52
-     - 25
-   * - Supply current on, +60 mV in (uA)
-     - at most 300 at tt
-     - 204
-     - 195
-     - 200
-     - 205
-     - 209
-   * - Supply-pin current in power-down (nA)
-     - at most 200 at ff_hot
-     - 0.03
-     - 0.02
-     - 0.08
-     - 0.03
-     - 0.52
+     - 548.5
+     - 634.4
+     - 708.8
+     - 430.4
+     - 506.9
+   * - Settling, stretch (ns)
+     - at most 1000
+     - 548.5
+     - 634.4
+     - 708.8
+     - 430.4
+     - 506.9
+   * - Wake excursion, 5 pF IBIAS line (mV)
+     - at most 50
+     - 21.94
+     - 25.79
+     - 31.59
+     - 16.73
+     - 22.63
+   * - RUN with no reference, 1 and 5 pF (V)
+     - at most 0.2
+     - 3.18e-05
+     - 2.324e-05
+     - 3.169e-05
+     - 3.59e-05
+     - 3.732e-05
+   * - EN to RUN, 8 to 12 uA, 1 and 5 pF (ns)
+     - at most 400
+     - 290.6
+     - 393.9
+     - 320.4
+     - 339.4
+     - 252.6
+   * - Reference cut to RUN low (ns)
+     - at most 2000
+     - 625
+     - 782.2
+     - 1180
+     - 295.2
+     - 540.4
    * - Offset sigma, 40 mismatch samples (mV)
-     - at most 1.5 at tt
-     - 1.22
-     - 1.21
-     - 1.23
-     - 1.20
-     - 1.22
-   * - Noise at 10 kHz, input-referred (nV/rtHz)
-     - at most 30, stretch
-     - 38.2
-     - 33.0
-     - 43.4
-     - 31.4
-     - 41.5
+     - at most 1.5
+     - 0.9197
+     - 
+     - 
+     - 
+     - 
+   * - Offset, mean plus and minus three sigma (mV)
+     - at most 4.5
+     - 3.014
+     - 
+     - 
+     - 
+     - 
+   * - Supply current on, VDD and VREF pins (uA)
+     - at most 300
+     - 214.6
+     - 
+     - 
+     - 
+     - 
+   * - Supply-pin current in power-down (nA)
+     - at most 200
+     - 
+     - 
+     - 
+     - 
+     - 0.3235
+   * - Sampled gain error, whole channel (%)
+     - at most 1.2
+     - 0.4809
+     - 0.3778
+     - 0.5793
+     - 0.4157
+     - 0.6653
+   * - Held sample against OUT at the hold edge (mV)
+     - at most 1
+     - 0.341
+     - 0.248
+     - 0.272
+     - 0.392
+     - 0.451
+   * - Input noise at 10 kHz, stretch (nV/rtHz)
+     - at most 30
+     - 33.26
+     - 29.02
+     - 37.9
+     - 27.28
+     - 35.86
 
-The supply, power-down and offset rows are judged by sign-off at the corner that the specification names. Their other corners come from ``make corners``, which runs the same benches with ``signoff sim`` at every corner. The noise figure is an estimate from ``.noise``. At ff_hot PBIAS falls from VDD to within 10 mV of its final value about 6 ns after EN rises, so the warm-up figure there is short.
-
-Headroom at 0.9 V output, from the ol bench, as VSD minus VDsat:
+The same benches on the schematic core, where they differ:
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
+   * - Row
+     - Limit
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - Input pair (V)
+   * - Open-loop DC gain at +60 mV (dB)
+     - at least 66
+     - 75.87
+     - 75.92
+     - 68.47
+     - 78.28
+     - 73.88
+   * - Open-loop DC gain at -60 mV (dB)
+     - at least 66
+     - 74.62
+     - 79.19
+     - 69.9
+     - 77.58
+     - 69.76
+   * - Phase margin (deg)
+     - at least 60
+     - 74.16
+     - 76.82
+     - 76.54
+     - 70.94
+     - 71.3
+   * - Settling to 1 mV after EN, ±60 mV (ns)
+     - at most 2000
+     - 489.9
+     - 562.1
+     - 638
+     - 374.7
+     - 415
+   * - Wake excursion, 5 pF IBIAS line (mV)
+     - at most 50
+     - 22.78
+     - 31.09
+     - 33.34
+     - 21.57
+     - 23.06
+   * - EN to RUN, 8 to 12 uA, 1 and 5 pF (ns)
+     - at most 400
+     - 214.1
+     - 280.4
+     - 221.5
+     - 259.7
+     - 190
+   * - Reference cut to RUN low (ns)
+     - at most 2000
+     - 549.9
+     - 661.2
+     - 1047
+     - 256
+     - 476.2
+   * - Offset sigma, 40 mismatch samples (mV)
+     - at most 1.5
+     - 0.9548
+     - 
+     - 
+     - 
+     - 
+   * - Supply-pin current in power-down (nA)
+     - at most 200
+     - 0.2235
+     - 0.07699
+     - 0.3287
+     - 0.263
+     - 0.5883
+   * - Sampled gain error, whole channel (%)
+     - at most 1.2
+     - 0.4807
+     - 0.3801
+     - 0.5822
+     - 0.4123
+     - 0.6637
+   * - Input noise at 10 kHz, stretch (nV/rtHz)
+     - at most 30
+     - 33.25
+     - 29.01
+     - 37.88
+     - 27.28
+     - 35.86
+
+Extraction adds wiring capacitance to the warm-up window and the timer, so EN to RUN is 30 to 45 % longer on the extracted core and settling 55 to 90 ns longer. The DC figures agree within 0.1 %.
+
+Offset, supply and power-down at every corner, from ``make corners`` on the extracted core (same day):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Offset sigma, 40 mismatch samples (mV)
+     - at most 1.5
+     - 0.9197
+     - 0.92
+     - 0.9207
+     - 0.9115
+     - 0.9161
+   * - Offset, mean plus and minus three sigma (mV)
+     - at most 4.5
+     - 3.014
+     - 2.983
+     - 3.03
+     - 2.978
+     - 3.047
+   * - Supply current on, VDD and VREF pins (uA)
+     - at most 300
+     - 214.6
+     - 204.3
+     - 208.2
+     - 220.4
+     - 222
+   * - Supply-pin current in power-down (nA)
+     - at most 200
+     - 0.08659
+     - 0.06976
+     - 0.1344
+     - 0.1007
+     - 0.3235
+
+The offset figure of the corner table comes from its own run of 40 samples at each corner, so at tt it differs from the sign-off run only by the samples drawn.
+
+Headroom is shown by the open-loop gain at both ends of the range above. ``make margins`` also prints each device's VSD or VDS minus its VDsat on the schematic (extracted devices have no names to probe), in volts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device and output
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Input pair, OUT at 0.9 V
+     - 0.43
      - 0.50
-     - 0.56
+     - 0.29
+     - 0.58
+     - 0.37
+   * - Input pair, OUT at 0.42 V
+     - 0.37
+     - 0.44
+     - 0.23
+     - 0.52
+     - 0.32
+   * - Tail, OUT at 0.9 V
+     - 0.42
+     - 0.19
+     - 0.33
+     - 0.51
+     - 0.65
+   * - Tail, OUT at 1.38 V
      - 0.38
-     - 0.64
+     - 0.15
+     - 0.29
      - 0.46
-   * - Tail (V)
-     - 0.41
-     - 0.18
-     - 0.31
-     - 0.50
-     - 0.63
-   * - Stage-2 source (V)
-     - 0.76
      - 0.60
-     - 0.57
-     - 0.96
-     - 0.93
+   * - Stage-2 source, OUT at 1.38 V
+     - 0.29
+     - 0.13
+     - 0.09
+     - 0.49
+     - 0.45
+   * - Stage-2 sink, OUT at 0.42 V
+     - 0.15
+     - 0.21
+     - 0.10
+     - 0.21
+     - 0.10
 
 .. figure:: img/wake.png
 
-   Wake-up at tt for +60 and -60 mV (schematic, wake bench, drawn by ``make plots``).
+   Wake-up at tt for +60 and -60 mV (extracted core, wake bench, drawn by ``make plots`` on 2026-12-25).
 
 .. figure:: img/wake_corners.png
 
-   Wake-up at -60 mV at the five corners (schematic, wake bench, ``make plots``).
+   Wake-up at -60 mV at the five corners (extracted core, wake bench, ``make plots``).
 
 .. figure:: img/loop.png
 
-   Loop gain at tt with zero input (schematic, loop bench, ``make plots``).
+   Loop gain at tt with zero input (extracted core, loop bench, ``make plots``).
 
 Whole channel with the sequencer
 --------------------------------
 
-The channel bench runs velsense with velsense_seq in ngspice's d_cosim at 50 MHz and settle_cycles = 100. Two wakes sample +60 and -60 mV, and the second wake has a 10 ns dropout of wake that the synchroniser misses. Both strobes come 2000 ns after en rises, at every corner. The gain taken from the two held samples is within 0.44 % of 8 at every corner. The bench's ADC switch, a transmission gate of lvt devices, measures at most 588 Ohm from 0.42 to 1.38 V, at ss_cold and 0.9 V.
+The channel bench runs velsense with velsense_seq in ngspice's d_cosim at 50 MHz and settle_cycles = 100. Two wakes sample +60 and -60 mV, and the second wake has a 10 ns dropout of wake that the synchroniser misses. Both strobes come 2000 ns after en rises, at every corner. The bench's ADC samples on the bottom plate of its capacitor. Each held sample is judged on its own, as held minus (VREF + 8 vin) over 8 vin, and the worse of the two is at most 0.67 % at every corner (ff_hot). The held value stays within 0.46 mV of OUT at the hold edge. The sequencer does not read RUN yet.
 
 velsense_seq
 ------------
@@ -247,6 +500,15 @@ velsense_seq
 
 en rises on the third clock edge after wake rises, and sample comes exactly settle_cycles clocks later. A fall of the synchronised wake aborts the count and drops en. Once a strobe has been issued, en stays high until one clock after sample falls, so the held sample is never disturbed by the power-down.
 
+Layout
+------
+
+``make layout`` draws velsense_core with ``layout/velsense_core.tcl`` in Magic, from the kit's own device generators: the input pair as a two-dimensional common centroid with dummies, the mirror and M6 interdigitated in one row at one length with dummies, the bias diode, tail and stage-2 source in one row with dummies, Rz and Cc beside the amplifier, the bias block in two rows, and guard rings. Every port is labelled on metal in the top cell. The core measures 151.7 um by 128.1 um (19,432 um2). It has no DRC error in the kit's KLayout deck or in Magic's full rules, matches its schematic in LVS, and is extracted with capacitance only (``signoff run signoff/velsense_core.toml``, 2026-12-25).
+
+.. figure:: img/layout.png
+
+   velsense_core as drawn (``scripts/layout_png.py`` with KLayout).
+
 Compensation
 ------------
 
@@ -260,4 +522,4 @@ Compensation
 Open items
 ----------
 
-The open list of the project is ``signoff/pending``. It holds the Verilog-A model and its agreement row, the sequencer's self-checking bench, reset test and flow, the drawn core with its configuration and the extracted re-runs, the planted faults still to come, the unmet noise stretch row and the wake excursion at ff_cold.
+The open list of the project is ``signoff/pending``. It holds the Verilog-A model and its agreement row, the sequencer's self-checking bench, reset test and flow, the planted faults that come with the model and the sequencer, the sequencer's half of two review cases (its run window, and the channel with no reference), and the noise stretch row, which stays unmet after three recorded attempts (33.3 nV/rtHz at tt and 37.9 at ss_hot against 30).

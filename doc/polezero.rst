@@ -1,7 +1,7 @@
 Pole-zero placement
 ===================
 
-Stage 2 is compensated by Cc (cap_mim_m3_1, 25 um by 25 um, 1.265 pF) in series with Rz (res_high_po, 1 um by 40 um, 13.39 kOhm) from O1 to OUT. Rz moves the Miller zero 1/(Cc (1/gm6 - Rz)) from the right half-plane into the left, onto the second pole of the loaded amplifier. The load is the ADC input, 10 pF behind 500 Ohm, together with the feedback network. This page compares the hand values of the poles and zeros with a rational fit of the loaded open-loop AC response, with Rz in place and with Rz shorted.
+Stage 2 is compensated by Cc (cap_mim_m3_1, 33 um by 33 um, 2.198 pF) in series with Rz (res_high_po, 1 um by 30.5 um, 10.30 kOhm) from O1 to OUT. Rz moves the Miller zero 1/(Cc (1/gm6 - Rz)) from the right half-plane into the left, onto the second pole of the loaded amplifier. The load is the ADC input, 10 pF behind 500 Ohm, together with the feedback network. This page compares the hand values of the poles and zeros with a rational fit of the loaded open-loop AC response, with Rz in place and with Rz shorted.
 
 Running the analysis
 --------------------
@@ -19,12 +19,12 @@ Each response is fitted by Sanathanan-Koerner iteration on the relative error. T
 Hand analysis
 -------------
 
-The hand values use the operating point at tt. C_O1 is the sum of M6's gate capacitance to source and bulk, the drains of M2, M4 and the O1-to-MIR link, the Rz end capacitance and the wiring estimates. M6's gate-drain capacitance (17 fF) is added to Cc in the pole expressions and left out of the zero. The second pole is p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)). C2 is the capacitance at OUT (0.19 pF) plus the capacitance that the ADC's series R and C present at p2, C_adc / (1 + (w R_adc C_adc)^2), solved by iteration. The ADC then counts as 9.05 pF of its 10 pF. The series resistance also gives the load zero 1/(R_adc C_adc) of A. The feedback pole uses R1 || R2 = 8/9 of one unit resistor (10.01 kOhm) with the input capacitance at VN. The PBIAS pole is gm of the bias diode over the PBIAS node capacitance, which includes the 1 pF IBIAS line behind the closed reference switch.
+The hand values use the operating point at tt. C_O1 is the sum of M6's gate capacitance to source and bulk, the drains of M2, M4 and the O1-to-MIR link and the Rz end capacitance. The drawn leaves carry no wiring estimates, since the extraction supplies the wiring, so these figures are of the schematic alone. M6's gate-drain capacitance (17 fF) is added to Cc in the pole expressions and left out of the zero. The second pole is p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)). C2 is the capacitance at OUT (0.16 pF) plus the capacitance that the ADC's series R and C present at p2, C_adc / (1 + (w R_adc C_adc)^2), solved by iteration. The ADC then counts as 9.47 pF of its 10 pF. The series resistance also gives the load zero 1/(R_adc C_adc) of A. The feedback pole uses R1 || R2 = 8/9 of one unit resistor (10.01 kOhm) with the input capacitance at VN. The PBIAS pole is gm of the bias diode over the PBIAS node capacitance (3.2 pF), which includes the 1 pF IBIAS line behind the closed reference switch and the gate of the line-charge diode DB.
 
 Results at tt
 -------------
 
-The figures below are schematic figures from the run made with ``python3 scripts/polezero.py --work /tmp/polezero/work --corner tt``. Roots are given as their s-plane position divided by 2 pi, in MHz, so a negative real part is in the left half-plane. The fits of A and T meet the 1e-5 error bound with 10 to 12 poles. A dash means that no fitted root lies within a factor of 2.
+The figures below are schematic figures from one run of ``make polezero`` on 2026-12-25. Roots are given as their s-plane position divided by 2 pi, in MHz, so a negative real part is in the left half-plane. The fits of A and T meet the 1e-5 error bound with 10 to 13 poles. A dash means that no fitted root lies within a factor of 2.
 
 Operating point values used by the hand analysis:
 
@@ -34,15 +34,15 @@ Operating point values used by the hand analysis:
    * - Value
      - tt
    * - gm of M2, M4, M6
-     - 330 uS, 155 uS, 1.208 mS
+     - 340 uS, 119 uS, 924 uS
    * - cgg of M2, M4, M6 (intrinsic)
-     - 0.576 pF, 0.131 pF, 1.047 pF
+     - 0.789 pF, 0.223 pF, 1.778 pF
    * - C_O1, C_OUT without the ADC, C_MIR, C_VN
-     - 1.142 pF, 0.193 pF, 0.336 pF, 0.648 pF
+     - 1.861 pF, 0.164 pF, 0.518 pF, 0.861 pF
    * - Rz, Cc, R_adc, C_adc
-     - 13.39 kOhm, 1.265 pF, 500.3 Ohm, 10.00 pF
+     - 10.30 kOhm, 2.198 pF, 500.3 Ohm, 10.00 pF
 
-With Rz (13.39 kOhm):
+With Rz (10.30 kOhm):
 
 .. list-table::
    :header-rows: 1
@@ -52,41 +52,41 @@ With Rz (13.39 kOhm):
      - Fit of A (MHz)
      - Fit of T (MHz)
    * - Dominant pole
-     - -0.00567
-     - -0.00535
-     - -0.00535
+     - -0.00361
+     - -0.00340
+     - -0.00340
    * - Second pole p2
-     - -10.33
-     - -13.06 +- j4.55
-     - -12.93 +- j4.53
+     - -7.51
+     - -9.88 +- j4.55
+     - -9.85 +- j4.44
    * - Pole 1/(Rz C_O1)
-     - -10.41
+     - -8.30
      - (same pair as p2)
      - (same pair as p2)
    * - Miller zero
-     - -10.01
-     - -9.90
-     - -9.86
+     - -7.85
+     - -7.85
+     - -7.46
    * - Load zero 1/(R_adc C_adc)
-     - -31.81
-     - -33.05
-     - -31.66
+     - -31.8
+     - -48.0
+     - -27.5
    * - Mirror pole gm4 / C_MIR
-     - -73.5
-     - -82.2 +- j29.4
-     - -71.4
+     - -36.4
+     - -36.5
+     - -34.2
    * - Mirror zero 2 gm4 / C_MIR
-     - -146.9
-     - -86.5 +- j34.5
-     - -106.8
+     - -72.9
+     - -59.2 +- j12.2
+     - -58.1
    * - PBIAS pole
-     - -7.25
-     - -7.11
-     - -7.20
+     - -5.98
+     - -5.76
+     - -6.19
    * - Feedback pole
-     - -27.6
+     - -20.8
      - not in A
-     - -25.7
+     - -18.8
 
 Without Rz:
 
@@ -98,39 +98,39 @@ Without Rz:
      - Fit of A (MHz)
      - Fit of T (MHz)
    * - Dominant pole
-     - -0.00567
-     - -0.00535
-     - -0.00535
+     - -0.00361
+     - -0.00340
+     - -0.00340
    * - Second pole p2
-     - -10.33
-     - -8.52
-     - -8.32
+     - -7.51
+     - -6.95
+     - -6.86
    * - Miller zero gm6 / Cc
-     - +152.0
-     - +120.9
-     - +123.5
+     - +66.9
+     - +53.0
+     - +53.2
    * - Load zero 1/(R_adc C_adc)
-     - -31.81
-     - -31.74
-     - -31.97
+     - -31.8
+     - -34.5
+     - -30.3
    * - Mirror pole gm4 / C_MIR
-     - -73.5
-     - -76.6
-     - -72.0
+     - -36.4
+     - -29.5
+     - -37.7
    * - Mirror zero 2 gm4 / C_MIR
-     - -146.9
-     - -104.3 +- j25.7
-     - -106.6
+     - -72.9
+     - -55.9 +- j13.2
+     - -59.6
    * - PBIAS pole
-     - -7.25
-     - -6.49
-     - -6.63
+     - -5.98
+     - -5.32
+     - -5.43
    * - Feedback pole
-     - -27.6
+     - -20.8
      - not in A
-     - -24.6
+     - -18.7
 
-The fits also hold roots that have no hand counterpart. With Rz, A has a pole at -39.6 MHz (the second half of the split output pole) and zeros at -7.38 and -63.2 MHz. Without Rz, A has a pole at -35.0 MHz and zeros at -7.31 and -55.1 MHz. The zero near 7.3 MHz pairs with the PBIAS pole as a doublet. In one scratch run with 2 pF added on PBIAS, the doublet moved from 6.5 and 7.3 MHz to 4.1 and 4.2 MHz, and p2 without Rz moved to 7.8 MHz.
+The fits also hold roots that have no hand counterpart. With Rz, A has poles at -61.8 and -116.9 MHz and a zero at -5.94 MHz, and T has a zero at -6.59 MHz. Without Rz, A has poles at -47.7 and -117.2 MHz and a zero at -5.98 MHz. The zero near 6 MHz pairs with the PBIAS pole as a doublet.
 
 Closed loop at zero input:
 
@@ -141,21 +141,21 @@ Closed loop at zero input:
      - With Rz
      - Without Rz
    * - Phase margin from the T data
-     - 70.5 deg at 4.27 MHz
-     - 53.2 deg at 3.80 MHz
+     - 74.4 deg at 2.55 MHz
+     - 58.5 deg at 2.36 MHz
    * - Two-pole Q from the phase margin
-     - 0.61
-     - 0.97
+     - 0.54
+     - 0.85
    * - Closed-loop pole pairs from the fitted T
-     - 6.61 MHz (Q 0.50) and 10.95 MHz (Q 0.68)
-     - 5.50 MHz (Q 0.95)
+     - 8.71 MHz (Q 0.65) and 104 MHz (Q 0.52)
+     - 3.78 MHz (Q 0.82) and 104 MHz (Q 0.52)
    * - Closed-loop pole Q reported
-     - 0.68
-     - 0.95
+     - 0.65
+     - 0.82
 
-The reported Q is the highest among the closed-loop pairs that carry at least a tenth of the step response. With Rz, the two pairs near 6.6 and 11 MHz carry about the same share, because the PBIAS doublet and the Miller zero sit between them.
+The reported Q is the highest among the closed-loop pairs that carry at least a tenth of the step response. The loop bench gives 74.2 degrees at tt on the schematic and 73.6 degrees on the extracted core, against 74.4 degrees from this fit.
 
 How near the cancellation is
 ----------------------------
 
-With Rz, the Miller zero lands at -9.9 MHz, within 2 % of its hand value. It does not cancel p2 exactly, because p2 and 1/(Rz C_O1) lie within 1 % of each other by hand and merge into a complex pair at 13.8 MHz. The zero sits about 30 % below that pair. The ADC's series resistance splits the output pole (8.5 and 35 MHz without Rz) and adds its zero near 32 MHz, and the PBIAS doublet near 7 MHz adds phase as well, so only near cancellation is reached, as the design review (R5) predicts. Note that C_O1 from the operating point is 1.14 pF, below the 2 to 3 pF assumed in the architecture, which puts 1/(Rz C_O1) on top of p2.
+With Rz, the Miller zero lands at -7.85 MHz in the fit of A, on its hand value. It does not cancel p2 exactly, because p2 and 1/(Rz C_O1) lie within 10 % of each other by hand and merge into a complex pair at 10.9 MHz, and the zero sits about 28 % below that pair. The ADC's series resistance splits the output pole and adds its zero between 27 and 48 MHz, and the PBIAS doublet near 6 MHz adds phase as well, so only near cancellation is reached, as the design review (R5) predicts. C_O1 from the operating point is 1.86 pF, a little below the 2 to 3 pF that the architecture assumed, before any wiring.

@@ -136,7 +136,7 @@ def plot_wake(root, out_dir):
     error_axis.set_ylim(-ERROR_SPAN_MV, ERROR_SPAN_MV)
 
     out_axis.set_ylabel("OUT (V)")
-    out_axis.set_title("velsense wake into 10 pF ADC load (schematic, tt)")
+    out_axis.set_title("velsense wake into 10 pF ADC load (extracted core, tt)")
     out_axis.legend(loc="center right", fontsize=8)
     error_axis.set_ylabel("OUT − final (mV)")
     error_axis.legend(loc="lower right", fontsize=7)
@@ -146,7 +146,7 @@ def plot_wake(root, out_dir):
     for axis in (out_axis, error_axis, en_axis):
         axis.grid(True, lw=0.4, alpha=0.6)
 
-    footnote(figure, f"Schematic, bench wake, corner tt. Error panel zoomed to ±{ERROR_SPAN_MV:g} mV. "
+    footnote(figure, f"Extracted core, bench wake, corner tt. Error panel zoomed to ±{ERROR_SPAN_MV:g} mV. "
                      f"Final value taken at the end of the run (EN + {hold * 1e6:.1f} µs).")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out_dir / "wake.png")
@@ -188,7 +188,7 @@ def plot_loop(root, out_dir):
     magnitude_axis.annotate(f"crossover {crossover / 1e6:.2f} MHz", (crossover, 0),
                             xytext=(8, 8), textcoords="offset points", fontsize=8)
     magnitude_axis.set_ylabel("magnitude (dB)")
-    magnitude_axis.set_title("velsense loop gain, vin = 0 (schematic, tt)")
+    magnitude_axis.set_title("velsense loop gain, vin = 0 (extracted core, tt)")
     magnitude_axis.legend(loc="lower left", fontsize=8)
 
     phase_axis.semilogx(frequency, phase, color="tab:blue")
@@ -208,7 +208,7 @@ def plot_loop(root, out_dir):
     for axis in (magnitude_axis, phase_axis):
         axis.grid(True, which="both", lw=0.4, alpha=0.5)
 
-    footnote(figure, "Schematic, bench loop, corner tt, vin = 0. "
+    footnote(figure, "Extracted core, bench loop, corner tt, vin = 0. "
                      "T by double injection at OUT, closed loop from the shunt.")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out_dir / "loop.png")
@@ -231,7 +231,7 @@ def plot_wake_corners(root, out_dir):
     error_axis.legend(loc="lower right", fontsize=8)
 
     out_axis.set_ylabel("OUT (V)")
-    out_axis.set_title("velsense wake at five corners, vin = −60 mV (schematic)")
+    out_axis.set_title("velsense wake at five corners, vin = −60 mV (extracted core)")
     out_axis.legend(loc="upper right", fontsize=8)
     error_axis.set_ylabel("OUT − final (mV)")
     error_axis.set_xlabel("time from EN rising (µs)")
@@ -239,7 +239,7 @@ def plot_wake_corners(root, out_dir):
     for axis in (out_axis, error_axis):
         axis.grid(True, lw=0.4, alpha=0.6)
 
-    footnote(figure, f"Schematic, bench wake, corners {', '.join(CORNERS)}. "
+    footnote(figure, f"Extracted core, bench wake, corners {', '.join(CORNERS)}. "
                      f"Error panel zoomed to ±{ERROR_SPAN_MV:g} mV, final value at the end of each run.")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out_dir / "wake_corners.png")

@@ -22,7 +22,7 @@ ROWS = [
     ("run_time", "EN to RUN, 8 to 12 uA, 1 and 5 pF (ns)", "at most 400", "max"),
     ("run_cut", "Reference cut to RUN low (ns)", "at most 2000", "max"),
     ("offset_sigma", "Offset sigma, 40 mismatch samples (mV)", "at most 1.5", "max"),
-    ("offset_spread", "Offset, three sigma about the mean (mV)", "at most 4.5", "max"),
+    ("offset_spread", "Offset, mean plus and minus three sigma (mV)", "at most 4.5", "abs"),
     ("supply_on", "Supply current on, VDD and VREF pins (uA)", "at most 300", "max"),
     ("supply_off", "Supply-pin current in power-down (nA)", "at most 200", "max"),
     ("function", "Sampled gain error, whole channel (%)", "at most 1.2", "max"),
@@ -65,6 +65,8 @@ def main():
         cells = []
         for corner in corners:
             found = values.get((name, corner))
+            if worst == "abs":
+                found = [abs(value) for value in found] if found else found
             cells.append(f"{(min if worst == 'min' else max)(found):.4g}" if found else "")
         if not any(cells):
             if wanted:

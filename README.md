@@ -17,54 +17,102 @@ The amplifier is a two-stage Miller design. A nulling resistor in series with th
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells under hand-written SPICE), simulated by `signoff run signoff/velsense.toml` on this commit; the core is not drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the passives at their matching corners.
+The amplifier and its bias (velsense_core) are drawn in Magic and extracted with their wiring capacitance. The feedback network and the RUN buffer stay schematic. Both configurations were signed off with `make signoff` on 2026-12-25 on the commit that carries this page:
 
-The table below was typed out by `python3 scripts/results_table.py` from that run's `build/signoff/velsense/spec/values.csv` (run on 2026-12-25). Each cell is the worst value at that corner. Offset, supply current on and power-down current are judged at the one corner that the specification names; the second table gives them at every corner from `make corners` (also schematic, same day). Noise and the 1 us settling row are stretch rows, which gate nothing.
+- `signoff run signoff/velsense_core.toml` ends in `SIGNOFF PASS`: zero DRC errors, an LVS match, a capacitance-only extraction, core_ol at every corner, and the planted layout fault caught.
+- `signoff run signoff/velsense.toml` ends in `SIGNOFF OPEN`: every binding row that has a bench is met with the extracted core in the channel, and the open list in `signoff/pending` holds the Verilog-A model, the sequencer's own bench and flow, their faults, the sequencer's half of two review cases, and the noise stretch row after three recorded attempts.
+
+The first table holds the extracted figures of that run, typed out by `python3 scripts/results_table.py` from `build/signoff/velsense/spec/values.csv`. Each cell is the worst value at that corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the passives at their matching corners. Rows that the specification states at one corner (offset, on-current, power-down current) and the mismatch rows are judged there; the third table gives them at every corner. Settling 1 us, the offset margin and noise are stretch rows, which gate nothing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Open-loop DC gain at 0.9 V | at least 66 dB | 77.62 | 80.28 | 76.29 | 78.81 | 75.26 |
-| Closed-loop gain error (%) | at most 1.2 | 0.4343 | 0.3688 | 0.4733 | 0.4021 | 0.5615 |
-| Phase margin (deg) | at least 60 | 70.19 | 71.91 | 73.33 | 66.26 | 67.91 |
+| Open-loop DC gain at 0.9 V (dB) | at least 66 | 77.12 | 80.31 | 75.12 | 78.78 | 74.31 |
+| Open-loop DC gain at +60 mV (dB) | at least 66 | 75.88 | 75.92 | 68.49 | 78.29 | 73.89 |
+| Open-loop DC gain at -60 mV (dB) | at least 66 | 74.64 | 79.19 | 69.92 | 77.59 | 69.78 |
+| Closed-loop gain error (%) | at most 1.2 | 0.429 | 0.3567 | 0.4894 | 0.3863 | 0.5686 |
+| Gain error, worst of 40 mismatch samples (%) | at most 1.2 | 0.5877 |  |  |  |  |
+| Phase margin (deg) | at least 60 | 73.61 | 76.14 | 75.88 | 70.54 | 70.92 |
 | Closed-loop peaking (dB) | at most 0.5 | 0 | 0 | 0 | 0 | 0 |
-| Settling to 1 mV after EN, ±60 mV (ns) | at most 2000 | 317.6 | 379 | 409 | 304 | 289.4 |
-| Settling, stretch (ns) | at most 1000 | 317.6 | 379 | 409 | 304 | 289.4 |
-| Offset sigma, 40 mismatch samples (mV) | at most 1.5 | 1.215 |  |  |  |  |
-| Supply current on (uA) | at most 300 | 203.7 |  |  |  |  |
-| Supply-pin current in power-down (nA) | at most 200 |  |  |  |  | 0.5193 |
-| Sampled gain error, whole channel (%) | at most 1.2 | 0.2993 | 0.1266 | 0.1992 | 0.3925 | 0.4376 |
-| Input noise at 10 kHz, stretch (nV/rtHz) | at most 30 | 38.15 | 33.01 | 43.42 | 31.39 | 41.51 |
+| Settling to 1 mV after EN, ±60 mV (ns) | at most 2000 | 548.5 | 634.4 | 708.8 | 430.4 | 506.9 |
+| Settling, stretch (ns) | at most 1000 | 548.5 | 634.4 | 708.8 | 430.4 | 506.9 |
+| Wake excursion, 5 pF IBIAS line (mV) | at most 50 | 21.94 | 25.79 | 31.59 | 16.73 | 22.63 |
+| RUN with no reference, 1 and 5 pF (V) | at most 0.2 | 3.18e-05 | 2.324e-05 | 3.169e-05 | 3.59e-05 | 3.732e-05 |
+| EN to RUN, 8 to 12 uA, 1 and 5 pF (ns) | at most 400 | 290.6 | 393.9 | 320.4 | 339.4 | 252.6 |
+| Reference cut to RUN low (ns) | at most 2000 | 625 | 782.2 | 1180 | 295.2 | 540.4 |
+| Offset sigma, 40 mismatch samples (mV) | at most 1.5 | 0.9197 |  |  |  |  |
+| Offset, mean plus and minus three sigma (mV) | at most 4.5 | 3.014 |  |  |  |  |
+| Supply current on, VDD and VREF pins (uA) | at most 300 | 214.6 |  |  |  |  |
+| Supply-pin current in power-down (nA) | at most 200 |  |  |  |  | 0.3235 |
+| Sampled gain error, whole channel (%) | at most 1.2 | 0.4809 | 0.3778 | 0.5793 | 0.4157 | 0.6653 |
+| Held sample against OUT at the hold edge (mV) | at most 1 | 0.341 | 0.248 | 0.272 | 0.392 | 0.451 |
+| Input noise at 10 kHz, stretch (nV/rtHz) | at most 30 | 33.26 | 29.02 | 37.9 | 27.28 | 35.86 |
+
+The same benches on the schematic core (`signoff sim signoff/velsense.toml ... --schematic` at the five corners, with 40 offset samples at tt, same day) give the second table. Extraction adds wiring capacitance to the warm-up window and timer, which makes EN to RUN 30 to 45 % longer and settling 55 to 90 ns longer. Phase margin falls by at most 0.7 degrees, and the DC figures agree within 0.1 %.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Open-loop DC gain at 0.9 V (dB) | at least 66 | 77.12 | 80.32 | 75.13 | 78.77 | 74.3 |
+| Open-loop DC gain at +60 mV (dB) | at least 66 | 75.87 | 75.92 | 68.47 | 78.28 | 73.88 |
+| Open-loop DC gain at -60 mV (dB) | at least 66 | 74.62 | 79.19 | 69.9 | 77.58 | 69.76 |
+| Closed-loop gain error (%) | at most 1.2 | 0.4292 | 0.3566 | 0.4893 | 0.3865 | 0.5689 |
+| Gain error, worst of 40 mismatch samples (%) | at most 1.2 | 0.6489 | 0.5742 | 0.7115 | 0.605 | 0.7896 |
+| Phase margin (deg) | at least 60 | 74.16 | 76.82 | 76.54 | 70.94 | 71.3 |
+| Closed-loop peaking (dB) | at most 0.5 | 0 | 0 | 0 | 0 | 0 |
+| Settling to 1 mV after EN, ±60 mV (ns) | at most 2000 | 489.9 | 562.1 | 638 | 374.7 | 415 |
+| Settling, stretch (ns) | at most 1000 | 489.9 | 562.1 | 638 | 374.7 | 415 |
+| Wake excursion, 5 pF IBIAS line (mV) | at most 50 | 22.78 | 31.09 | 33.34 | 21.57 | 23.06 |
+| RUN with no reference, 1 and 5 pF (V) | at most 0.2 | 5.912e-07 | 5.78e-07 | 5.973e-07 | 7.918e-07 | 7.429e-07 |
+| EN to RUN, 8 to 12 uA, 1 and 5 pF (ns) | at most 400 | 214.1 | 280.4 | 221.5 | 259.7 | 190 |
+| Reference cut to RUN low (ns) | at most 2000 | 549.9 | 661.2 | 1047 | 256 | 476.2 |
+| Offset sigma, 40 mismatch samples (mV) | at most 1.5 | 0.9548 |  |  |  |  |
+| Offset, mean plus and minus three sigma (mV) | at most 4.5 | 2.947 |  |  |  |  |
+| Supply current on, VDD and VREF pins (uA) | at most 300 | 214.6 | 204.7 | 208.5 | 219.9 | 221.7 |
+| Supply-pin current in power-down (nA) | at most 200 | 0.2235 | 0.07699 | 0.3287 | 0.263 | 0.5883 |
+| Sampled gain error, whole channel (%) | at most 1.2 | 0.4807 | 0.3801 | 0.5822 | 0.4123 | 0.6637 |
+| Held sample against OUT at the hold edge (mV) | at most 1 | 0.343 | 0.245 | 0.271 | 0.4 | 0.448 |
+| Input noise at 10 kHz, stretch (nV/rtHz) | at most 30 | 33.25 | 29.01 | 37.88 | 27.28 | 35.86 |
+
+`make corners` runs offset with 40 samples, supply and power-down at every corner on the extracted core (same day):
 
 | Row (make corners) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Offset sigma, 40 mismatch samples (mV) | at most 1.5 at tt | 1.22 | 1.21 | 1.23 | 1.20 | 1.22 |
-| Supply current on (uA) | at most 300 at tt | 203.7 | 195.0 | 200.0 | 205.3 | 209.2 |
-| Supply-pin current in power-down (nA) | at most 200 at ff_hot | 0.026 | 0.017 | 0.083 | 0.026 | 0.52 |
+| Offset sigma, 40 mismatch samples (mV) | at most 1.5 | 0.9197 | 0.92 | 0.9207 | 0.9115 | 0.9161 |
+| Offset, mean plus and minus three sigma (mV) | at most 4.5 | 3.014 | 2.983 | 3.03 | 2.978 | 3.047 |
+| Supply current on, VDD and VREF pins (uA) | at most 300 | 214.6 | 204.3 | 208.2 | 220.4 | 222 |
+| Supply-pin current in power-down (nA) | at most 200 | 0.08659 | 0.06976 | 0.1344 | 0.1007 | 0.3235 |
 
-The verdict of that run is `SIGNOFF OPEN`: every binding row that has a bench is met on the schematic, and the rows and parts not built yet (the model, the sequencer's bench and flow, the drawn core) stand in `signoff/pending` with their reasons. The noise stretch row is missed (31 to 43 nV/rtHz against 30).
+`make crossings` runs the shortest benches at the crossings of the ranges, and doc/crossings.rst records the results. The noise stretch row is missed at tt, ss_hot and ff_hot (33.3, 37.9 and 35.9 nV/rtHz against 30).
 
 ## Setting up and running
 
-You need the machine's EDA tools (ngspice, xschem, Icarus Verilog, Tcl) and the sky130A kit under `PDK_ROOT`. You also need `signoff`, the project's sign-off tool, which judges every figure against the specification's limits. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+You need the machine's EDA tools (ngspice, xschem, Magic, Netgen, Icarus Verilog, Tcl) and the sky130A kit under `PDK_ROOT`. You also need `signoff`, the project's sign-off tool, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list in `signoff/pending`.
 
-Build the netlists and the sequencer, then run the whole channel at typical:
+Build the netlists, the sequencer and the layout, then run the whole channel at typical:
 
     make all channel
+
+Sign off both configurations, the drawn core first:
+
+    make signoff
 
 Run the project's own tests (the measurement scripts and their known-answer cases):
 
     make test
 
-CI runs `.ci/run`, which builds everything, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
+Longer runs stay outside CI, and their results are recorded in the documents: `make corners` (offset, supply and power-down at every corner), `make crossings` (doc/crossings.rst), `make margins` (VDSAT margins on the schematic), `make polezero` (the pole-zero fit in the datasheet) and `make plots` (the datasheet's plots).
+
+CI runs `.ci/run`, which installs what it needs, builds everything, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: velsense_bias, velsense_stage1, velsense_stage2, velsense_network |
+| `xschem/` | Leaf cells: velsense_bias, velsense_stage1, velsense_stage2, velsense_network, velsense_runbuf |
+| `layout/` | The Magic script that draws velsense_core |
 | `spice/` | Hand-written levels above: velsense_core and velsense |
 | `rtl/` | velsense_seq, the wake sequencer, and its wrapper for ngspice's d_cosim |
 | `benches/` | ngspice benches and their measurement scripts |
 | `signoff/` | Sign-off configuration, locked limits and the open list |
 | `tests/` | Tests of the measurement scripts, and planted faults |
-| `doc/` | Datasheet, design review and design notes |
+| `doc/` | Datasheet, design review, design notes and the crossings record |
+| `scripts/` | Plots, pictures, the pole-zero fit and the results tables |
