@@ -3,9 +3,10 @@
 * Reference current and IBIAS line, set per corner or per run
 .param iref=10u cline=1p
 
-* Reference sink: iref into IBIAS through a kit mirror, with the line's capacitance
-.subckt bench_ibias IBIAS VSS iref=10u cline=1p
-iref_in VSS REF {iref}
+* Reference sink: iref into IBIAS through a kit mirror, with the line's capacitance.
+* The current stops at t_cut, which by default lies far beyond any run.
+.subckt bench_ibias IBIAS VSS iref=10u cline=1p t_cut=1
+iref_in VSS REF PWL(0 {iref} {t_cut} {iref} {t_cut + 10n} 0)
 XREF REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
 XSINK IBIAS REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
 CLINE IBIAS VSS {cline}

@@ -3,17 +3,15 @@
 .include bench_parts.inc
 
 .param vdd=1.8 vin=0.06
-.param t_en=2u t_cut=4u
+.param t_en=2u t_cut=4u t_stop=8u
+.csparam t_en={t_en} t_cut={t_cut} t_stop={t_stop}
 .option method=gear
 
 vdd vdd 0 {vdd}
 xvref vref 0 bench_vref
 
-* Reference sink whose current stops at t_cut, with the line's capacitance
-iref_in 0 ref PWL(0 {iref} {t_cut} {iref} {t_cut + 10n} 0)
-xref ref ref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
-xsink ibias ref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
-cline ibias 0 {cline}
+* Reference sink whose current stops at t_cut
+xibias ibias 0 bench_ibias iref={iref} cline={cline} t_cut={t_cut}
 
 ishunt 0 hot {vin/10m}
 xshunt inp inn 0 hot bench_shunt
@@ -26,27 +24,29 @@ xadc out 0 bench_adc
 
 .control
 save v(run) v(en)
-tran 1n 8u 0 10n
+tran 1n $&t_stop 0 10n
 let half = 0.5 * v(en)[length(v(en)) - 1]
 
 * Highest RUN between EN and the cut, then the time to RUN if it rose
-meas tran run_peak max v(run) from=2u to=3.99u
+let peak_end = t_cut - 10n
+meas tran run_peak max v(run) from=$&t_en to=$&peak_end
 echo "run_high_v = $&run_peak"
 if run_peak > half
   meas tran t_run when v(run)=half rise=1
-  let run_ns = 1e9 * (t_run - 2u)
+  let run_ns = 1e9 * (t_run - t_en)
   echo "run_ns = $&run_ns"
 
   * Time from the cut to RUN low: zero if RUN was already low at the cut,
   * the whole rest of the run if it stayed high
-  meas tran run_at_cut find v(run) at=4u
-  meas tran run_end find v(run) at=7.99u
+  let last = t_stop - 10n
+  meas tran run_at_cut find v(run) at=$&t_cut
+  meas tran run_end find v(run) at=$&last
   let cut_fall_ns = 0
   if run_at_cut > half
-    let cut_fall_ns = 1e9 * (8u - 4u)
+    let cut_fall_ns = 1e9 * (t_stop - t_cut)
     if run_end < half
-      meas tran t_fall when v(run)=half fall=1 from=4u
-      let cut_fall_ns = 1e9 * (t_fall - 4u)
+      meas tran t_fall when v(run)=half fall=1 from=$&t_cut
+      let cut_fall_ns = 1e9 * (t_fall - t_cut)
     end
   end
   echo "cut_fall_ns = $&cut_fall_ns"

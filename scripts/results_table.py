@@ -31,16 +31,14 @@ ROWS = [
 ]
 
 
-def read_values(path, corners):
+def read_values(path, corners, values):
     print(f"reading {path}", file=sys.stderr)
-    values = {}
     with open(path, newline="") as stream:
         for record in csv.DictReader(stream):
             corner = re.split(r"[ ,]", record["where"])[0]
             if corner not in corners:
                 sys.exit(f"unknown corner in {record['where']!r}")
             values.setdefault((record["row"], corner), []).append(float(record["value"]))
-    return values
 
 
 def main():
@@ -53,7 +51,7 @@ def main():
     corners = args.corners.split(",")
     values = {}
     for path in args.values:
-        values.update(read_values(path, corners))
+        read_values(path, corners, values)
     wanted = args.rows.split(",") if args.rows else None
     rows = [row for row in ROWS if wanted is None or row[0] in wanted]
     if wanted and len(rows) != len(wanted):
