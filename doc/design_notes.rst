@@ -46,7 +46,7 @@ ngspice's ``meas`` does not work on a noise analysis. The noise bench runs a sin
 Offset and noise margin (first noise attempt)
 ---------------------------------------------
 
-The review of the built channel asked for an offset sigma of 1.05 mV at tt, against 1.22 mV then (mirror 0.92, pair 0.73, resistors 0.21 mV). The mirror was lengthened from L = 3 um to L = 5 um at W = 8 um (40 um2 a device), and the pair was widened from 140 to 200 um2 a device at L = 1 um. M6 follows the mirror's L, and Rz was shortened from L = 40 um to 30.5 um and Cc grown to 33 um x 33 um to hold the pole Q. The offset bench then gave 0.863 mV at tt over 40 samples on the extracted core (``signoff sim signoff/velsense.toml ... --corner tt``, the run of this section). The same change was the first of the three recorded attempts on the noise stretch row. It moved the input noise at 10 kHz and tt from 38.1 to 33.3 nV/rtHz, against 30. The row stays unmet and printed, and two attempts remain (see the open list).
+The review of the built channel asked for an offset sigma of 1.05 mV at tt, against 1.22 mV then (mirror 0.92, pair 0.73, resistors 0.21 mV). The mirror was lengthened from L = 3 um to L = 5 um at W = 8 um (40 um2 a device), and the pair was widened from 140 to 200 um2 a device at L = 1 um. M6 follows the mirror's L, and Rz was shortened from L = 40 um to 30.5 um and Cc grown to 33 um x 33 um to hold the pole Q. The offset bench then gave 0.863 mV at tt over 40 samples on the extracted core (``signoff sim signoff/velsense.toml ... --corner tt``, the run of this section). The same change was the first of the three recorded attempts on the noise stretch row. It moved the input noise at 10 kHz and tt from 38.1 nV/rtHz (schematic, before the change) to 33.3 nV/rtHz (extracted core, after it), against 30. The row stays unmet and printed, and two attempts remain (see the open list).
 
 The kit's nfet_01v8 at L = 20 um gave a negative output conductance at ss (the BSIM model's pclm goes negative there), and at L = 40 um the kit has no bin at all. Mirror lengths were therefore kept at 8 um or less.
 
@@ -71,7 +71,7 @@ The fix gives the line its charge before the timer starts. For a fixed window af
 Warm-up window longer on the extracted core
 -------------------------------------------
 
-On the extracted core the line-charge window ran about 1.7 times longer than on the schematic, and EN to RUN reached 470 ns at ss_cold with 8 uA and 5 pF, over the 400 ns run_time row. The window's capacitor node carries 57 fF of wiring (16 fF of it to W1, which swings the other way) beside about 90 fF of gate. Shortening the window by a stronger PMOS alone then made it too short on the schematic, where with no reference and a 5 pF line RUN rose at ff_hot, so the window must not rest on the wiring. The window's capacitor was grown to 22 um2 and its PMOS to W = 1 um, the boost diode reduced from eight to six times DI (W = 90 um), which shortens the approach from above at 5 pF, and the timer capacitor reduced from 18 um x 18 um to 14 um x 14 um. On the extracted core this gives at most 394 ns from EN to RUN (ss_cold, 8 uA, 5 pF), 231 ns at tt with 10 uA and 1 pF, at most 31.6 mV of excursion at 5 pF, RUN below 0.04 mV with no reference at 1 and 5 pF, and RUN low within 1.2 us of a cut (``signoff sim signoff/velsense.toml run wake`` at the five corners). On the schematic the same sizes keep RUN low with no reference at 5 pF at every corner, and the window can be made 1.6 times shorter before that fails at ff_hot. The plan's 150 ns typical and 300 ns worst are not met, and the sequencer's run window takes its bounds from the run bench.
+On the extracted core the line-charge window ran about 1.7 times longer than on the schematic, and EN to RUN reached 470 ns at ss_cold with 8 uA and 5 pF, over the 400 ns run_time row. The window's capacitor node carries 57 fF of wiring (16 fF of it to W1, which swings the other way) beside about 90 fF of gate. Shortening the window by a stronger PMOS alone then made it too short on the schematic, where with no reference and a 5 pF line RUN rose at ff_hot, so the window must not rest on the wiring. A smaller timer capacitor alone was tried too: at 12.5 um x 12.5 um the excursion with a 1 pF line reached 60.5 mV at ss_hot with -60 mV (extracted core), because OUT was released while the warm-up bump through S0 had not died away. The window's capacitor was grown to 22 um2 and its PMOS to W = 1 um, the boost diode reduced from eight to six times DI (W = 90 um), which shortens the approach from above at 5 pF, and the timer capacitor reduced from 18 um x 18 um to 14 um x 14 um. On the extracted core this gives at most 394 ns from EN to RUN (ss_cold, 8 uA, 5 pF), 231 ns at tt with 10 uA and 1 pF, at most 31.6 mV of excursion at 5 pF, RUN below 0.04 mV with no reference at 1 and 5 pF, and RUN low within 1.2 us of a cut (``signoff sim signoff/velsense.toml run wake`` at the five corners). On the schematic the same sizes keep RUN low with no reference at 5 pF at every corner, and the window can be made 1.6 times shorter before that fails at ff_hot. The plan's 150 ns typical and 300 ns worst are not met, and the sequencer's run window takes its bounds from the run bench.
 
 Drawing limits that shaped the core
 -----------------------------------
