@@ -63,9 +63,14 @@ plots: all
 margins: all
 	signoff sim signoff/crossings/velsense_crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-# Fit the loaded open-loop response with and without Rz at tt
-polezero: netlists
-	python3 scripts/polezero.py --work build/polezero --corner tt
+# Fit the loaded open-loop response with and without Rz at tt, on both views
+POLEZERO_LOG := build/signoff/velsense.sim.polezero/spec/polezero/tt/command.log
+polezero: all
+	@mkdir -p build/polezero
+	signoff sim signoff/velsense.toml polezero --corner tt
+	cp $(POLEZERO_LOG) build/polezero/extracted.log
+	signoff sim signoff/velsense.toml polezero --corner tt --schematic
+	cp $(POLEZERO_LOG) build/polezero/schematic.log
 
 # Draw the core in Magic: build/layout/velsense_core.mag and .gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

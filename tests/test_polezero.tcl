@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
 # Run the fit and collect its roots and DC gain
 proc run_fit {paths} {
-    lassign [run_command [list python3 [file join $::root scripts polezero.py] --fit-only {*}$paths]] \
+    lassign [run_command [list python3 [file join $::root benches polezero.py] --fit-only {*}$paths]] \
         status stdout_text stderr_text
     set poles {}
     set zeros {}

@@ -12,8 +12,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "polezero.sp"
-STAGE2 = ROOT / "build" / "xschem" / "velsense_stage2.spice"
+AC_DECK = ROOT / "benches" / "polezero.sp"
+OP_DECK = ROOT / "benches" / "polezero_op.sp"
+CHANNEL = ROOT / "spice" / "velsense.spice"
 NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
 OP_NAMES = [
     "gm_m1", "gm_m2", "gm_m3", "gm_m4", "gm_m6", "gm_m7",
@@ -287,50 +288,51 @@ def print_table(title, hand, fits, limit):
             print(f"  {kind}s below {limit / 1e6:.0f} MHz: {', '.join(roots) if roots else 'none'}")
 
 
-# Write the deck into a throw-away folder with the kit library for one corner
-def prepare_run(folder, corner, stage2_copy=None):
+# Write a deck: the corner's header, then the bench with absolute includes
+# The corner's header sets vdd, so the bench's own value is dropped. Given a
+# netlist, the deck takes its cells from it in place of the channel's files.
+def write_deck(folder, source, header, netlist=None):
     folder.mkdir(parents=True, exist_ok=True)
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise PoleZeroError("PDK_ROOT is not set")
-    library = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise PoleZeroError(f"no such file: {library}")
-
-    lines = DECK.read_text().splitlines()
-    deck = [lines[0], f".lib {library} {corner}"]
-    if stage2_copy is not None:
-        deck.append(f".include {stage2_copy}")
+    lines = source.read_text().splitlines()
+    deck = [lines[0], f".include {header}"]
+    if netlist is not None:
+        deck.append(f".include {netlist}")
     for line in lines[1:]:
+        if re.match(r"^\.param\s+vdd\s*=\s*\S+\s*$", line, re.IGNORECASE):
+            continue
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and not os.path.isabs(match.group(1)):
-            line = f".include {(DECK.parent / match.group(1)).resolve()}"
+        if match:
+            if netlist is not None and Path(match.group(1)).name == CHANNEL.name:
+                continue
+            if not os.path.isabs(match.group(1)):
+                line = f".include {(source.parent / match.group(1)).resolve()}"
         deck.append(line)
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
 
-# Short Rz in a copy of stage 2
-# The resistor stays in the copy, hanging from O1, so that every device name the
-# deck asks for still exists. A 0 V source joins O1 to CZ.
-def short_rz_copy(folder):
-    if not STAGE2.is_file():
-        raise PoleZeroError(f"no such file: {STAGE2} (run make netlists)")
-    lines = STAGE2.read_text().splitlines()
-    hits = [index for index, line in enumerate(lines) if re.match(r"^XRZ\s+O1\s+CZ\s", line, re.IGNORECASE)]
+# Short Rz in a copy of the netlist
+# Rz is the one plain res_high_po of the core, in the schematic and in the
+# extraction alike. A 0 V source takes its place between the same two nets.
+def short_rz_copy(netlist, folder):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise PoleZeroError(f"no such file: {netlist}")
+    lines = netlist.read_text().splitlines()
+    hits = [index for index, line in enumerate(lines)
+            if len(line.split()) >= 5 and line.split()[0][0] in "xX"
+            and line.split()[4].lower() == "sky130_fd_pr__res_high_po"]
     if len(hits) != 1:
-        raise PoleZeroError(f"{STAGE2} has {len(hits)} lines 'XRZ O1 CZ ...', expected one")
+        raise PoleZeroError(f"{netlist} has {len(hits)} instances of sky130_fd_pr__res_high_po, expected Rz alone")
     fields = lines[hits[0]].split()
-    fields[2] = "RZ_OPEN"
-    lines[hits[0]] = " ".join(fields)
-    lines.insert(hits[0] + 1, "VRZ O1 CZ 0")
+    lines[hits[0]] = f"V{fields[0]}_short {fields[1]} {fields[2]} 0"
+    say(f"shorted {fields[0]} ({' '.join(fields[4:])}) between {fields[1]} and {fields[2]}")
     folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / "velsense_stage2_short_rz.spice"
+    copy = folder / "cells_short_rz.spice"
     copy.write_text("\n".join(lines) + "\n")
     return copy
 
 
-def run_ngspice(folder, check_override):
+def run_ngspice(folder, outputs):
     say(f"running ngspice in {folder}")
     with open(folder / "run.log", "w") as log:
         try:
@@ -346,16 +348,15 @@ def run_ngspice(folder, check_override):
     errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if errors:
         raise PoleZeroError(f"ngspice reported: {errors[0].strip()} (see {folder / 'run.log'})")
-    if check_override and "redefinition of .subckt velsense_stage2" not in text:
-        raise PoleZeroError(f"the shorted stage 2 did not replace the original in {folder}")
-    for name in RESPONSES.values():
+    for name in outputs:
         if not (folder / name).is_file():
             raise PoleZeroError(f"ngspice wrote no {name} in {folder}")
 
 
-def analyse(folders, tolerance, limit):
-    op = read_op(folders["with Rz"])
+def analyse(op_folder, folders, tolerance, limit):
+    op = read_op(op_folder)
     say("operating point: " + ", ".join(f"{name} {op[name]:.4g}" for name in OP_NAMES))
+    figures = {}
     for case, folder in folders.items():
         fits = {}
         for label, name in RESPONSES.items():
@@ -374,17 +375,21 @@ def analyse(folders, tolerance, limit):
                   f"Q {pair['q']:.3f}, step weight {pair['weight']:.3g}")
         print(f"closed-loop pole Q from the fitted T {chosen['q']:.3f} "
               f"(pair at {abs(chosen['pole']) / 1e6:.4g} MHz)", flush=True)
+        suffix = "rz" if case == "with Rz" else "no_rz"
+        figures[f"pm_{suffix}_deg"] = margin
+        figures[f"crossover_{suffix}_mhz"] = crossing / 1e6
+        figures[f"q_{suffix}"] = chosen["q"]
+    print()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Fit poles and zeros of the loaded open loop.")
+    parser = argparse.ArgumentParser(
+        description="Fit poles and zeros of the loaded open loop, with and without Rz, on the netlist "
+                    "that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR).")
     parser.add_argument("--fit-only", nargs="+", metavar="FILE",
                         help="fit these wrdata tables (frequency, real, imaginary) and print their roots")
-    parser.add_argument("--work", default=str(ROOT / "build" / "polezero"),
-                        help="folder for the two throw-away runs")
-    parser.add_argument("--with-rz", metavar="FOLDER",
-                        help="take the case with Rz from this run folder instead of running it")
-    parser.add_argument("--corner", default="tt")
     parser.add_argument("--tolerance", type=float, default=1e-5,
                         help="largest relative fit error accepted (default 1e-5)")
     parser.add_argument("--limit", type=float, default=200e6,
@@ -400,18 +405,31 @@ def main():
                 print_roots(fit, arguments.limit)
             return 0
 
-        work = Path(arguments.work).resolve()
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise PoleZeroError(f"{', '.join(missing)} not set: run this as the polezero bench of signoff")
+        work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        for path in (header, netlist):
+            if not path.is_file():
+                raise PoleZeroError(f"no such file: {path}")
+        extracted = "extracted by Magic" in netlist.read_text()
+        say(f"fitted roots from the {'extracted' if extracted else 'schematic'} netlist {netlist}; "
+            f"hand values from the schematic's operating point")
+
+        # Hand values from the schematic, whose devices keep their names
+        write_deck(work / "op", OP_DECK, header)
+        run_ngspice(work / "op", ["polezero_op.txt"])
+
         folders = {"with Rz": work / "with_rz", "without Rz": work / "without_rz"}
-        if arguments.with_rz:
-            folders["with Rz"] = Path(arguments.with_rz).resolve()
-            read_op(folders["with Rz"])
-        else:
-            prepare_run(folders["with Rz"], arguments.corner)
-            run_ngspice(folders["with Rz"], False)
-        copy = short_rz_copy(folders["without Rz"])
-        prepare_run(folders["without Rz"], arguments.corner, copy)
-        run_ngspice(folders["without Rz"], True)
-        analyse(folders, arguments.tolerance, arguments.limit)
+        write_deck(folders["with Rz"], AC_DECK, header, netlist)
+        run_ngspice(folders["with Rz"], RESPONSES.values())
+        copy = short_rz_copy(netlist, folders["without Rz"])
+        write_deck(folders["without Rz"], AC_DECK, header, copy)
+        run_ngspice(folders["without Rz"], RESPONSES.values())
+
+        analyse(work / "op", folders, arguments.tolerance, arguments.limit)
         return 0
     except PoleZeroError as problem:
         print(f"polezero.py: error: {problem}", file=sys.stderr)
