@@ -38,7 +38,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - The ADC's 500 Ohm switch in series with 10 pF splits the output pole (7.6 and 25.9 MHz in one hand model) and adds a load zero near 32 MHz. An Rz chosen from gm6/CL therefore cancels neither pole.
      - medium
      - The hand analysis carries the real load and C_O1, and Rz is placed against the second pole of a loaded open-loop AC fit taken with Rz = 0. Only near cancellation is claimed (velsense architecture, Signal path).
-     - ``make polezero`` (benches/polezero.sp and scripts/polezero.py), a loaded open-loop AC run at tt with Rz shorted and with the chosen Rz, fitted for poles and zeros. The datasheet compares the fit with the hand values.
+     - polezero, a command bench (benches/polezero.py) that runs a loaded open-loop AC at tt with the chosen Rz and with Rz shorted, on the netlist that the rows use, and fits it for poles and zeros, with the row closed_loop_q. ``make polezero`` runs it on the extracted core and on the schematic, and the datasheet compares both fits with the hand values.
    * - R6
      - PBIAS had to fall from its charge-shared level on the 10 uA reference alone. With the stage-2 source at L = 1 um (about 2 pF on PBIAS) this took about 180 ns at tt and 250 ns at ss_cold, against a budget of 100 and 200 ns.
      - medium
