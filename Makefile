@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_VVP := build/seq/velsense_seq.vvp
 CONFIGS := signoff/velsense_core.toml signoff/velsense.toml
 
-.PHONY: all netlists seq channel test signoff corners crossings margins plots polezero layout clean
+.PHONY: all netlists seq channel test signoff corners crossings margins plots polezero layout flow clean
 
 all: netlists seq layout
 
@@ -38,6 +38,10 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Take the sequencer through the OpenROAD flow into build/flow
+flow:
+	tclsh flow/run.tcl --work build/flow
 
 # Measure the one-corner rows at every corner, outside CI
 corners: all
