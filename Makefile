@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_VVP := build/seq/velsense_seq.vvp
 CONFIGS := signoff/velsense_core.toml signoff/velsense.toml
 
-.PHONY: all netlists seq channel test signoff corners crossings margins plots polezero layout clean
+.PHONY: all netlists seq logic channel test signoff corners crossings margins plots polezero layout clean
 
 all: netlists seq layout
 
@@ -25,6 +25,10 @@ seq: $(SEQ_VVP)
 $(SEQ_VVP): rtl/velsense_seq.sv rtl/velsense_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ -s velsense_seq_cosim rtl/velsense_seq_cosim.sv rtl/velsense_seq.sv
+
+# Run the sequencer's self-checking bench and reset test in Icarus
+logic:
+	tclsh benches/seq.tcl --work build/seq/bench
 
 # Run the main job: the whole channel at typical
 channel: all

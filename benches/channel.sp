@@ -7,6 +7,11 @@
 .param vdd=1.8
 .param vin1=0.06 vin2=-0.06
 
+* Run both wakes, or the first alone where no strobe is expected
+.param wakes=2
+.param t_stop={wakes > 1 ? 24.5u : 5.5u}
+.csparam wakes={wakes} t_stop={t_stop} wake1_fall={wake1_fall} wake2_fall={wake2_fall}
+
 vdd vdd 0 {vdd}
 xvref vref 0 bench_vref
 xibias ibias 0 bench_ibias iref={iref} cline={cline}
@@ -45,49 +50,35 @@ xprobe_mid vdd 0 bench_switch_probe level=0.9
 xprobe_high vdd 0 bench_switch_probe level=1.38
 
 .control
-save v(en) v(sample) v(top) v(bottom) v(hot) v(out) v(vref)
+save v(en) v(sample) v(fault) v(top) v(bottom) v(hot) v(out) v(vref)
 + i(v.xprobe_low.vhigh) i(v.xprobe_mid.vhigh) i(v.xprobe_high.vhigh)
-tran 1n 24.5u 0 5n
-
-* Time the wakes and strobes
+tran 1n $&t_stop 0 5n
 let half = 0.5*vecmax(v(en))
-meas tran t_en1 when v(en)=$&half rise=1
-meas tran t_sample1 when v(sample)=$&half rise=1
-meas tran t_en2 when v(en)=$&half rise=2
-meas tran t_sample2 when v(sample)=$&half rise=2
-let wait1_ns = 1e9*(t_sample1 - t_en1)
-let wait2_ns = 1e9*(t_sample2 - t_en2)
-echo "wait1_ns = $&wait1_ns"
-echo "wait2_ns = $&wait2_ns"
 
-* Take OUT at each hold edge
-meas tran out_hold1 find v(out) when v(sample)=$&half rise=1
-meas tran out_hold2 find v(out) when v(sample)=$&half rise=2
+* Count the strobes
+* Comparisons use gt and eq, because > in a control line redirects the
+* output to a file.
+let strobe_high = v(sample) gt half
+let last = length(strobe_high) - 1
+let before_last = last - 1
+let strobe_now = strobe_high[1,$&last]
+let strobe_before = strobe_high[0,$&before_last]
+let strobe_rises = strobe_now * (1 - strobe_before)
+let strobes = length(strobe_rises) * mean(strobe_rises)
+echo "strobes = $&strobes"
 
-* Read the held samples across the capacitor, and the inputs
-let held = v(top) - v(bottom)
-meas tran held1 find held at=4u
-meas tran held2 find held at=23u
-meas tran input1 find v(hot) at=4u
-meas tran input2 find v(hot) at=23u
-meas tran ref1 find v(vref) at=4u
-meas tran ref2 find v(vref) at=23u
-let hold_step1 = 1000*abs(held1 - out_hold1)
-let hold_step2 = 1000*abs(held2 - out_hold2)
-let hold_step = max(hold_step1, hold_step2)
-echo "hold_step1_mv = $&hold_step1"
-echo "hold_step2_mv = $&hold_step2"
-echo "hold_step_mv = $&hold_step"
-
-* Judge each sample against VREF + 8 vin, so an offset cannot cancel
-let gain = (held1 - held2)/(input1 - input2)
-let sample1_error = 100*abs((held1 - ref1)/(8*input1) - 1)
-let sample2_error = 100*abs((held2 - ref2)/(8*input2) - 1)
-let error = max(sample1_error, sample2_error)
-echo "sample_gain = $&gain"
-echo "sample1_error_pct = $&sample1_error"
-echo "sample2_error_pct = $&sample2_error"
-echo "sample_gain_error_pct = $&error"
+* Read fault as each wake ends
+meas tran fault_end1 find v(fault) at=$&wake1_fall
+let fault1 = fault_end1 gt half
+let faults = fault1
+echo "fault1 = $&fault1"
+if wakes gt 1
+  meas tran fault_end2 find v(fault) at=$&wake2_fall
+  let fault2 = fault_end2 gt half
+  let faults = fault1 + fault2
+  echo "fault2 = $&fault2"
+end
+echo "faults = $&faults"
 
 * Switch resistance at 0.42, 0.9 and 1.38 V
 meas tran i_low avg i(v.xprobe_low.vhigh) from=1u to=2u
@@ -99,5 +90,48 @@ let r_high = abs(10m/i_high)
 echo "switch_ohm_042 = $&r_low"
 echo "switch_ohm_090 = $&r_mid"
 echo "switch_ohm_138 = $&r_high"
+
+* Judge the samples only after two strobes and no fault, one strobe a wake
+if wakes gt 1 and strobes eq 2 and faults eq 0
+
+  * Time the wakes and strobes
+  meas tran t_en1 when v(en)=$&half rise=1
+  meas tran t_sample1 when v(sample)=$&half rise=1
+  meas tran t_en2 when v(en)=$&half rise=2
+  meas tran t_sample2 when v(sample)=$&half rise=2
+  let wait1_ns = 1e9*(t_sample1 - t_en1)
+  let wait2_ns = 1e9*(t_sample2 - t_en2)
+  echo "wait1_ns = $&wait1_ns"
+  echo "wait2_ns = $&wait2_ns"
+
+  * Take OUT at each hold edge
+  meas tran out_hold1 find v(out) when v(sample)=$&half rise=1
+  meas tran out_hold2 find v(out) when v(sample)=$&half rise=2
+
+  * Read the held samples across the capacitor, and the inputs
+  let held = v(top) - v(bottom)
+  meas tran held1 find held at=4u
+  meas tran held2 find held at=23u
+  meas tran input1 find v(hot) at=4u
+  meas tran input2 find v(hot) at=23u
+  meas tran ref1 find v(vref) at=4u
+  meas tran ref2 find v(vref) at=23u
+  let hold_step1 = 1000*abs(held1 - out_hold1)
+  let hold_step2 = 1000*abs(held2 - out_hold2)
+  let hold_step = max(hold_step1, hold_step2)
+  echo "hold_step1_mv = $&hold_step1"
+  echo "hold_step2_mv = $&hold_step2"
+  echo "hold_step_mv = $&hold_step"
+
+  * Judge each sample against VREF + 8 vin, so an offset cannot cancel
+  let gain = (held1 - held2)/(input1 - input2)
+  let sample1_error = 100*abs((held1 - ref1)/(8*input1) - 1)
+  let sample2_error = 100*abs((held2 - ref2)/(8*input2) - 1)
+  let error = max(sample1_error, sample2_error)
+  echo "sample_gain = $&gain"
+  echo "sample1_error_pct = $&sample1_error"
+  echo "sample2_error_pct = $&sample2_error"
+  echo "sample_gain_error_pct = $&error"
+end
 .endc
 .end

@@ -92,3 +92,36 @@ After the first attempt (see Offset and noise margin) the input noise at 10 kHz 
 * Third attempt: the second plus the network's unit resistors halved in length (L = 43.25 um), which halves R1. Noise was 28.1 nV/rtHz at tt, 24.2 at ss_cold and 23.0 at ff_cold, but 31.7 at ss_hot and 30.4 at ff_hot. The gain error rose to 1.04 % at ff_hot, and one of 40 mismatch samples at ff_hot reached 1.34 %, over the 1.2 % of gain_error_samples. Trading a binding row's margin for a stretch row was not accepted, so this was not adopted either.
 
 The drawn design is that of the first attempt. The stretch row stays printed as unmet; its best figure over all corners in the three attempts is 31.7 nV/rtHz (third attempt, ss_hot), and the drawn design gives 33.3 nV/rtHz at tt on the extracted core. Meeting 30 nV/rtHz at ss_hot would need both more gate area in the mirror, which M6 shares the length of, and a lower R1, which costs gain accuracy.
+
+Run window of the sequencer
+---------------------------
+
+velsense_seq takes a sample only if the synchronised run is first high at clock 7 to 28 after en rises, counting the edge that raises en as clock 0 (parameters RUN_EARLIEST and RUN_LATEST). The run synchroniser has two flip-flops, so a RUN that rises a time d after en is first seen at clock ceil(d / 20 ns) + 2, or one clock later when the first flip-flop resolves late. The window in time therefore has a band of one clock at each end in which the outcome depends on where the clock edge falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bound
+     - Clock
+     - Always accepted
+     - Always refused
+     - Nearest run bench time (extracted core)
+     - Margin
+   * - Lower
+     - 7
+     - above 80 ns
+     - 60 ns or less
+     - 174 ns (ff_hot, 12 uA, 5 pF)
+     - 94 ns
+   * - Upper
+     - 28
+     - up to 500 ns
+     - above 520 ns
+     - 394 ns (ss_cold, 8 uA, 5 pF)
+     - 106 ns
+
+The run bench times cover the five corners with the reference at 8 and 12 uA and IBIAS lines of 1 and 5 pF. The slowest of them already has the reference 20 % low, and the upper bound leaves 27 % above it. That bound is what refuses a weak reference. At 2 uA and ss_hot RUN still rises, 1584 ns after EN, and 1950 ns after EN OUT is still 235 mV below the value that it reaches later in the wake (channel bench, ``signoff sim signoff/velsense.toml channel --corner ss_hot --at iref=2u --at wakes=1``, extracted core). The sequencer raises fault there and issues no strobe.
+
+The lower bound was first placed at clock 8 (always accepted above 100 ns). The schematic core has no wiring capacitance on its warm-up timer and gives 85 ns at ff_hot with 12 uA and a 5 pF line (``signoff sim signoff/velsense.toml run --corner ff_hot --at iref=12u --at cline=5p --schematic``), so a channel run on the schematic would have faulted there. The bound was moved to clock 7, which accepts both views of the core and still refuses a RUN within 60 ns of en, such as the one raised by the charge of the IBIAS line in case A2 of the design review (27 ns).
+
+A count that ends before the synchronised run is first seen gives fault and no sample, so settle_cycles below 7 always faults. At the default of 100 clocks the strobe comes 2000 ns after en, at least 1480 ns after the latest RUN that is accepted. Note that a dip of run that the synchroniser first samples in the last two clocks before the strobe reaches the count only after the strobe, so that sample is still issued.

@@ -6,18 +6,20 @@
 // co-simulation maps XSPICE nodes to ports by position. The first node of
 // each XSPICE list is the most significant bit.
 module velsense_seq_cosim (
-    input  wire [10:0] inputs,
-    output wire [2:0]  outputs
+    input  wire [11:0] inputs,
+    output wire [3:0]  outputs
 );
 
     velsense_seq sequencer (
-        .clk           (inputs[10]),
-        .rst_n         (inputs[9]),
-        .wake          (inputs[8]),
+        .clk           (inputs[11]),
+        .rst_n         (inputs[10]),
+        .wake          (inputs[9]),
+        .run           (inputs[8]),
         .settle_cycles (inputs[7:0]),
-        .en            (outputs[2]),
-        .sample        (outputs[1]),
-        .ready         (outputs[0])
+        .en            (outputs[3]),
+        .sample        (outputs[2]),
+        .ready         (outputs[1]),
+        .fault         (outputs[0])
     );
 
 endmodule
