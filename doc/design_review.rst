@@ -23,12 +23,12 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - en tracked the raw wake while the count tracked the synchronised copy. A 10 ns low pulse at count 90 switched the analog off and on again, and sample still fired 190 ns later on an output that had not settled.
      - high
      - en, ready, the count and the abort all follow the synchronised wake, and sample is issued only after an unbroken count. A low pulse shorter than two clocks may be missed, and en is then unchanged (velsense architecture, Sequencer).
-     - seq with low pulses of 5, 10 and 15 ns, one clock and two clocks, at counts 1, 90, 99 and 100, checking that en moves only on clock edges and that every sample follows settle_cycles clocks of unbroken en (not built yet; listed as pending). channel repeats one 10 ns dropout.
+     - seq (benches/seq_tb.sv in Icarus, row logic_bench) with low pulses of 5, 10 and 15 ns, one clock and two clocks, at counts 1, 90, 99 and 100 and at several phases against the clock edge, checking every clock against a reference model, that en moves only on clock edges and that every sample follows settle_cycles clocks of unbroken en. channel repeats one 10 ns dropout.
    * - R3
      - settle_cycles was held static only while wake was low, so it could change during the count. A change from 100 to 20 at count 60 made an equality compare wrap to 276 clocks (5.5 us), and a value caught half-changed could strobe at 0.72 us.
      - medium
      - settle_cycles is a register in the clk domain, held static from wake rising until ready or an abort and captured when the synchronised wake rises. A value of 0 strobes on the first clock (velsense architecture, Sequencer).
-     - seq, which changes the value only while wake is low, checks each strobe against the captured value and covers 0 and 255 (not built yet; listed as pending).
+     - seq, which changes the value only while wake is low, checks each strobe against the captured value and covers 0 (no sample, fault) and 255.
    * - R4
      - The locked core row core_ol.dc_gain_db had no bench to produce it. The core's configuration would have failed at every corner with DRC and LVS clean.
      - medium
@@ -83,14 +83,14 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - With settle_cycles = 100 and +60 mV in, OUT has settled at 1.38 V when the synchronised wake falls at edge 100. sample is still issued on that edge, but en drops with it and S0 starts pulling OUT to 0.9 V. If the ADC held on the falling edge of sample 20 ns later, a time constant of about 15 ns into the 10 pF would lose most of the 480 mV signal under a valid strobe.
      - high
      - The rising edge of sample is the ADC's hold edge. Once a strobe is issued, en stays high until one clock after sample falls, even if wake falls. This changes the abort rule of velsense architecture, Sequencer, and is built into velsense_seq.
-     - seq with wake falling at each clock around the strobe (not built yet; listed as pending).
+     - seq with wake falling at each clock around the strobe.
 
 No limit of the specification was eased by the review.
 
 Review of the built channel
 ---------------------------
 
-The channel as first built, every leaf at transistor level on the schematic, was reviewed by reading its netlists, benches and waveforms and by running modified copies of its benches. Each case below was shown by such a run. The fixes for C3 to C5 were then reviewed in the same way, which gave A1 to A4. A1 and C12 belong to the sequencer's own bench, which is not built yet, and both stand on the pending list.
+The channel as first built, every leaf at transistor level on the schematic, was reviewed by reading its netlists, benches and waveforms and by running modified copies of its benches. Each case below was shown by such a run. The fixes for C3 to C5 were then reviewed in the same way, which gave A1 to A4.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The channel as first built, every leaf at transistor level on the schematic, was
      - With the reference absent the channel never ran, and the sequencer still strobed a zero reading with no flag.
      - medium
      - velsense brings out RUN, buffered, high while the warm-up has ended and the reference is present. The sequencer's half is A1.
-     - run (see A2 to A4). The channel with the reference absent needs the sequencer's run input and is listed with A1.
+     - run (see A2 to A4), and channel with the reference absent and at 2 uA at every corner, rows weak_reference_strobes (no strobe) and weak_reference_fault (fault raised).
    * - C5
      - A 5 pF IBIAS line pulled PBIAS far below its operating point at EN, the timer mirror of PBIAS then ran fast, and the warm-up ended before the bias had settled (276 mV of excursion at ff_cold).
      - medium
@@ -160,12 +160,12 @@ The channel as first built, every leaf at transistor level on the schematic, was
      - The channel's 10 ns wake dropout fell between clock edges and tested nothing.
      - low
      - The sequencer's own bench covers dropouts at each clock around the count's end and the strobe.
-     - seq (not built yet; listed as pending).
+     - seq with a 10 ns dropout at each clock around the count's end and the strobe.
    * - A1
      - A weak reference still gave a wrong sample with fault low, because RUN rose before a long count ended.
      - high
      - The sequencer requires run to rise inside a window of clocks after en, set from the warm-up times at 8 and 12 uA, and to stay high until the strobe.
-     - seq with run early, late, absent and glitching (not built yet; listed as pending). run prints EN to RUN at 2, 8, 10 and 12 uA for the window's bounds.
+     - seq with run absent, early, late, falling during the count, and rising just inside and just outside each bound of the window (clocks 7 to 28 after en). channel with the reference at 2 uA, rows weak_reference_strobes and weak_reference_fault. run_time on EN to RUN at 8, 10 and 12 uA, which sets the window's bounds.
    * - A2
      - With the reference absent and a 5 pF line, RUN rose 27 ns after EN, because the diode recharging the line charged the timer.
      - high
@@ -175,7 +175,7 @@ The channel as first built, every leaf at transistor level on the schematic, was
      - RUN latched, so a reference lost during a run left RUN high.
      - medium
      - A 32 um long NMOS leak discharges the timer capacitor when the reference current stops, so RUN falls.
-     - run with the reference cut 2 us after EN, row run_cut (RUN low within 2 us).
+     - run with the reference cut 2 us after EN, row run_cut (RUN low within 2 us). seq with run falling during the count, and the planted fault tests/faults/seq_run_sync.patch (run synchroniser not cleared while en is low), which logic_bench catches.
    * - A4
      - The RUN buffer's PMOS, off in power-down, leaked 137 nA at ff_hot at L = 0.15 um.
      - medium
