@@ -64,7 +64,8 @@ let before_last = last - 1
 let strobe_now = strobe_high[1,$&last]
 let strobe_before = strobe_high[0,$&before_last]
 let strobe_rises = strobe_now * (1 - strobe_before)
-let strobes = length(strobe_rises) * mean(strobe_rises)
+* Round the count, since length times mean need not be a whole number
+let strobes = floor(length(strobe_rises) * mean(strobe_rises) + 0.5)
 echo "strobes = $&strobes"
 
 * Read fault as each wake ends
