@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_VVP := build/seq/velsense_seq.vvp
 CONFIGS := signoff/velsense_core.toml signoff/velsense.toml
 
-.PHONY: all netlists seq channel test signoff corners crossings margins plots polezero layout clean
+.PHONY: all netlists seq model channel record test signoff corners crossings margins plots polezero layout clean
 
-all: netlists seq layout
+all: netlists seq layout model
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,15 @@ seq: $(SEQ_VVP)
 $(SEQ_VVP): rtl/velsense_seq.sv rtl/velsense_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ -s velsense_seq_cosim rtl/velsense_seq_cosim.sv rtl/velsense_seq.sv
+
+# Compile the Verilog-A channel model
+MODEL_OSDI := build/model/velsense_model.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/velsense_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Run the main job: the whole channel at typical
 channel: all

@@ -1,0 +1,368 @@
+# Model bench
+
+set model_benches [file dirname [file normalize [info script]]]
+set model_root [file dirname $model_benches]
+
+# Measurement errors are raised, so the caller decides whether they end the run
+proc fail {message} {
+    error $message
+}
+
+proc say {message} {
+    puts stderr "model.tcl: $message"
+    flush stderr
+}
+
+source [file join $model_benches wrdata.tcl]
+
+# Pick the named figures out of a log, each printed once as 'name = number'
+proc parse_figures {text names} {
+    set figures {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[lsearch -exact $names $name] < 0} {
+            continue
+        }
+        if {![regexp $::number_pattern $value]} {
+            fail "$name is not a number: '$value'"
+        }
+        if {[dict exists $figures $name]} {
+            fail "$name is printed more than once"
+        }
+        dict set figures $name [expr {double($value)}]
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            fail "no line '$name = number'"
+        }
+    }
+    return $figures
+}
+
+# Take the top cell's .subckt from the channel's netlist, without its includes
+proc top_subckt {path {name velsense}} {
+    if {![file exists $path]} {
+        fail "no such file: $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set block {}
+    set inside 0
+    foreach line $lines {
+        if {!$inside && [regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend block $line
+            if {[regexp -nocase {^\.ends\M} $line]} {
+                return [join $block "\n"]
+            }
+        }
+    }
+    if {$inside} {
+        fail "$path: .subckt $name has no .ends"
+    }
+    fail "$path has no .subckt $name"
+}
+
+# Write a deck: the corner's header and cells, the top cell, then the body.
+# A relative .include names a file beside the body if one is there, and
+# otherwise one that this script writes into the run folder. A relative
+# pre_osdi names a file under the project's root. Each key of overrides
+# replaces the value of a one-name .param line of the body.
+proc write_deck {source folder header netlist top {overrides {}}} {
+    if {![file exists $source]} {
+        fail "no such deck: $source"
+    }
+    set channel [open $source]
+    set lines [split [string trimright [read $channel]] "\n"]
+    close $channel
+    set title [lindex $lines 0]
+    if {![string match "\\**" $title]} {
+        fail "$source does not begin with a title line"
+    }
+
+    set deck [list $title ".include $header" ".include $netlist" $top]
+    set replaced {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path]} {
+            set beside [file join [file dirname $source] $path]
+            if {[file pathtype $path] eq "relative" && [file exists $beside]} {
+                set line ".include [file normalize $beside]"
+            }
+        } elseif {[regexp -nocase {^(\s*pre_osdi\s+)(\S+)\s*$} $line -> command path]} {
+            if {[file pathtype $path] eq "relative"} {
+                set line "$command[file join $::model_root $path]"
+            }
+        } elseif {[regexp -nocase {^\.param\s+(\w+)\s*=\s*\S+\s*$} $line -> name]
+                  && [dict exists $overrides $name]} {
+            set line ".param $name=[dict get $overrides $name]"
+            lappend replaced $name
+        }
+        lappend deck $line
+    }
+    foreach name [dict keys $overrides] {
+        if {[lsearch -exact $replaced $name] < 0} {
+            fail "$source has no line '.param $name=...'"
+        }
+    }
+
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $deck "\n"]
+    close $channel
+}
+
+# Run ngspice on a folder's deck and check that it wrote what it should
+proc run_ngspice {folder outputs} {
+    say "running ngspice in $folder"
+    set log [file join $folder run.log]
+    set previous [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp >& run.log} message options]
+    cd $previous
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        fail "ngspice did not run in $folder: $message"
+    }
+    if {$status} {
+        fail "ngspice exited [lindex [dict get $options -errorcode] 2], see $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {\merror\M} $line]} {
+            fail "ngspice reported: [string trim $line] (see $log)"
+        }
+    }
+    foreach name $outputs {
+        if {![file exists [file join $folder $name]]} {
+            fail "ngspice wrote no $name in $folder"
+        }
+    }
+    return $text
+}
+
+# Run one of the bench scripts and return its stdout
+proc run_script {script arguments} {
+    set status [catch {
+        exec [info nameofexecutable] [file join $::model_benches $script] {*}$arguments 2>@1
+    } output options]
+    if {$status} {
+        set detail [string trim [lindex [split $output "\n"] end]]
+        fail "$script failed: $detail"
+    }
+    return $output
+}
+
+# Offset and gain from the DC figures, in V and V/V
+proc dc_parameters {figures} {
+    dict with figures {}
+    if {$vin_pos_v == $vin_neg_v} {
+        fail "the two DC inputs are equal ($vin_pos_v V)"
+    }
+    set gain [expr {($out_pos_v - $out_neg_v) / ($vin_pos_v - $vin_neg_v)}]
+    if {$gain <= 0} {
+        fail [format "DC gain %.4g is not positive" $gain]
+    }
+    return [dict create gain $gain offset [expr {$out_zero_v / $gain}] ibias $ibias_v]
+}
+
+# Time of the first crossing of level in one direction after a given time
+proc crossing {times values level direction {after -inf}} {
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set t1 [lindex $times $k]
+        if {$t1 <= $after} {
+            continue
+        }
+        set v0 [lindex $values $k-1]
+        set v1 [lindex $values $k]
+        if {($direction eq "rise" && $v0 < $level && $v1 >= $level)
+            || ($direction eq "fall" && $v0 > $level && $v1 <= $level)} {
+            set t0 [lindex $times $k-1]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    fail "never crosses [format %.4g $level] on a $direction after [format %.4g $after] s"
+}
+
+# Rising and falling slew between two levels, in V/s: the rising edge comes first
+proc slew_rates {times values low high} {
+    if {$high <= $low} {
+        fail "slew levels out of order: $low and $high"
+    }
+    set rise_low [crossing $times $values $low rise]
+    set rise_high [crossing $times $values $high rise $rise_low]
+    set fall_high [crossing $times $values $high fall $rise_high]
+    set fall_low [crossing $times $values $low fall $fall_high]
+    return [list [expr {($high - $low) / ($rise_high - $rise_low)}] \
+        [expr {($high - $low) / ($fall_low - $fall_high)}]]
+}
+
+# Time from EN to RUN, each at half of EN's highest level
+proc warmup_time {times en run} {
+    set half [expr {0.5 * [tcl::mathfunc::max {*}$en]}]
+    if {$half <= 0} {
+        fail "EN never rises"
+    }
+    set t_en [crossing $times $en $half rise]
+    return [expr {[crossing $times $run $half rise $t_en] - $t_en}]
+}
+
+# Settling of one view's wake in ns, or "" when the view does not reach VREF + 8 vin
+proc wake_settle {path vin} {
+    set status [catch {
+        exec [info nameofexecutable] [file join $::model_benches settle.tcl] --file $path --vin $vin 2>@1
+    } output options]
+    if {$status} {
+        if {[string match "*not within 5 % of 8 vin*" $output]} {
+            return ""
+        }
+        fail "settle.tcl failed on $path: [string trim [lindex [split $output "\n"] end]]"
+    }
+    return [dict get [parse_figures $output settle_ns] settle_ns]
+}
+
+# Worst relative difference of the model's settling from the transistors', in percent
+proc settle_error {comparisons} {
+    if {[llength $comparisons] == 0} {
+        fail "no settling to compare"
+    }
+    set worst ""
+    foreach {vin transistors model} $comparisons {
+        if {$transistors <= 0} {
+            fail "transistor settling at vin $vin is not positive: $transistors"
+        }
+        set error [expr {100.0 * abs($model - $transistors) / $transistors}]
+        if {$worst eq "" || $error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# The model card, from the figures as printed
+proc model_card {figures} {
+    dict with figures {}
+    return [format ".model velsense_card velsense_model gain=%.6g offset=%.6g crossover=%.6g\
+        \n+ phase_margin=%.6g slew_rise=%.6g slew_fall=%.6g warmup=%.6g ibias_v=%.6g" \
+        $gain [expr {1e-3 * $offset_mv}] [expr {1e6 * $crossover_mhz}] $phase_margin_deg \
+        [expr {1e6 * $slew_rise_v_us}] [expr {1e6 * $slew_fall_v_us}] [expr {1e-9 * $warmup_ns}] $ibias_v]
+}
+
+proc print_figure {name value {digits 4}} {
+    puts [format "%s = %.${digits}f" $name $value]
+    flush stdout
+}
+
+proc main {} {
+    global env model_root model_benches
+
+    # Check the run's files
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            fail "$name is not set: run this as the model bench of signoff"
+        }
+    }
+    set work [file normalize $env(SIGNOFF_DIR)]
+    set header [file normalize $env(SIGNOFF_HEADER)]
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
+    set osdi [file join $model_root build model velsense_model.osdi]
+    foreach path [list $header $netlist $osdi] {
+        if {![file exists $path]} {
+            fail "no such file: $path"
+        }
+    }
+    set top [top_subckt [file join $model_root spice velsense.spice]]
+
+    # Take offset, gain and the reference pin level at DC
+    set folder [file join $work dc]
+    write_deck [file join $model_benches model_dc.sp] $folder $header $netlist $top
+    set log [run_ngspice $folder {}]
+    set dc [dc_parameters [parse_figures $log {out_zero_v ibias_v out_pos_v vin_pos_v out_neg_v vin_neg_v}]]
+    set gain [dict get $dc gain]
+    set offset_mv [expr {1e3 * [dict get $dc offset]}]
+    set ibias_v [dict get $dc ibias]
+
+    # Take crossover and phase margin of the loop at zero input
+    set folder [file join $work loop]
+    write_deck [file join $model_benches model_loop.sp] $folder $header $netlist $top
+    run_ngspice $folder loop.txt
+    set loop [parse_figures [run_script loop.tcl [list [file join $folder loop.txt]]] {pm_deg ugf_mhz}]
+    set phase_margin_deg [dict get $loop pm_deg]
+    set crossover_mhz [dict get $loop ugf_mhz]
+
+    # Take the open-loop slew of the core between 0.6 and 1.2 V
+    set folder [file join $work slew]
+    write_deck [file join $model_benches model_slew.sp] $folder $header $netlist $top
+    run_ngspice $folder slew.txt
+    set data [read_wrdata [file join $folder slew.txt] {time out}]
+    lassign [slew_rates [dict get $data time] [dict get $data out] 0.6 1.2] rise fall
+    set slew_rise_v_us [expr {1e-6 * $rise}]
+    set slew_fall_v_us [expr {1e-6 * $fall}]
+
+    # Take the warm-up time from EN to RUN
+    set folder [file join $work warmup]
+    write_deck [file join $model_benches model_warmup.sp] $folder $header $netlist $top
+    run_ngspice $folder warmup.txt
+    set data [read_wrdata [file join $folder warmup.txt] {time en run}]
+    set warmup_ns [expr {1e9 * [warmup_time [dict get $data time] [dict get $data en] [dict get $data run]]}]
+
+    # Print the parameters
+    set parameters [dict create gain $gain offset_mv $offset_mv crossover_mhz $crossover_mhz \
+        phase_margin_deg $phase_margin_deg slew_rise_v_us $slew_rise_v_us \
+        slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns ibias_v $ibias_v]
+    print_figure gain $gain 5
+    print_figure offset_mv $offset_mv
+    print_figure offset_abs_mv [expr {abs($offset_mv)}]
+    print_figure ibias_v $ibias_v
+    print_figure crossover_mhz $crossover_mhz
+    print_figure phase_margin_deg $phase_margin_deg
+    print_figure slew_rise_v_us $slew_rise_v_us
+    print_figure slew_fall_v_us $slew_fall_v_us
+    print_figure warmup_ns $warmup_ns 2
+
+    # Write the model card for the wake decks and for the record
+    set card [model_card $parameters]
+    set channel [open [file join $work velsense_model.inc] w]
+    puts $channel "* velsense_model card, written by benches/model.tcl\n$card"
+    close $channel
+
+    # Wake both views from one deck at each sign
+    set comparisons {}
+    set unmeasured {}
+    foreach {sign vin} {pos 0.06 neg -0.06} {
+        set folder [file join $work wake_$sign]
+        write_deck [file join $model_benches model_wake.sp] $folder $header $netlist $top [dict create vin $vin]
+        file copy -force [file join $work velsense_model.inc] $folder
+        run_ngspice $folder {wake_transistors.txt wake_model.txt}
+        set settle {}
+        foreach view {transistors model} {
+            set value [wake_settle [file join $folder wake_$view.txt] $vin]
+            if {$value eq ""} {
+                lappend unmeasured "$view at $vin V"
+            } else {
+                print_figure settle_${view}_${sign}_ns $value 2
+            }
+            lappend settle $value
+        }
+        lappend comparisons $vin {*}$settle
+    }
+
+    # Compare, unless a view never reached VREF + 8 vin
+    if {[llength $unmeasured] > 0} {
+        say "no settle_error_pct: the wake of [join $unmeasured {, }] does not end within 5 % of VREF + 8 vin"
+        return
+    }
+    print_figure settle_error_pct [settle_error $comparisons] 3
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "model.tcl: error: $message"
+        exit 1
+    }
+}

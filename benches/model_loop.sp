@@ -1,0 +1,50 @@
+* velsense model bench: loop gain at zero input by double injection at OUT
+.include bench_parts.inc
+
+vdd vdd 0 {vdd}
+xvref vref 0 bench_vref
+xibias ibias 0 bench_ibias iref={iref} cline={cline}
+ven en 0 {vdd}
+
+ishunt 0 hot dc 0 ac 0
+xshunt inp inn 0 hot bench_shunt
+
+* Break the loop between the amplifier's output and its loads
+xcore vdd 0 ibias en vp vn outa ena enb runa runb velsense_core
+xnetwork vdd 0 inp inn vref vp vn outb ena enb runa runb velsense_network
+vinj outa outb dc 0 ac 0
+iinj 0 outb dc 0 ac 0
+xadc outb 0 bench_adc
+
+.control
+set num_threads=1
+save v(outa) v(outb) v(hot) i(vinj)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* Inject voltage
+alter vinj acmag = 1
+ac dec 40 1k 1g
+set voltage_plot = $curplot
+
+* Inject current
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 1k 1g
+set current_plot = $curplot
+
+* Drive the closed loop from the shunt
+alter iinj acmag = 0
+alter ishunt acmag = 100
+ac dec 40 1k 1g
+
+let tv = -{$voltage_plot}.v(outa)/{$voltage_plot}.v(outb)
+let ti = -{$current_plot}.i(vinj)/({$current_plot}.i(vinj) + 1)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tre = real(t)
+let tim = imag(t)
+let hmag = mag(v(outb)/v(hot))
+wrdata loop.txt tre tim hmag
+.endc
+.end

@@ -1,0 +1,73 @@
+// velsense channel model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
+    inout VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN;
+    electrical VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN;
+    electrical enable, dominant, lagged;
+
+    // closed-loop transfer
+    parameter real gain = 8.0 from (0:inf);
+    parameter real offset = 0.0;
+    parameter real crossover = 2.0e6 from (0:inf);
+    parameter real phase_margin = 70.0 from (0:90);
+    parameter real slew_rise = 10e6 from (0:inf);
+    parameter real slew_fall = 10e6 from (0:inf);
+    parameter real rout = 1.0 from (0:inf);
+
+    // wake-up and reference
+    parameter real warmup = 200e-9 from (0:inf);
+    parameter real run_level = 0.9 from (0:1);
+    parameter real run_width = 0.005 from (0:inf);
+    parameter real en_width = 0.05 from (0:inf);
+    parameter real hold_time = 5e-9 from (0:inf);
+    parameter real iref = 10e-6 from (0:inf);
+    parameter real ibias_v = 0.65;
+    parameter real ibias_r = 5e3 from (0:inf);
+    parameter real run_r = 1e3 from (0:inf);
+
+    real cnorm, tau_enable, tau_lag, loop_gain;
+    real en, b, iref_pin, present, run, target, error, rate;
+
+    analog begin
+        // Charge the internal states on a 1 pF scale, so that their
+        // currents stay in the range of the circuit's own.
+        cnorm = 1e-12;
+
+        // time constants from the measured figures
+        tau_enable = warmup / ln(1.0 / (1.0 - run_level));
+        tau_lag = 1.0 / (2 * `M_PI * crossover * tan(phase_margin * `M_PI / 180));
+        loop_gain = 2 * `M_PI * crossover / sin(phase_margin * `M_PI / 180);
+
+        // enable state b: a first-order lag of EN
+        en = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * V(VDD, VSS)) / en_width));
+        b = V(enable, VSS);
+        I(enable, VSS) <+ cnorm * (ddt(b) - (en - b) / tau_enable);
+
+        // reference pin: the bias diode, connected while EN is high
+        iref_pin = en * (ibias_v + iref * ibias_r - V(IBIAS, VSS)) / ibias_r;
+        I(VDD, IBIAS) <+ iref_pin;
+        present = 0.5 * (1 + tanh((iref_pin - 0.5 * iref) / (0.1 * iref)));
+
+        // RUN: warm-up ended and reference present
+        run = present * 0.5 * (1 + tanh((b - run_level) / run_width));
+        I(RUN, VSS) <+ (V(RUN, VSS) - run * V(VDD, VSS)) / run_r;
+
+        // dominant pole with slew limit, held at VREF until RUN
+        target = V(VREF, VSS) + gain * (V(INP, INN) + offset);
+        error = loop_gain * (target - V(OUT, VSS));
+        if (error >= 0)
+            rate = slew_rise * tanh(error / slew_rise);
+        else
+            rate = slew_fall * tanh(error / slew_fall);
+        I(dominant, VSS) <+ cnorm * (ddt(V(dominant, VSS)) - run * rate
+            - (1 - run) * (V(VREF, VSS) - V(dominant, VSS)) / hold_time);
+
+        // lumped non-dominant pole and output
+        I(lagged, VSS) <+ cnorm * (ddt(V(lagged, VSS))
+            - (V(dominant, VSS) - V(lagged, VSS)) / tau_lag);
+        I(OUT, VSS) <+ (V(OUT, VSS) - V(lagged, VSS)) / rout;
+    end
+endmodule

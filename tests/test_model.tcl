@@ -1,0 +1,191 @@
+# Model bench tests
+
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+source [file join $root benches model.tcl]
+puts "scratch folder $scratch"
+
+# Check a value against an expected one within a relative tolerance
+proc expect_close {name got expected tolerance} {
+    if {![string is double -strict $got]} {
+        report $name 0 "got '$got', not a number"
+    } elseif {abs($got - $expected) > $tolerance * abs($expected)} {
+        report $name 0 [format "got %.6g, expected %.6g" $got $expected]
+    } else {
+        report $name 1
+    }
+}
+
+# Check that a script raises an error whose message matches a pattern
+proc expect_error {name script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        report $name 0 "no error, returned '$message'"
+    } elseif {![string match $pattern $message]} {
+        report $name 0 "error '$message' does not match '$pattern'"
+    } else {
+        report $name 1
+    }
+}
+
+# Build a trapezoid: rise from 0 at one rate, hold, fall at another
+proc trapezoid {rise fall} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        if {$t < 1e-6} {
+            set v 0.0
+        } elseif {$t < 3e-6} {
+            set v [expr {min(1.8, $rise * ($t - 1e-6))}]
+        } else {
+            set v [expr {max(0.0, 1.8 - $fall * ($t - 3e-6))}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+# Write a wake in the wake bench's columns: EN at 20 us, exponential from VREF after 200 ns
+proc write_exponential_wake {path vin final tau} {
+    set channel [open $path w]
+    puts $channel " time out vref en pbias idd run"
+    for {set k 0} {$k <= 3400} {incr k} {
+        set t [expr {$k < 200 ? $k * 100e-9 : 20e-6 + ($k - 200) * 4e-9}]
+        set s [expr {$t - 20e-6}]
+        set en [expr {min(1.8, max(0.0, 1.8 * $s / 4e-9))}]
+        set run [expr {$s > 200e-9 ? 1.8 : 0.0}]
+        set out [expr {$s > 200e-9 ? 0.9 + $final * (1 - exp(-($s - 200e-9) / $tau)) : 0.9}]
+        puts $channel [format " %.9e %.9e 0.9 %.3f 0.7 -1e-4 %.3f" $t $out $en $run]
+    }
+    close $channel
+    return $path
+}
+
+# Figures from a log
+set log "Circuit: * title\nup                  =  1.08e+07 at=  3.1e-06\nout_zero_v = -5.3e-04\nibias_v = 0.6476\nnote = text"
+set figures [parse_figures $log {out_zero_v ibias_v}]
+expect_close "parse_figures value" [dict get $figures out_zero_v] -5.3e-4 1e-9
+expect_close "parse_figures second value" [dict get $figures ibias_v] 0.6476 1e-9
+expect_error "parse_figures missing name" {parse_figures $log {out_zero_v out_pos_v}} "*out_pos_v*"
+expect_error "parse_figures garbled value" {parse_figures "gain = 7.9x" gain} "*not a number*"
+expect_error "parse_figures printed twice" {parse_figures "gain = 7.9\ngain = 8.1" gain} "*more than once*"
+
+# Offset and gain, with the two inputs in either order
+set dc [dc_parameters {out_zero_v -5.3e-4 ibias_v 0.65 out_pos_v 0.4773 vin_pos_v 0.06 out_neg_v -0.4784 vin_neg_v -0.06}]
+expect_close "dc gain" [dict get $dc gain] 7.9641667 1e-6
+expect_close "dc offset, input-referred" [dict get $dc offset] [expr {-5.3e-4 / 7.9641667}] 1e-6
+set dc [dc_parameters {out_zero_v 2e-3 ibias_v 0.65 out_pos_v -0.4784 vin_pos_v -0.06 out_neg_v 0.4773 vin_neg_v 0.06}]
+expect_close "dc gain, inputs swapped" [dict get $dc gain] 7.9641667 1e-6
+expect_close "dc offset keeps its sign" [dict get $dc offset] [expr {2e-3 / 7.9641667}] 1e-6
+expect_error "dc equal inputs" {dc_parameters {out_zero_v 0 ibias_v 0.65 out_pos_v 0.4 vin_pos_v 0.06 out_neg_v 0.3 vin_neg_v 0.06}} "*equal*"
+expect_error "dc inverted gain" {dc_parameters {out_zero_v 0 ibias_v 0.65 out_pos_v -0.4 vin_pos_v 0.06 out_neg_v 0.4 vin_neg_v -0.06}} "*not positive*"
+
+# Slew between 0.6 and 1.2 V, unequal rates in both orders
+lassign [trapezoid 10e6 20e6] times values
+lassign [slew_rates $times $values 0.6 1.2] rise fall
+expect_close "slew rise 10 V/us" $rise 10e6 1e-3
+expect_close "slew fall 20 V/us" $fall 20e6 1e-3
+lassign [trapezoid 20e6 10e6] times values
+lassign [slew_rates $times $values 0.6 1.2] rise fall
+expect_close "slew rise 20 V/us" $rise 20e6 1e-3
+expect_close "slew fall 10 V/us" $fall 10e6 1e-3
+expect_error "slew with no falling edge" {slew_rates $times [lmap v $values {expr {min($v, 1.0)}}] 0.6 1.2} "*never crosses*"
+expect_error "slew levels swapped" {slew_rates $times $values 1.2 0.6} "*out of order*"
+
+# Warm-up from EN to RUN
+set times {}
+set en {}
+set run {}
+for {set k 0} {$k <= 3000} {incr k} {
+    set t [expr {$k * 1e-9}]
+    lappend times $t
+    lappend en [expr {$t > 1e-6 ? 1.8 : 0.0}]
+    lappend run [expr {$t > 1.2315e-6 ? 1.8 : 0.0}]
+}
+expect_close "warm-up 231.5 ns" [warmup_time $times $en $run] 231.5e-9 0.01
+expect_error "warm-up with RUN high before EN" {warmup_time $times $en [lmap v $run {expr {1.8}}]} "*never crosses*"
+expect_error "warm-up with EN low" {warmup_time $times [lmap v $en {expr {0.0}}] $run} "*EN never rises*"
+
+# Settling error: the worse sign in either order, as a magnitude
+expect_close "settle error, worse sign second" [settle_error {0.06 438.0 450.0 -0.06 549.0 441.0}] [expr {100.0 * 108 / 549}] 1e-9
+expect_close "settle error, worse sign first" [settle_error {-0.06 549.0 441.0 0.06 438.0 450.0}] [expr {100.0 * 108 / 549}] 1e-9
+expect_close "settle error, model slower" [settle_error {0.06 400.0 500.0 -0.06 400.0 380.0}] 25.0 1e-9
+expect_error "settle error with no transistor time" {settle_error {0.06 0.0 450.0}} "*not positive*"
+expect_error "settle error with nothing to compare" {settle_error {}} "*no settling*"
+
+# Model card in the model's own units
+set card [model_card {gain 7.96457 offset_mv -0.0662 crossover_mhz 2.4199 phase_margin_deg 73.8664
+    slew_rise_v_us 10.5719 slew_fall_v_us 18.0189 warmup_ns 232.73 ibias_v 0.6476}]
+set missing {}
+foreach item {gain=7.96457 offset=-6.62e-05 crossover=2.4199e+06 phase_margin=73.8664
+        slew_rise=1.05719e+07 slew_fall=1.80189e+07 warmup=2.3273e-07 ibias_v=0.6476} {
+    if {[string first " $item" $card] < 0} {
+        lappend missing $item
+    }
+}
+report "model card units" [expr {[llength $missing] == 0 && [string match ".model velsense_card velsense_model *" $card]}] \
+    "missing $missing in '$card'"
+
+# Top cell from the channel's netlist
+set top [top_subckt [file join $root spice velsense.spice]]
+report "top cell taken" [expr {[string match ".subckt velsense VDD*" $top] && [regexp {\.ends velsense$} $top]
+    && ![string match "*.include*" $top]}] $top
+write_lines [file join $scratch open.spice] {{* open} {.subckt velsense A B} {r1 A B 1k}}
+expect_error "top cell without .ends" {top_subckt [file join $scratch open.spice]} "*no .ends*"
+expect_error "top cell missing" {top_subckt [file join $scratch open.spice] velsense_core} "*no .subckt velsense_core*"
+expect_error "top cell from a missing file" {top_subckt [file join $scratch none.spice]} "*no such file*"
+
+# Deck writing: includes, pre_osdi and parameter overrides
+write_lines [file join $scratch bench_parts.inc] {{* parts}}
+set source [write_lines [file join $scratch deck.sp] {
+    {* deck title}
+    {.include bench_parts.inc}
+    {.include velsense_model.inc}
+    {.param vin=0.06}
+    {.control}
+    {pre_osdi build/model/velsense_model.osdi}
+    {.endc}
+}]
+set folder [file join $scratch deck]
+if {[catch {write_deck $source $folder /h.spice /n.spice ".subckt velsense\n.ends velsense" {vin -0.06}} message]} {
+    report "deck written" 0 $message
+} else {
+    set lines [read_lines [file join $folder run.sp]]
+    set expected [list {* deck title} {.include /h.spice} {.include /n.spice} {.subckt velsense} {.ends velsense} \
+        ".include [file join $scratch bench_parts.inc]" {.include velsense_model.inc} {.param vin=-0.06} \
+        {.control} "pre_osdi [file join $root build model velsense_model.osdi]" {.endc}]
+    report "deck written" [expr {$lines eq $expected}] "got: [join $lines { | }]"
+}
+set source [write_lines [file join $scratch plain.sp] {{* plain} {.param vin=0.06}}]
+expect_error "deck override of a missing .param" {write_deck $source $folder /h /n "" {t_en 1u}} "*no line '.param t_en*"
+set source [write_lines [file join $scratch untitled.sp] {{.param vin=0.06}}]
+expect_error "deck without a title" {write_deck $source $folder /h /n ""} "*title line*"
+expect_error "deck from a missing file" {write_deck [file join $scratch none.sp] $folder /h /n ""} "*no such deck*"
+
+# Wake settling through settle.tcl, a wake that misses VREF + 8 vin, and a garbled file
+set path [write_exponential_wake [file join $scratch wake_good.txt] 0.06 0.48 40e-9]
+expect_close "wake settle of an exponential" [wake_settle $path 0.06] [expr {198 + 40 * log(480.0)}] 0.002
+set path [write_exponential_wake [file join $scratch wake_negative.txt] -0.06 -0.48 50e-9]
+expect_close "wake settle, negative input" [wake_settle $path -0.06] [expr {198 + 50 * log(480.0)}] 0.002
+set path [write_exponential_wake [file join $scratch wake_off.txt] 0.06 0.60 40e-9]
+set value [wake_settle $path 0.06]
+report "wake off its final value gives no settling" [expr {$value eq ""}] "got '$value'"
+set lines [read_lines $path]
+write_lines $path [lreplace $lines 5 5 " 1e-6 garbled"]
+expect_error "wake settle of a garbled file" {wake_settle $path 0.06} "*settle.tcl failed*"
+
+# ngspice run: a deck that works and one with an unknown device
+set folder [file join $scratch ngspice_good]
+file mkdir $folder
+write_lines [file join $folder run.sp] {{* good} {v1 a 0 1} {r1 a 0 1k} {.control} {op} {echo "va = $&v(a)"} {.endc} {.end}}
+set status [catch {parse_figures [run_ngspice $folder {}] va} figures]
+report "ngspice run" [expr {!$status && abs([dict get $figures va] - 1.0) < 1e-9}] $figures
+set folder [file join $scratch ngspice_bad]
+file mkdir $folder
+write_lines [file join $folder run.sp] {{* bad} {v1 a 0 1} {x1 a 0 nosuchcell} {.control} {op} {.endc} {.end}}
+expect_error "ngspice run with an unknown cell" {run_ngspice $folder {}} "*ngspice*"
+expect_error "ngspice run with a missing output" {run_ngspice [file join $scratch ngspice_good] {none.txt}} "*wrote no none.txt*"
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
