@@ -60,6 +60,16 @@ crossings: all
 	  signoff sim signoff/crossings/velsense_crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
 	done
 
+# Sample a sine with the model over 256 wakes at tt, outside CI
+# The model bench runs first for the parameters. A row that it misses does not
+# stop the record, but a bench that writes no model card does.
+RECORD_RUN := build/signoff/velsense.sim.model/spec/model/tt
+RECORD_OPTIONS ?=
+record: all
+	rm -rf build/signoff/velsense.sim.model
+	-signoff sim signoff/velsense.toml model --corner tt
+	tclsh scripts/record.tcl --run $(RECORD_RUN) $(RECORD_OPTIONS)
+
 # Draw the datasheet's plots and schematic pictures (needs matplotlib, xvfb)
 plots: all
 	signoff sim signoff/velsense.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
