@@ -146,7 +146,7 @@ proc run_ngspice {folder outputs} {
     return $text
 }
 
-# Run one of the bench scripts and return its stdout
+# Run one of the bench scripts and return what it printed
 proc run_script {script arguments} {
     set status [catch {
         exec [info nameofexecutable] [file join $::model_benches $script] {*}$arguments 2>@1

@@ -92,3 +92,16 @@ After the first attempt (see Offset and noise margin) the input noise at 10 kHz 
 * Third attempt: the second plus the network's unit resistors halved in length (L = 43.25 um), which halves R1. Noise was 28.1 nV/rtHz at tt, 24.2 at ss_cold and 23.0 at ff_cold, but 31.7 at ss_hot and 30.4 at ff_hot. The gain error rose to 1.04 % at ff_hot, and one of 40 mismatch samples at ff_hot reached 1.34 %, over the 1.2 % of gain_error_samples. Trading a binding row's margin for a stretch row was not accepted, so this was not adopted either.
 
 The drawn design is that of the first attempt. The stretch row stays printed as unmet; its best figure over all corners in the three attempts is 31.7 nV/rtHz (third attempt, ss_hot), and the drawn design gives 33.3 nV/rtHz at tt on the extracted core. Meeting 30 nV/rtHz at ss_hot would need both more gate area in the mirror, which M6 shares the length of, and a lower R1, which costs gain accuracy.
+
+Model agreement at -60 mV
+-------------------------
+
+The first model bench run at tt gave settle_error_pct = 19.8 % against the 15 % of model_agreement (``signoff sim signoff/velsense.toml model --corner tt``, extracted core). The model settles in 450.5 ns at +60 mV and 440.7 ns at -60 mV, the transistors in 438.4 and 549.5 ns. The model's lumped second pole sits where the measured crossover and phase margin put it (2.42 MHz, 73.9 degrees), which gives the closed loop a pair of poles decaying with 38 ns and a slight overshoot. A 5 mV input step with EN held high, run in plain ngspice on the corner's header and cells at 0, +60 and -60 mV, decays on the transistors with about 47 ns from 80 ns after the step on, and an inverse transform of the measured loop gain shows the same tail. So does the -60 mV wake, which takes 313 ns after RUN against 308 ns for a closed-loop step from 0 to -60 mV. The +60 mV wake is faster than the transistors' own closed-loop step (206 ns after RUN against 275 ns). O1 is held at the mirror's level during the warm-up, 25 mV below where it sits at OUT = VREF, so at the release M6 sinks less than the stage-2 source supplies and OUT starts upward. At zero input the same release lifts OUT by 51 mV for about 100 ns.
+
+Three other parameter sets were run on copies of the model bench's wake deck at tt:
+
+* The second pole fitted to the transistors' small step (crossover 2.3 MHz, phase margin 79.9 degrees): 576 ns at +60 mV and 572 ns at -60 mV (+31 % and +4 %).
+* The dominant node held above VREF during the warm-up by the amount that reproduces the 51 mV release bump: 437 and 449 ns with the measured loop (-18 %), 565 and 581 ns with the fitted one (+29 %).
+* The measured loop with the slew limits taken from the steepest slopes of the transistors' wake itself (14.5 V/us rising, 6.05 V/us falling): 444 and 473 ns (-13.7 %). This meets the row, but its parameters come from the very waveform that the row compares, and it passes only while the model's overshoot stays inside the band. At a phase margin of 72 degrees it settles in 531 and 546 ns (+21 %).
+
+The model keeps the measured crossover and phase margin, which are the figures that the loop bench judges, and the open-loop slew of the core, so that no parameter is taken from the comparison. model_agreement stays open. Note that the model is optimistic at -60 mV, the worse sign of the wake bench. Meeting the row needs either a model of the release (O1 held low, M6 cut off while OUT rises) or a loop model with more than one non-dominant pole, each with a block simulation to set it.
