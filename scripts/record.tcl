@@ -53,6 +53,16 @@ foreach {name value} [list samples $samples cycles $cycles] {
         fail "--$name must be a positive whole number"
     }
 }
+foreach {name value} [list period $period amplitude $amplitude] {
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "--$name must be a positive number"
+    }
+}
+
+# Keep the read of each sample ahead of the next reset, which record.sp places for 4 us
+if {$period < 4e-6} {
+    fail "--period must be 4e-6 s or more"
+}
 
 # Read a file whole
 proc slurp {path} {
@@ -91,6 +101,12 @@ file mkdir $work
 set channel [open [file join $work run.sp] w]
 puts $channel [join $deck "\n"]
 close $channel
+
+# Note the commit before the run, so that a later commit cannot be named
+set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
+    append commit " with uncommitted changes"
+}
 
 # Run ngspice
 say "running ngspice in $work ($samples wakes)"
@@ -154,10 +170,6 @@ foreach name {sample_rate_khz sine_khz worst_error_mv fundamental_mv harmonic_db
 }
 
 # Write the record with its provenance
-set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
-    append commit " with uncommitted changes"
-}
 set corner [lindex [split [string trim [lindex [split [slurp $header] "\n"] 0]]] end]
 set parameters {}
 foreach line [split [slurp $card] "\n"] {

@@ -19,6 +19,10 @@ expect_failure "missing sequencer" \
     [run_record [list --run $scratch --work $scratch --sequencer [file join $scratch none.vvp]]]
 expect_failure "samples not a number" \
     [run_record [list --run $scratch --work $scratch --sequencer [file join $scratch header.spice] --samples many]]
+expect_failure "period too short for the reset" \
+    [run_record [list --run $scratch --work $scratch --sequencer [file join $scratch header.spice] --period 2e-6]]
+expect_failure "amplitude not a number" \
+    [run_record [list --run $scratch --work $scratch --sequencer [file join $scratch header.spice] --amplitude big]]
 expect_failure "unknown option" [run_record [list --run $scratch --rate 250k]]
 
 file delete -force $scratch
