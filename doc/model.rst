@@ -179,6 +179,6 @@ The record's deck is written for the sequencer wrapper with one 12-bit input (cl
    * - Largest harmonic
      - -72.1 dBc (second)
    * - ngspice time
-     - 539 s
+     - 552 s
 
 The sample error is mostly the model's gain of 7.9646 rather than 8 (1.95 mV at the peaks) and the lag of OUT behind the moving input at the strobe, which the loop's delay of about 80 ns puts near 1.5 mV at the zero crossings. The transistors share both.
