@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SEQ_VVP := build/seq/velsense_seq.vvp
 CONFIGS := signoff/velsense_core.toml signoff/velsense.toml
 
-.PHONY: all netlists seq logic channel test signoff corners crossings margins plots polezero layout flow clean
+.PHONY: all netlists seq logic model channel record test signoff corners crossings margins plots polezero layout flow clean
 
-all: netlists seq layout
+all: netlists seq layout model
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,15 @@ $(SEQ_VVP): rtl/velsense_seq.sv rtl/velsense_seq_cosim.sv
 # Run the sequencer's self-checking bench and reset test in Icarus
 logic:
 	tclsh benches/seq.tcl --work build/seq/bench
+
+# Compile the Verilog-A channel model
+MODEL_OSDI := build/model/velsense_model.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/velsense_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Run the main job: the whole channel at typical
 channel: all
@@ -58,6 +67,16 @@ crossings: all
 	for bench in ol gain loop wake channel; do \
 	  signoff sim signoff/crossings/velsense_crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
 	done
+
+# Sample a sine with the model over 256 wakes at tt, outside CI
+# The model bench runs first for the parameters. A row that it misses does not
+# stop the record, but a bench that writes no model card does.
+RECORD_RUN := build/signoff/velsense.sim.model/spec/model/tt
+RECORD_OPTIONS ?=
+record: all
+	rm -rf build/signoff/velsense.sim.model
+	-signoff sim signoff/velsense.toml model --corner tt
+	tclsh scripts/record.tcl --run $(RECORD_RUN) $(RECORD_OPTIONS)
 
 # Draw the datasheet's plots and schematic pictures (needs matplotlib, xvfb)
 plots: all
