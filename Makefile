@@ -79,9 +79,11 @@ record: all
 	tclsh scripts/record.tcl --run $(RECORD_RUN) $(RECORD_OPTIONS)
 
 # Draw the datasheet's plots and schematic pictures (needs matplotlib, xvfb)
+# A missed model row makes signoff sim exit 1, yet the model's wake waveforms still serve the plot.
 plots: all
 	signoff sim signoff/velsense.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 	signoff sim signoff/velsense.toml loop --corner tt
+	signoff sim signoff/velsense.toml model --corner tt || test -s build/signoff/velsense.sim.model/spec/model/tt/wake_neg/wake_model.txt
 	python3 scripts/plots.py build/signoff
 	scripts/schematic_pngs.sh
 

@@ -245,10 +245,48 @@ def plot_wake_corners(root, out_dir):
     save(figure, out_dir / "wake_corners.png")
 
 
+def model_file(root, sign, view):
+    return root / "velsense.sim.model" / "spec" / "model" / "tt" / f"wake_{sign}" / f"wake_{view}.txt"
+
+
+def plot_model(root, out_dir):
+    figure, (out_axis, error_axis) = plt.subplots(
+        2, 1, sharex=True, figsize=(WIDTH_IN, HEIGHT_IN), gridspec_kw={"height_ratios": [3, 2]})
+    colors = {"pos": "tab:red", "neg": "tab:blue"}
+    styles = {"transistors": "-", "model": "--"}
+
+    for sign, vin in (("pos", 0.06), ("neg", -0.06)):
+        for view in ("transistors", "model"):
+            time, out, _, final, _ = read_wake(model_file(root, sign, view))
+            shown = (time >= -BEFORE_EN) & (time <= AFTER_EN)
+            microseconds = time[shown] * 1e6
+            label = f"{view}, vin = {vin * 1e3:+.0f} mV"
+            out_axis.plot(microseconds, out[shown], color=colors[sign], ls=styles[view], label=label)
+            error_axis.plot(microseconds, (out[shown] - final) * 1e3, color=colors[sign], ls=styles[view])
+
+    error_axis.axhspan(-BAND * 1e3, BAND * 1e3, color="tab:green", alpha=0.2, lw=0, label="±1 mV band")
+    error_axis.set_ylim(-ERROR_SPAN_MV, ERROR_SPAN_MV)
+    error_axis.legend(loc="lower right", fontsize=8)
+
+    out_axis.set_ylabel("OUT (V)")
+    out_axis.set_title("velsense wake, Verilog-A model against the extracted transistors (tt)")
+    out_axis.legend(loc="center right", fontsize=8)
+    error_axis.set_ylabel("OUT − final (mV)")
+    error_axis.set_xlabel("time from EN rising (µs)")
+    error_axis.set_xlim(-BEFORE_EN * 1e6, AFTER_EN * 1e6)
+    for axis in (out_axis, error_axis):
+        axis.grid(True, lw=0.4, alpha=0.6)
+
+    footnote(figure, "Model and extracted core side by side in the model bench's wake deck, corner tt. "
+                     f"Error panel zoomed to ±{ERROR_SPAN_MV:g} mV, final value at the end of each run.")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, out_dir / "model_wake.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the velsense datasheet plots from sign-off runs.")
     parser.add_argument("runs", nargs="?", type=Path, default=REPOSITORY / "build" / "signoff",
-                        help="folder that holds velsense.sim.wake and velsense.sim.loop (default build/signoff)")
+                        help="folder that holds velsense.sim.wake, velsense.sim.loop and velsense.sim.model (default build/signoff)")
     parser.add_argument("--out", type=Path, default=REPOSITORY / "doc" / "img",
                         help="folder for the PNGs (default doc/img)")
     arguments = parser.parse_args()
@@ -261,6 +299,7 @@ def main():
     plot_wake(arguments.runs, arguments.out)
     plot_loop(arguments.runs, arguments.out)
     plot_wake_corners(arguments.runs, arguments.out)
+    plot_model(arguments.runs, arguments.out)
     print("plots.py: done")
 
 

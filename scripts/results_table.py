@@ -27,6 +27,17 @@ ROWS = [
     ("supply_off", "Supply-pin current in power-down (nA)", "at most 200", "max"),
     ("function", "Sampled gain error, whole channel (%)", "at most 1.2", "max"),
     ("hold_step", "Held sample against OUT at the hold edge (mV)", "at most 1", "max"),
+    ("weak_reference_strobes", "Strobes with the reference absent or at 2 uA", "at most 0", "max"),
+    ("weak_reference_fault", "Wakes ending in fault, reference absent or at 2 uA", "at least 1", "min"),
+    ("closed_loop_q", "Closed-loop pole Q with Rz, pole-zero fit", "at most 0.82", "max"),
+    ("model_agreement", "Model against transistors, wake settling (%)", "at most 15", "max"),
+    ("model_offset", "Systematic offset taken by the model (mV)", "at most 0.5", "max"),
+    ("logic_bench", "Sequencer testbench failures", "at most 0", "max"),
+    ("logic_reset", "Unknown sequencer outputs after reset", "at most 0", "max"),
+    ("flow_period", "Sequencer clock period signed off (ns)", "at most 20", "max"),
+    ("flow_setup", "Worst setup slack, slow and fast, 5 % derate (ns)", "at least 0", "min"),
+    ("flow_hold", "Worst hold slack, slow and fast, 5 % derate (ns)", "at least 0", "min"),
+    ("flow_drc", "Violations after detailed routing", "at most 0", "max"),
     ("noise", "Input noise at 10 kHz, stretch (nV/rtHz)", "at most 30", "max"),
 ]
 
