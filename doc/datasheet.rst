@@ -1,7 +1,7 @@
 velsense datasheet
 ==================
 
-velsense is a low-side current-sense amplifier with a fixed gain of 8, built on SKY130 1.8 V devices for a motor-control microcontroller. You wake it just before each ADC sample, and it settles to within 1 mV of its final output 2 us after enable while it drives the ADC's 10 pF sampling capacitor behind its 500 Ohm switch. Between samples it is powered down and draws well under a microampere.
+velsense is a low-side current-sense amplifier with a fixed gain of 8, built on SKY130 1.8 V devices for a motor-control microcontroller. You wake it just before each ADC sample, and it settles to within 1 mV of its final output 2 us after enable while it drives the ADC's 10 pF sampling capacitor behind its 500 Ohm switch. Between samples it is powered down and draws well under a microampere. velsense_seq, a small synchronous sequencer, wakes it, times the ADC's strobe and refuses to sample when the bias reference is missing or weak.
 
 The output is
 
@@ -9,7 +9,7 @@ The output is
 
 where VREF is a 0.9 V mid-rail that you supply. An input of ±60 mV gives an output from 0.42 to 1.38 V.
 
-The amplifier and its bias (velsense_core) are drawn in Magic, and unless a line says otherwise every figure here comes from the extracted core: Magic's extraction with wiring capacitance, in the channel with the schematic feedback network and RUN buffer. These figures come from ``signoff run signoff/velsense.toml`` (``make signoff``) on 2026-12-25. Where the schematic core gives other figures, they stand in a table of their own beside, from ``signoff sim signoff/velsense.toml ... --schematic`` on the same day. The Verilog-A model is not built yet.
+The amplifier and its bias (velsense_core) are drawn in Magic. Every figure on this page says where it comes from: the extracted core (Magic's extraction with wiring capacitance, in the channel with the schematic feedback network and RUN buffer), the schematic, or the Verilog-A model. Unless a line says otherwise, a figure comes from the extracted core in ``signoff run signoff/velsense.toml`` on 2026-12-25.
 
 Pins
 ----
@@ -31,7 +31,7 @@ Pins
      - 0.9 V mid-rail reference, sinks or sources the feedback network's current
    * - IBIAS
      - input
-     - 10 uA reference sink from the chip's bias generator
+     - 10 uA reference sink from the chip's bias generator, on a line of 1 to 5 pF
    * - EN
      - input
      - VDD-level enable from velsense_seq; high wakes the channel
@@ -45,7 +45,7 @@ Pins
 Operation
 ---------
 
-The amplifier is a two-stage Miller design. A PMOS pair (pfet_01v8) with an nfet_01v8_lvt mirror load keeps its inputs saturated near ground, and an nfet_01v8_lvt common source with a pfet_01v8 current source drives OUT. The Miller capacitor Cc (cap_mim_m3_1, 33 um x 33 um) runs from O1 to OUT in series with the nulling resistor Rz (res_high_po, about 10 kOhm). Rz moves the Miller zero into the left half-plane near the loaded second pole, and Cc is sized for a closed-loop pole Q near 0.65 in the gain-8 loop. The feedback network is built from 10 kOhm res_high_po unit resistors, one for R1 and eight for R2 in each leg.
+The amplifier is a two-stage Miller design. A PMOS pair (pfet_01v8) with an nfet_01v8_lvt mirror load keeps its inputs saturated near ground, and an nfet_01v8_lvt common source with a pfet_01v8 current source drives OUT. The Miller capacitor Cc (cap_mim_m3_1, 33 um x 33 um) runs from O1 to OUT in series with the nulling resistor Rz (res_high_po, about 10 kOhm). Rz moves the Miller zero into the left half-plane near the loaded second pole, and Cc is sized for a closed-loop pole Q near 0.65 in the gain-8 loop (see Compensation). The feedback network is built from 10 kOhm res_high_po unit resistors, one for R1 and eight for R2 in each leg.
 
 Wake-up has two phases. The bias block times the warm-up from the reference current, after a fixed window in which it charges the IBIAS line.
 
@@ -65,10 +65,77 @@ Wake-up has two phases. The bias block times the warm-up from the reference curr
      - high
      - RUNA rises when a capacitor charged by half the reference crosses an inverter's threshold. S0 and the O1 link open, the loop settles, and RUN rises.
 
+Wake sequencing
+---------------
+
+velsense_seq runs on the microcontroller's 50 MHz clock and drives EN. Connect RUN to its run input and sample to the ADC's hold input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - sequencer clock, signed off at 20 ns
+   * - rst_n
+     - input
+     - asynchronous assert, synchronous release
+   * - wake
+     - input
+     - asynchronous request, synchronised by two flip-flops
+   * - run
+     - input
+     - RUN from velsense, synchronised by two flip-flops that are cleared while en is low
+   * - settle_cycles[7:0]
+     - input
+     - clocks from en to the strobe, captured when the synchronised wake rises; hold it static from wake rising until ready
+   * - en
+     - output
+     - to EN
+   * - sample
+     - output
+     - one-clock strobe; its rising edge is the ADC's hold edge
+   * - ready
+     - output
+     - high from the end of the count until wake falls
+   * - fault
+     - output
+     - high with ready when no sample was taken because run misbehaved, until the next wake
+
+en rises on the third clock edge after wake rises, and the count of settle_cycles clocks starts. Every output follows the synchronised wake only, so en changes on clock edges alone, and a low pulse of wake shorter than two clocks may be missed. A fall of the synchronised wake during the count drops en and aborts the count without a sample. sample is issued settle_cycles clocks after en rises only if the synchronised run was first seen high inside the run window and stayed high until the count ended. Otherwise ready rises with fault and no sample is issued. Once a strobe has been issued, en stays high until one clock after sample falls, so the held sample is never disturbed by the power-down. At the default settle_cycles of 100 the strobe comes 2000 ns after en.
+
+The run window counts the clock edge that raises en as clock 0. The synchronised run must first be high at clock 7 to 28 (parameters RUN_EARLIEST and RUN_LATEST of velsense_seq). With the two-flop synchroniser, a RUN that rises more than 80 ns and at most 500 ns after en is always accepted, and one that rises within 60 ns or more than 520 ns after en is always refused. Between those times the outcome depends on the clock phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bound
+     - Clock
+     - Accepted
+     - Refused
+     - Nearest EN to RUN at 8 and 12 uA, every corner
+     - Margin
+   * - Lower
+     - 7
+     - after 80 ns
+     - 60 ns and earlier
+     - 174 ns (extracted, ff_hot, 12 uA, 5 pF), 85 ns (schematic, same case)
+     - 94 ns extracted, 5 ns schematic
+   * - Upper
+     - 28
+     - 500 ns and earlier
+     - after 520 ns
+     - 394 ns (extracted, ss_cold, 8 uA, 5 pF)
+     - 106 ns
+
+The lower bound refuses a RUN raised early by the charge of the IBIAS line (27 ns was seen in the design review, case A2), and the upper bound refuses a weak reference. settle_cycles below 7 always gives fault.
+
 Status output RUN
 -----------------
 
-RUN is high while the warm-up has ended and the reference is present. A leak on the timer capacitor watches the reference all the time, so RUN falls when the reference current stops during a run, and it stays low with no reference at all. Because the warm-up is timed by the reference, the time from EN to RUN measures the reference's strength, and velsense_seq takes its run window from it. The run bench gives these times from EN to RUN in ns, with a 1 pF IBIAS line (extracted core, ``signoff sim signoff/velsense.toml run --at iref=2u,8u,10u,12u --at cline=1p`` on 2026-12-25). At 2 uA the timer current falls below the leak at four corners, and RUN does not rise.
+RUN is high while the warm-up has ended and the reference is present. A leak on the timer capacitor watches the reference all the time, so RUN falls when the reference current stops during a run, and it stays low with no reference at all. Because the warm-up is timed by the reference, the time from EN to RUN measures the reference's strength, and velsense_seq takes its run window from it. The run bench gives these times from EN to RUN in ns, with a 1 pF IBIAS line (extracted core, ``signoff sim signoff/velsense.toml run --at iref=2u,8u,10u,12u --at cline=1p`` on 2026-12-25). At 2 uA the timer current falls below the leak at four corners, and RUN does not rise. At ss_hot it rises after 1583 ns, outside the run window, so velsense_seq raises fault.
 
 .. list-table::
    :header-rows: 1
@@ -104,17 +171,22 @@ RUN is high while the warm-up has ended and the reference is present. A leak on 
      - 197
      - 180
 
-With a 5 pF line, EN to RUN is at most 394 ns (ss_cold, 8 uA). With no reference, RUN stays below 0.1 mV for lines of 1 and 5 pF at every corner. When the reference is cut 2 us after EN, RUN falls within 1.2 us at every corner. The IBIAS line may be 1 to 5 pF.
+With a 5 pF line, EN to RUN is at most 394 ns (ss_cold, 8 uA). With no reference, RUN stays below 0.1 mV for lines of 1 and 5 pF at every corner. When the reference is cut 2 us after EN, RUN falls within 1.2 us at every corner.
+
+IBIAS line
+----------
+
+The IBIAS line may hold 1 to 5 pF. It is pulled to 0 V by the outside sink while the channel is powered down, and the warm-up charges it before the timer starts. With a 5 pF line the output moves at most 31.6 mV beyond the span from VREF to its final value during the wake (row wake_excursion, ss_hot), and RUN stays low without a reference. A longer line has not been simulated.
 
 Power-up order
 --------------
 
-Bring up VDD before VREF, or together with it. The PMOS half of S0 has its n-well on VDD and its source on VREF, so a VREF above VDD forward-biases that junction and feeds VDD from the reference buffer. The design review (case C11) saw 162 uA flow this way at VDD = 0.2 V with VREF present, at ff_hot on the schematic. VREF must not exceed VDD by more than a diode drop, and you should keep the difference under 0.3 V. Hold EN low until VDD is within its range.
+Bring up VDD before VREF, or together with it. The PMOS half of S0 has its n-well on VDD and its source on VREF, so a VREF above VDD forward-biases that junction and feeds VDD from the reference buffer. The design review (case C11) saw 162 uA flow this way at VDD = 0.2 V with VREF present, at ff_hot on the schematic. VREF must not exceed VDD by more than a diode drop, and you should keep the difference under 0.3 V. Keep EN low, with rst_n of velsense_seq asserted or wake low, until VDD is within its range.
 
 Electrical characteristics
 --------------------------
 
-Each cell is the worst value at that corner, typed out by ``python3 scripts/results_table.py`` from the run's ``build/signoff/velsense/spec/values.csv``. The wake rows run at +60 and -60 mV, the run rows at 8, 10 and 12 uA with 1 and 5 pF lines. Rows that the specification states at one corner, and the mismatch rows, are judged there; the corner table below gives them everywhere. Settling 1 us, the offset margin and noise are stretch rows, which gate nothing, and the noise figure is an estimate from ``.noise``.
+Each cell is the worst value at that corner, from the extracted core in ``signoff run signoff/velsense.toml`` (``make signoff``) on 2026-12-25, typed out by ``python3 scripts/results_table.py`` from the run's ``build/signoff/velsense/spec/values.csv``. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the passives at their matching corners. The wake rows run at +60 and -60 mV, the run rows at 8, 10 and 12 uA with 1 and 5 pF lines. Rows that the specification states at one corner, and the mismatch rows, are judged there, and the corner table further down gives them everywhere. Settling 1 us, the offset margin and noise are stretch rows, which gate nothing, and the noise figure is an estimate from ``.noise``.
 
 .. list-table::
    :header-rows: 1
@@ -259,6 +331,20 @@ Each cell is the worst value at that corner, typed out by ``python3 scripts/resu
      - 0.272
      - 0.392
      - 0.451
+   * - Strobes with the reference absent or at 2 uA
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Wakes ending in fault, reference absent or at 2 uA
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - Input noise at 10 kHz, stretch (nV/rtHz)
      - at most 30
      - 33.26
@@ -267,7 +353,45 @@ Each cell is the worst value at that corner, typed out by ``python3 scripts/resu
      - 27.28
      - 35.86
 
-The same benches on the schematic core, where they differ:
+The rows below are judged at tt alone. The pole-zero fit and the model's figures come from the extracted core, the model's agreement compares the Verilog-A model with it, and the sequencer's rows come from Icarus and from the OpenROAD flow, which times its own slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+   * - Closed-loop pole Q with Rz, pole-zero fit
+     - at most 0.82
+     - 0.6575
+   * - Model against transistors, wake settling (%)
+     - at most 15
+     - 19.79
+   * - Systematic offset taken by the model (mV)
+     - at most 0.5
+     - 0.0662
+   * - Sequencer testbench failures
+     - at most 0
+     - 0
+   * - Unknown sequencer outputs after reset
+     - at most 0
+     - 0
+   * - Sequencer clock period signed off (ns)
+     - at most 20
+     - 20
+   * - Worst setup slack, slow and fast, 5 % derate (ns)
+     - at least 0
+     - 13.33
+   * - Worst hold slack, slow and fast, 5 % derate (ns)
+     - at least 0
+     - 0.2214
+   * - Violations after detailed routing
+     - at most 0
+     - 0
+
+The model's agreement with the transistors is not met (see Channel model and Open items).
+
+The same benches on the schematic core (``signoff sim signoff/velsense.toml ... --schematic`` at the five corners, with 40 offset samples at tt, on 2026-12-25) give these figures where they differ:
 
 .. list-table::
    :header-rows: 1
@@ -450,6 +574,9 @@ Headroom is shown by the open-loop gain at both ends of the range above. ``make 
      - 0.21
      - 0.10
 
+Typical curves
+--------------
+
 .. figure:: img/wake.png
 
    Wake-up at tt for +60 and -60 mV (extracted core, wake bench, drawn by ``make plots`` on 2026-12-25).
@@ -462,43 +589,25 @@ Headroom is shown by the open-loop gain at both ends of the range above. ``make 
 
    Loop gain at tt with zero input (extracted core, loop bench, ``make plots``).
 
+.. figure:: img/model_wake.png
+
+   Wake-up at tt for +60 and -60 mV, the Verilog-A model against the extracted core in one deck (model bench, ``make plots``).
+
 Whole channel with the sequencer
 --------------------------------
 
-The channel bench runs velsense with velsense_seq in ngspice's d_cosim at 50 MHz and settle_cycles = 100. Two wakes sample +60 and -60 mV, and the second wake has a 10 ns dropout of wake that the synchroniser misses. Both strobes come 2000 ns after en rises, at every corner. The bench's ADC samples on the bottom plate of its capacitor. Each held sample is judged on its own, as held minus (VREF + 8 vin) over 8 vin, and the worse of the two is at most 0.67 % at every corner (ff_hot). The held value stays within 0.46 mV of OUT at the hold edge. The sequencer does not read RUN yet.
+The channel bench runs velsense with velsense_seq in ngspice's d_cosim at 50 MHz and settle_cycles = 100, with run and fault connected. Two wakes sample +60 and -60 mV, and the second wake has a 10 ns dropout of wake that falls between clock edges, so the synchroniser misses it (the sequencer's own bench places dropouts on every clock around the end of the count and the strobe). Both strobes come 2000 ns after en rises, at every corner. The bench's ADC samples on the bottom plate of its capacitor. Each held sample is judged on its own, as held minus (VREF + 8 vin) over 8 vin, and the worse of the two is at most 0.67 % at every corner (ff_hot). The held value stays within 0.46 mV of OUT at the hold edge.
 
-velsense_seq
-------------
+With the reference absent, or at 2 uA, one wake is run at every corner. No strobe is issued, and fault rises with ready 2000 ns after en (rows weak_reference_strobes and weak_reference_fault). OUT stays at VREF because RUN never rises, except at ss_hot with 2 uA, where RUN rises 1584 ns after en, outside the run window.
 
-.. list-table::
-   :header-rows: 1
+.. include:: model.rst
 
-   * - Port
-     - Direction
-     - Function
-   * - clk
-     - input
-     - sequencer clock, signed off at 20 ns
-   * - rst_n
-     - input
-     - asynchronous assert, synchronous release
-   * - wake
-     - input
-     - asynchronous request, synchronised by two flip-flops
-   * - settle_cycles[7:0]
-     - input
-     - clocks from en to the strobe, captured when the synchronised wake rises
-   * - en
-     - output
-     - to EN
-   * - sample
-     - output
-     - one-clock strobe; its rising edge is the ADC's hold edge
-   * - ready
-     - output
-     - high from the strobe until wake falls
+Sequencer implementation
+------------------------
 
-en rises on the third clock edge after wake rises, and sample comes exactly settle_cycles clocks later. A fall of the synchronised wake aborts the count and drops en. Once a strobe has been issued, en stays high until one clock after sample falls, so the held sample is never disturbed by the power-down.
+velsense_seq is synthesisable SystemVerilog (rtl/velsense_seq.sv). The seq bench runs its self-checking testbench in Icarus against a reference model of en, sample, ready and fault, with a behavioural RUN, through 133 cases: wake dropouts of 5 ns to two clocks at several counts and clock phases, settle_cycles of 0 and 255 and changes while wake is low, wake falling around the strobe, and run absent, early, late, falling during the count and at each bound of the window. It counted no failure in 20,142 checks. Its reset test found no unknown output at any clock edge after reset (889 checks).
+
+``make flow`` (and the flow bench) takes it through the stock OpenROAD flow for sky130_fd_sc_hd with flow/run.tcl, at a 20 ns clock, and times the routed database at ss_100C_1v60 and ff_n40C_1v95, one corner at a time, with 5 % derates and the extracted parasitics. The flow run of the sign-off on 2026-12-25 gave 187 cells (1888 um2 of cell area) in a 90 um by 90 um die and no violation after detailed routing. Setup slack was 13.33 ns at the slow corner and 15.15 ns at the fast one, and hold slack 0.837 ns and 0.221 ns. The slow and cold corner (ss_n40C_1v60) is not timed.
 
 Layout
 ------
@@ -522,4 +631,4 @@ Compensation
 Open items
 ----------
 
-The open list of the project is ``signoff/pending``. It holds the Verilog-A model and its agreement row, the sequencer's self-checking bench, reset test and flow, the planted faults that come with the model and the sequencer, the sequencer's half of two review cases (its run window, and the channel with no reference), and the noise stretch row, which stays unmet after three recorded attempts (33.3 nV/rtHz at tt and 37.9 at ss_hot against 30).
+The open list of the project is ``signoff/pending``. It holds the model's agreement row, which is missed (19.8 % at -60 mV against 15 %, see Channel model), and the noise stretch row, which stays unmet after three recorded attempts (33.3 nV/rtHz at tt and 37.9 at ss_hot against 30).

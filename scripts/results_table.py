@@ -47,8 +47,10 @@ def read_values(path, corners, values):
     with open(path, newline="") as stream:
         for record in csv.DictReader(stream):
             corner = re.split(r"[ ,]", record["where"])[0]
-            if corner not in corners:
+            if corner not in CORNERS:
                 sys.exit(f"unknown corner in {record['where']!r}")
+            if corner not in corners:
+                continue
             values.setdefault((record["row"], corner), []).append(float(record["value"]))
 
 

@@ -11,18 +11,23 @@ The amplifier is a two-stage Miller design. A nulling resistor in series with th
                                    | -   lvt mirror   Rz -- Cc ----+
    INN --S1a--R1a--+-- VN ---------+                               |
                    R2a ---------------------------------------------+
-  IBIAS (10 uA sink) --> bias --> PBIAS;  EN --> bias --> ENA, ENB, RUNA, RUNB
-  clk, rst_n, wake --> velsense_seq --> en (EN), sample (ADC strobe), ready
+  IBIAS (10 uA sink) --> bias --> PBIAS;  EN --> bias --> ENA, ENB, RUNA, RUNB --> RUN
+  clk, rst_n, wake, run (RUN) --> velsense_seq --> en (EN), sample (ADC strobe), ready, fault
 ```
 
 ## Results
 
-The amplifier and its bias (velsense_core) are drawn in Magic and extracted with their wiring capacitance. The feedback network and the RUN buffer stay schematic. Both configurations were signed off with `make signoff` on 2026-12-25 on the commit that carries this page:
+The amplifier and its bias (velsense_core) are drawn in Magic and extracted with their wiring capacitance. The feedback network and the RUN buffer stay schematic. velsense_seq is taken through the stock OpenROAD flow, and velsense_model is a Verilog-A model of the channel, compiled with OpenVAF. Both configurations were signed off with `make signoff` on 2026-12-25:
 
 - `signoff run signoff/velsense_core.toml` ends in `SIGNOFF PASS`: zero DRC errors, an LVS match, a capacitance-only extraction, core_ol at every corner, and the planted layout fault caught.
-- `signoff run signoff/velsense.toml` ends in `SIGNOFF OPEN`: every binding row that has a bench is met with the extracted core in the channel, and the open list in `signoff/pending` holds the Verilog-A model, the sequencer's own bench and flow, their faults, the sequencer's half of two review cases, and the noise stretch row after three recorded attempts.
+- `signoff run signoff/velsense.toml` ends in `SIGNOFF OPEN`: every binding row is met with the extracted core in the channel except the model's agreement with the transistors, and the four planted faults are caught. The open list in `signoff/pending` holds two rows, named below.
 
-The first table holds the extracted figures of that run, typed out by `python3 scripts/results_table.py` from `build/signoff/velsense/spec/values.csv`. Each cell is the worst value at that corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the passives at their matching corners. Rows that the specification states at one corner (offset, on-current, power-down current) and the mismatch rows are judged there; the third table gives them at every corner. Settling 1 us, the offset margin and noise are stretch rows, which gate nothing.
+Open rows:
+
+- model_agreement: the Verilog-A model settles within 2.8 % of the extracted transistors at +60 mV but 19.8 % early at -60 mV (440.7 against 549.5 ns at tt), against 15 %. Its single lumped second pole, set by the measured crossover and phase margin, lacks the slow closed-loop tail of the transistors (doc/design_notes.rst, Model agreement at -60 mV).
+- noise (stretch): 33.3 nV/rtHz at tt and 37.9 at ss_hot against 30, unmet after three recorded attempts (doc/design_notes.rst, Noise stretch row).
+
+The first table holds the extracted figures of that run, typed out by `python3 scripts/results_table.py` from `build/signoff/velsense/spec/values.csv`. Each cell is the worst value at that corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the passives at their matching corners. Rows that the specification states at one corner (offset, on-current, power-down current) and the mismatch rows are judged there, and the `make corners` table further down gives them at every corner. Settling 1 us, the offset margin and noise are stretch rows, which gate nothing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -45,9 +50,25 @@ The first table holds the extracted figures of that run, typed out by `python3 s
 | Supply-pin current in power-down (nA) | at most 200 |  |  |  |  | 0.3235 |
 | Sampled gain error, whole channel (%) | at most 1.2 | 0.4809 | 0.3778 | 0.5793 | 0.4157 | 0.6653 |
 | Held sample against OUT at the hold edge (mV) | at most 1 | 0.341 | 0.248 | 0.272 | 0.392 | 0.451 |
+| Strobes with the reference absent or at 2 uA | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| Wakes ending in fault, reference absent or at 2 uA | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | Input noise at 10 kHz, stretch (nV/rtHz) | at most 30 | 33.26 | 29.02 | 37.9 | 27.28 | 35.86 |
 
-The same benches on the schematic core (`signoff sim signoff/velsense.toml ... --schematic` at the five corners, with 40 offset samples at tt, same day) give the second table. Extraction adds wiring capacitance to the warm-up window and timer, which makes EN to RUN 30 to 45 % longer and settling 55 to 90 ns longer. Phase margin falls by at most 0.7 degrees, and the DC figures agree within 0.1 %.
+The rows below are judged at tt alone, from the same run. The pole-zero fit and the model's parameters come from the extracted core, the model's agreement compares the Verilog-A model with it in one deck, and the sequencer's rows come from Icarus and from the OpenROAD flow, which times its own slow and fast corners.
+
+| Row | Limit | tt |
+|---|---|---|
+| Closed-loop pole Q with Rz, pole-zero fit | at most 0.82 | 0.6575 |
+| Model against transistors, wake settling (%) | at most 15 | 19.79 |
+| Systematic offset taken by the model (mV) | at most 0.5 | 0.0662 |
+| Sequencer testbench failures | at most 0 | 0 |
+| Unknown sequencer outputs after reset | at most 0 | 0 |
+| Sequencer clock period signed off (ns) | at most 20 | 20 |
+| Worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 13.33 |
+| Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.2214 |
+| Violations after detailed routing | at most 0 | 0 |
+
+The same benches on the schematic core (`signoff sim signoff/velsense.toml ... --schematic` at the five corners, with 40 offset samples at tt, same day) give the table below. Extraction adds wiring capacitance to the warm-up window and timer, which makes EN to RUN 30 to 45 % longer and settling 55 to 90 ns longer. Phase margin falls by at most 0.7 degrees, and the DC figures agree within 0.1 %.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -85,9 +106,9 @@ The same benches on the schematic core (`signoff sim signoff/velsense.toml ... -
 
 ## Setting up and running
 
-You need the machine's EDA tools (ngspice, xschem, Magic, Netgen, Icarus Verilog, Tcl) and the sky130A kit under `PDK_ROOT`. You also need `signoff`, the project's sign-off tool, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list in `signoff/pending`.
+You need the machine's EDA tools (ngspice, xschem, Magic, Netgen, Icarus Verilog, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, Tcl, Python 3 with NumPy) and the sky130A kit under `PDK_ROOT`. You also need `signoff`, the project's sign-off tool, which judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on the open list in `signoff/pending`.
 
-Build the netlists, the sequencer and the layout, then run the whole channel at typical:
+Build the netlists, the sequencer, the layout and the model, then run the whole channel at typical:
 
     make all channel
 
@@ -99,7 +120,7 @@ Run the project's own tests (the measurement scripts and their known-answer case
 
     make test
 
-Longer runs stay outside CI, and their results are recorded in the documents: `make corners` (offset, supply and power-down at every corner), `make crossings` (doc/crossings.rst), `make margins` (VDSAT margins on the schematic), `make polezero` (the pole-zero fit in the datasheet) and `make plots` (the datasheet's plots).
+Longer runs stay outside CI, and their results are recorded in the documents: `make corners` (offset, supply and power-down at every corner), `make crossings` (doc/crossings.rst), `make margins` (VDSAT margins on the schematic), `make polezero` (the pole-zero fit in the datasheet, on both views), `make plots` (the datasheet's plots), `make flow` (the sequencer through the OpenROAD flow into build/flow), `make logic` (the sequencer's testbench and reset test) and `make record` (the model sampling a sine over 256 wakes, recorded in doc/records/model_sine.txt, about 9 minutes).
 
 CI runs `.ci/run`, which installs what it needs, builds everything, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. On a clean clone with an empty HOME it took 1 min 43 s on a 2-core machine (2026-12-25, commit d38f0c0), with `SIGNOFF PASS` for velsense_core and `SIGNOFF OPEN` for velsense.
 
@@ -111,8 +132,10 @@ CI runs `.ci/run`, which installs what it needs, builds everything, runs `signof
 | `layout/` | The Magic script that draws velsense_core |
 | `spice/` | Hand-written levels above: velsense_core and velsense |
 | `rtl/` | velsense_seq, the wake sequencer, and its wrapper for ngspice's d_cosim |
-| `benches/` | ngspice benches and their measurement scripts |
+| `model/` | velsense_model, the Verilog-A model of the channel |
+| `flow/` | The OpenROAD flow script, its settings and constraints for velsense_seq, and the timing of its result |
+| `benches/` | ngspice benches, the sequencer's testbenches, the model and pole-zero benches, and their measurement scripts |
 | `signoff/` | Sign-off configuration, locked limits and the open list |
 | `tests/` | Tests of the measurement scripts, and planted faults |
-| `doc/` | Datasheet, design review, design notes and the crossings record |
-| `scripts/` | Plots, pictures, the pole-zero fit and the results tables |
+| `doc/` | Datasheet, model, pole-zero page, design review, design notes, the crossings record and the model's record |
+| `scripts/` | Plots, pictures, the model record and the results tables |
