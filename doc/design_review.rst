@@ -1,7 +1,7 @@
 Design review
 =============
 
-The velsense plan was reviewed before any design work. Four reviewers who had no part in the plan read the requirements and the plan and worked concrete cases through them by hand, without simulation. Each hunted one kind of fault: ordinary operation, then limits, errors and mode changes, then the budgets, and the fourth had no set focus. Findings that more than one reviewer reported were merged, and the plan was fixed. A later reading of the fixed plan, also without simulation, found two more cases (S1 and S2). The last column names the bench or test that covers each case. Where that part is not built yet, you will find the case on the pending list.
+The velsense plan was reviewed before any design work. Four reviewers who had no part in the plan read the requirements and the plan and worked concrete cases through them by hand, without simulation. Each hunted one kind of fault: ordinary operation, then limits, errors and mode changes, then the budgets, and the fourth had no set focus. Findings that more than one reviewer reported were merged, and the plan was fixed. A later reading of the fixed plan, also without simulation, found two more cases (S1 and S2). The last column names the bench or test that covers each case.
 
 A case is rated high when a binding row could be missed, or a wrong sample stored, while the checks in place would pass.
 
@@ -18,7 +18,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - O1 had been pulled to VSS, so at each wake the stage-2 source turned on before M6, and the IBIAS line left at 0 V dragged PBIAS low by charge sharing. Stage 2 then ran at several times its current for tens of ns, and at -60 mV OUT went from 0.9 V to VDD and took about 2.2 us at ss_cold to come back 1.2 V.
      - high
      - Wake-up has a warm-up and a run phase. Until RUNA and RUNB rise, O1 is linked to MIR so that M6 carries I7 (8 x I5/2) while the bias settles, and S0 holds OUT at VREF. The bias block times RUNA and RUNB from the reference, 150 to 300 ns after EN, and S1 closes at EN (velsense architecture, Enable and power-down).
-     - wake at +60 and -60 mV at every corner, printing the excursion beyond the span from VREF to the final value and the peak supply current, with the row wake_excursion (under 50 mV with a 5 pF IBIAS line). model compares both signs (not built yet; listed as pending).
+     - wake at +60 and -60 mV at every corner, printing the excursion beyond the span from VREF to the final value and the peak supply current, with the row wake_excursion (under 50 mV with a 5 pF IBIAS line). model wakes the Verilog-A model and the extracted transistors side by side at both signs (row model_agreement, which is missed at -60 mV and stands on the pending list).
    * - R2
      - en tracked the raw wake while the count tracked the synchronised copy. A 10 ns low pulse at count 90 switched the analog off and on again, and sample still fired 190 ns later on an output that had not settled.
      - high
@@ -48,7 +48,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - IBIAS was missing from the model's ports. A deck written for the transistor top would stop ngspice when the model was swapped in, and model.settle_error_pct would have no value.
      - medium
      - The model has the top's eight ports and sinks 10 uA at IBIAS while EN is high (velsense architecture, Model).
-     - model, running both views from one deck at tt (not built yet; listed as pending).
+     - model, running both views from one deck at tt: the Verilog-A model has the top's ports and the same deck instantiates either.
    * - R8
      - Headroom was judged at slow and cold only, although both thresholds fall as temperature rises. From -40 to 85 C the pair loses 0.12 to 0.16 V of VSD margin, and the saturation voltage of the stage-2 source grows from 0.17 to 0.22 V with 0.24 V available at OUT = 1.38 V and VDD = 1.62 V.
      - high
@@ -78,7 +78,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - Only core_ol runs on the extracted core, and capacitance-only extraction cannot move a DC gain. A few hundred fF added at O1, MIR, VP and VN could take a 61 degree phase margin at the worst corner to 58 degrees while loop.pm_deg still reports the schematic's 61. Settling, peaking and the model's 15 % agreement are exposed in the same way.
      - high
      - Once the core is drawn, the gain, loop, wake, supply, powerdown and model benches are re-run with the extracted velsense_core in the channel, at each row's corners and against the same limits (velsense architecture, Layout).
-     - Every bench of signoff/velsense.toml runs on the extracted velsense_core. model is not built yet and is listed as pending.
+     - Every bench of signoff/velsense.toml runs on the extracted velsense_core. The model bench takes the model's parameters from the extracted core and compares the two on the extracted core.
    * - S2
      - With settle_cycles = 100 and +60 mV in, OUT has settled at 1.38 V when the synchronised wake falls at edge 100. sample is still issued on that edge, but en drops with it and S0 starts pulling OUT to 0.9 V. If the ADC held on the falling edge of sample 20 ns later, a time constant of about 15 ns into the 10 pF would lose most of the 480 mV signal under a valid strobe.
      - high
@@ -105,7 +105,7 @@ The channel as first built, every leaf at transistor level on the schematic, was
      - The function figure was the slope between the +60 and -60 mV samples, so an offset cancelled out of it. With M4 one digit narrower than M3, each held sample sat about 77 mV off at the output while the function row read 0.19 %.
      - high
      - The function figure is the worse of the two per-sample errors, held minus (VREF + 8 vin), over 8 vin. The offset bench's 40 samples also have the row offset_spread on three sigma about the mean, at most 4.5 mV.
-     - channel at every corner (function, function_tt); offset with 40 samples (offset_spread); the planted fault tests/faults/mirror_slip.patch (M4 with four fingers for two), which the function row catches.
+     - channel at every corner (function, function_tt); offset with 40 samples (offset_spread); the planted fault tests/faults/mirror_slip.patch (M4 with four fingers for two), which the function row catches and which also moves the model's offset from 0.07 to 45 mV, caught by the row model_offset (fault entry mirror_slip_model).
    * - C2
      - The bench ADC's sampling switch injected charge that depends on the signal, so the held samples sat 5 to 8 mV outward of the settled output.
      - high
