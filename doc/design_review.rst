@@ -181,3 +181,27 @@ The channel as first built, every leaf at transistor level on the schematic, was
      - medium
      - The RUN buffer (velsense_runbuf) has a 0.5 um PMOS, and every PMOS that is off in power-down has an L of 0.5 um or more.
      - powerdown after a wake at every corner, with the buffer in place.
+
+Planted faults
+--------------
+
+Each planted fault is a patch that signoff applies to a copy of the project, which must then fail the check named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/mirror_slip.patch
+     - M4 drawn and netlisted with four fingers for two, so the mirror is unbalanced
+     - function (channel) and model_offset (model bench), in velsense
+   * - tests/faults/feedback_label.patch
+     - the last unit of the feedback leg R2A labelled like its neighbour, so the leg holds seven units
+     - gain_error (gain), in velsense
+   * - tests/faults/seq_run_sync.patch
+     - the run synchroniser of velsense_seq not cleared while en is low
+     - logic_bench (seq), in velsense
+   * - tests/faults/rz_strap.patch
+     - a metal-3 strap drawn across Rz
+     - lvs, in velsense_core
