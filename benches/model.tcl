@@ -168,7 +168,13 @@ proc dc_parameters {figures} {
     if {$gain <= 0} {
         fail [format "DC gain %.4g is not positive" $gain]
     }
-    return [dict create gain $gain offset [expr {$out_zero_v / $gain}] ibias $ibias_v]
+    set high [expr {max($out_pos_v, $out_neg_v)}]
+    set low [expr {min($out_pos_v, $out_neg_v)}]
+    if {$high <= 0 || $low >= 0} {
+        fail "OUT - VREF at the two inputs ($low and $high V) does not span zero"
+    }
+    return [dict create gain $gain offset [expr {$out_zero_v / $gain}] ibias $ibias_v \
+        level_pos $high level_neg $low]
 }
 
 # Time of the first crossing of level in one direction after a given time
@@ -247,10 +253,14 @@ proc settle_error {comparisons} {
 # The model card, from the figures as printed
 proc model_card {figures} {
     dict with figures {}
-    return [format ".model velsense_card velsense_model gain=%.6g offset=%.6g crossover=%.6g\
-        \n+ phase_margin=%.6g slew_rise=%.6g slew_fall=%.6g warmup=%.6g ibias_v=%.6g" \
-        $gain [expr {1e-3 * $offset_mv}] [expr {1e6 * $crossover_mhz}] $phase_margin_deg \
-        [expr {1e6 * $slew_rise_v_us}] [expr {1e6 * $slew_fall_v_us}] [expr {1e-9 * $warmup_ns}] $ibias_v]
+    return [format ".model velsense_card velsense_model gain=%.6g offset=%.6g ibias_v=%.6g\
+        \n+ level_pos=%.6g level_neg=%.6g crossover=%.6g crossover_pos=%.6g crossover_neg=%.6g\
+        \n+ phase_margin=%.6g phase_margin_pos=%.6g phase_margin_neg=%.6g\
+        \n+ slew_rise=%.6g slew_fall=%.6g warmup=%.6g" \
+        $gain [expr {1e-3 * $offset_mv}] $ibias_v $level_pos_v $level_neg_v \
+        [expr {1e6 * $crossover_mhz}] [expr {1e6 * $crossover_pos_mhz}] [expr {1e6 * $crossover_neg_mhz}] \
+        $phase_margin_deg $phase_margin_pos_deg $phase_margin_neg_deg \
+        [expr {1e6 * $slew_rise_v_us}] [expr {1e6 * $slew_fall_v_us}] [expr {1e-9 * $warmup_ns}]]
 }
 
 proc print_figure {name value {digits 4}} {
@@ -287,13 +297,17 @@ proc main {} {
     set offset_mv [expr {1e3 * [dict get $dc offset]}]
     set ibias_v [dict get $dc ibias]
 
-    # Take crossover and phase margin of the loop at zero input
+    # Take crossover and phase margin of the loop at zero, +60 and -60 mV
     set folder [file join $work loop]
     write_deck [file join $model_benches model_loop.sp] $folder $header $netlist $top
-    run_ngspice $folder loop.txt
-    set loop [parse_figures [run_script loop.tcl [list [file join $folder loop.txt]]] {pm_deg ugf_mhz}]
-    set phase_margin_deg [dict get $loop pm_deg]
-    set crossover_mhz [dict get $loop ugf_mhz]
+    run_ngspice $folder {loop_0.txt loop_6.txt loop_-6.txt}
+    set loop {}
+    foreach {sign file} {zero loop_0.txt pos loop_6.txt neg loop_-6.txt} {
+        set figures [parse_figures [run_script loop.tcl [list [file join $folder $file]]] {pm_deg ugf_mhz}]
+        dict set loop $sign $figures
+    }
+    set phase_margin_deg [dict get $loop zero pm_deg]
+    set crossover_mhz [dict get $loop zero ugf_mhz]
 
     # Take the open-loop slew of the core between 0.6 and 1.2 V
     set folder [file join $work slew]
@@ -312,18 +326,18 @@ proc main {} {
     set warmup_ns [expr {1e9 * [warmup_time [dict get $data time] [dict get $data en] [dict get $data run]]}]
 
     # Print the parameters
-    set parameters [dict create gain $gain offset_mv $offset_mv crossover_mhz $crossover_mhz \
-        phase_margin_deg $phase_margin_deg slew_rise_v_us $slew_rise_v_us \
-        slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns ibias_v $ibias_v]
-    print_figure gain $gain 5
-    print_figure offset_mv $offset_mv
-    print_figure offset_abs_mv [expr {abs($offset_mv)}]
-    print_figure ibias_v $ibias_v
-    print_figure crossover_mhz $crossover_mhz
-    print_figure phase_margin_deg $phase_margin_deg
-    print_figure slew_rise_v_us $slew_rise_v_us
-    print_figure slew_fall_v_us $slew_fall_v_us
-    print_figure warmup_ns $warmup_ns 2
+    set parameters [dict create gain $gain offset_mv $offset_mv ibias_v $ibias_v \
+        level_pos_v [dict get $dc level_pos] level_neg_v [dict get $dc level_neg] \
+        crossover_mhz $crossover_mhz phase_margin_deg $phase_margin_deg \
+        crossover_pos_mhz [dict get $loop pos ugf_mhz] crossover_neg_mhz [dict get $loop neg ugf_mhz] \
+        phase_margin_pos_deg [dict get $loop pos pm_deg] phase_margin_neg_deg [dict get $loop neg pm_deg] \
+        slew_rise_v_us $slew_rise_v_us slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns]
+    dict for {name value} $parameters {
+        print_figure $name $value [expr {$name eq "gain" ? 5 : 4}]
+        if {$name eq "offset_mv"} {
+            print_figure offset_abs_mv [expr {abs($offset_mv)}]
+        }
+    }
 
     # Write the model card for the wake decks and for the record
     set card [model_card $parameters]

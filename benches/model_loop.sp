@@ -1,4 +1,4 @@
-* velsense model bench: loop gain at zero input by double injection at OUT
+* velsense model bench: loop gain at zero, +60 and -60 mV by double injection at OUT
 .include bench_parts.inc
 
 vdd vdd 0 {vdd}
@@ -23,28 +23,35 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* Inject voltage
-alter vinj acmag = 1
-ac dec 40 1k 1g
-set voltage_plot = $curplot
+* Sweep zero, +60 and -60 mV (shunt current in A over 10 mOhm)
+foreach current 0 6 -6
+  alter ishunt dc = $current
 
-* Inject current
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 1k 1g
-set current_plot = $curplot
+  * Inject voltage
+  alter vinj acmag = 1
+  alter iinj acmag = 0
+  alter ishunt acmag = 0
+  ac dec 40 1k 1g
+  set voltage_plot = $curplot
 
-* Drive the closed loop from the shunt
-alter iinj acmag = 0
-alter ishunt acmag = 100
-ac dec 40 1k 1g
+  * Inject current
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 40 1k 1g
+  set current_plot = $curplot
 
-let tv = -{$voltage_plot}.v(outa)/{$voltage_plot}.v(outb)
-let ti = -{$current_plot}.i(vinj)/({$current_plot}.i(vinj) + 1)
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tre = real(t)
-let tim = imag(t)
-let hmag = mag(v(outb)/v(hot))
-wrdata loop.txt tre tim hmag
+  * Drive the closed loop from the shunt
+  alter iinj acmag = 0
+  alter ishunt acmag = 100
+  ac dec 40 1k 1g
+
+  let tv = -{$voltage_plot}.v(outa)/{$voltage_plot}.v(outb)
+  let ti = -{$current_plot}.i(vinj)/({$current_plot}.i(vinj) + 1)
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tre = real(t)
+  let tim = imag(t)
+  let hmag = mag(v(outb)/v(hot))
+  wrdata loop_{$current}.txt tre tim hmag
+end
 .endc
 .end

@@ -138,3 +138,7 @@ Three other parameter sets were run on copies of the model bench's wake deck at 
 * The measured loop with the slew limits taken from the steepest slopes of the transistors' wake itself (14.5 V/us rising, 6.05 V/us falling): 444 and 473 ns (-13.7 %). This meets the row, but its parameters come from the very waveform that the row compares, and it passes only while the model's overshoot stays inside the band. At a phase margin of 72 degrees it settles in 531 and 546 ns (+21 %).
 
 The model keeps the measured crossover and phase margin, which are the figures that the loop bench judges, and the open-loop slew of the core, so that no parameter is taken from the comparison. model_agreement stays open. Note that the model is optimistic at -60 mV, the worse sign of the wake bench. Meeting the row needs either a model of the release (O1 held low, M6 cut off while OUT rises) or a loop model with more than one non-dominant pole, each with a block simulation to set it.
+
+The model's equations were then changed in up to three attempts, each with its new parameters taken by the model bench from block simulations at the same corner and none from the two wakes that the row compares. Each attempt was judged by ``signoff sim signoff/velsense.toml model --corner tt`` on the extracted core.
+
+First attempt, loop as an integrator with a delay. The loop bench's data at zero input show that the loop gain above its dominant pole is an integrator followed by a delay. The magnitude times f/fc stays within 1.4 % of 1 up to twice the crossover, while the phase falls as a delay of 17 to 20 ns from a quarter of the crossover to five times it. A single lumped pole with the same phase margin rolls the magnitude off and leaves the closed loop a complex pair decaying with 38 ns, whereas a delay gives a real closed-loop pole of about 43 ns, close to the transistors' 44 ns tail. The lumped pole was replaced by a first-order all-pass whose phase at the crossover is 90 degrees minus the phase margin, and the model bench now measures the loop at 0, +60 and -60 mV (2.420, 2.383 and 2.367 MHz, 73.9, 73.6 and 74.5 degrees). The model interpolates crossover and phase margin quadratically on OUT - VREF. A 5 mV step of the model with EN held high now decays like the transistors' (1.56 % of the step left 200 ns after it, against 1.58 %), and steps from 0 to +60 and -60 mV settle in 292 and 296 ns, against 274 and 308 ns on the transistors. The wakes settle in 523.3 ns at +60 mV and 525.9 ns at -60 mV, against 438.4 and 549.5 ns, which gives settle_error_pct = 19.4 %. The -60 mV wake is now within 4.3 %, but the +60 mV wake of the transistors is 68 ns faster than their own closed-loop step of the same size, which the model cannot follow without the release.

@@ -6,13 +6,19 @@
 module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
     inout VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN;
     electrical VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN;
-    electrical enable, dominant, lagged;
+    electrical enable, dominant, delayed;
 
     // closed-loop transfer
     parameter real gain = 8.0 from (0:inf);
     parameter real offset = 0.0;
     parameter real crossover = 2.0e6 from (0:inf);
     parameter real phase_margin = 70.0 from (0:90);
+    parameter real level_pos = 0.48 from (0:inf);
+    parameter real level_neg = -0.48 from (-inf:0);
+    parameter real crossover_pos = crossover from (0:inf);
+    parameter real crossover_neg = crossover from (0:inf);
+    parameter real phase_margin_pos = phase_margin from (0:90);
+    parameter real phase_margin_neg = phase_margin from (0:90);
     parameter real slew_rise = 10e6 from (0:inf);
     parameter real slew_fall = 10e6 from (0:inf);
     parameter real rout = 1.0 from (0:inf);
@@ -28,18 +34,16 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
     parameter real ibias_r = 5e3 from (0:inf);
     parameter real run_r = 1e3 from (0:inf);
 
-    real cnorm, tau_enable, tau_lag, loop_gain;
-    real en, b, iref_pin, present, run, target, error, rate;
+    real cnorm, tau_enable, level, weight_pos, weight_zero, weight_neg;
+    real loop_gain, margin, tau_pass;
+    real en, b, iref_pin, present, run, target, error, rate, x, z;
 
     analog begin
         // Charge the internal states on a 1 pF scale, so that their
         // currents stay in the range of the circuit's own.
         cnorm = 1e-12;
 
-        // time constants from the measured figures
         tau_enable = warmup / ln(1.0 / (1.0 - run_level));
-        tau_lag = 1.0 / (2 * `M_PI * crossover * tan(phase_margin * `M_PI / 180));
-        loop_gain = 2 * `M_PI * crossover / sin(phase_margin * `M_PI / 180);
 
         // enable state b: a first-order lag of EN
         en = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * V(VDD, VSS)) / en_width));
@@ -55,6 +59,17 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
         run = present * 0.5 * (1 + tanh((b - run_level) / run_width));
         I(RUN, VSS) <+ (V(RUN, VSS) - run * V(VDD, VSS)) / run_r;
 
+        // loop at the output level, interpolated through the three measured levels
+        level = min(max(V(OUT, VREF), level_neg), level_pos);
+        weight_pos = level * (level - level_neg) / (level_pos * (level_pos - level_neg));
+        weight_neg = level * (level - level_pos) / (level_neg * (level_neg - level_pos));
+        weight_zero = 1 - weight_pos - weight_neg;
+        loop_gain = 2 * `M_PI * (weight_pos * crossover_pos + weight_zero * crossover
+            + weight_neg * crossover_neg);
+        margin = weight_pos * phase_margin_pos + weight_zero * phase_margin
+            + weight_neg * phase_margin_neg;
+        tau_pass = tan((90 - margin) * `M_PI / 360) / loop_gain;
+
         // dominant pole with slew limit, held at VREF until RUN
         target = V(VREF, VSS) + gain * (V(INP, INN) + offset);
         error = loop_gain * (target - V(OUT, VSS));
@@ -62,12 +77,13 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
             rate = slew_rise * tanh(error / slew_rise);
         else
             rate = slew_fall * tanh(error / slew_fall);
-        I(dominant, VSS) <+ cnorm * (ddt(V(dominant, VSS)) - run * rate
-            - (1 - run) * (V(VREF, VSS) - V(dominant, VSS)) / hold_time);
+        x = V(dominant, VSS);
+        I(dominant, VSS) <+ cnorm * (ddt(x) - run * rate
+            - (1 - run) * (V(VREF, VSS) - x) / hold_time);
 
-        // lumped non-dominant pole and output
-        I(lagged, VSS) <+ cnorm * (ddt(V(lagged, VSS))
-            - (V(dominant, VSS) - V(lagged, VSS)) / tau_lag);
-        I(OUT, VSS) <+ (V(OUT, VSS) - V(lagged, VSS)) / rout;
+        // non-dominant poles lumped into a delay: a first-order all-pass
+        z = V(delayed, VSS);
+        I(delayed, VSS) <+ cnorm * (ddt(z) - (x - z) / tau_pass);
+        I(OUT, VSS) <+ (V(OUT, VSS) - (2 * z - x)) / rout;
     end
 endmodule

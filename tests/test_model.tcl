@@ -77,6 +77,9 @@ expect_close "dc offset, input-referred" [dict get $dc offset] [expr {-5.3e-4 / 
 set dc [dc_parameters {out_zero_v 2e-3 ibias_v 0.65 out_pos_v -0.4784 vin_pos_v -0.06 out_neg_v 0.4773 vin_neg_v 0.06}]
 expect_close "dc gain, inputs swapped" [dict get $dc gain] 7.9641667 1e-6
 expect_close "dc offset keeps its sign" [dict get $dc offset] [expr {2e-3 / 7.9641667}] 1e-6
+expect_close "dc upper level, inputs swapped" [dict get $dc level_pos] 0.4773 1e-9
+expect_close "dc lower level, inputs swapped" [dict get $dc level_neg] -0.4784 1e-9
+expect_error "dc levels on one side of zero" {dc_parameters {out_zero_v 0 ibias_v 0.65 out_pos_v 0.5 vin_pos_v 0.06 out_neg_v 0.02 vin_neg_v -0.06}} "*does not span zero*"
 expect_error "dc equal inputs" {dc_parameters {out_zero_v 0 ibias_v 0.65 out_pos_v 0.4 vin_pos_v 0.06 out_neg_v 0.3 vin_neg_v 0.06}} "*equal*"
 expect_error "dc inverted gain" {dc_parameters {out_zero_v 0 ibias_v 0.65 out_pos_v -0.4 vin_pos_v 0.06 out_neg_v 0.4 vin_neg_v -0.06}} "*not positive*"
 
@@ -114,11 +117,15 @@ expect_error "settle error with no transistor time" {settle_error {0.06 0.0 450.
 expect_error "settle error with nothing to compare" {settle_error {}} "*no settling*"
 
 # Model card in the model's own units
-set card [model_card {gain 7.96457 offset_mv -0.0662 crossover_mhz 2.4199 phase_margin_deg 73.8664
-    slew_rise_v_us 10.5719 slew_fall_v_us 18.0189 warmup_ns 232.73 ibias_v 0.6476}]
+set card [model_card {gain 7.96457 offset_mv -0.0662 ibias_v 0.6476 level_pos_v 0.4774 level_neg_v -0.4784
+    crossover_mhz 2.4199 crossover_pos_mhz 2.3831 crossover_neg_mhz 2.367
+    phase_margin_deg 73.8664 phase_margin_pos_deg 73.612 phase_margin_neg_deg 74.474
+    slew_rise_v_us 10.5719 slew_fall_v_us 18.0189 warmup_ns 232.73}]
 set missing {}
-foreach item {gain=7.96457 offset=-6.62e-05 crossover=2.4199e+06 phase_margin=73.8664
-        slew_rise=1.05719e+07 slew_fall=1.80189e+07 warmup=2.3273e-07 ibias_v=0.6476} {
+foreach item {gain=7.96457 offset=-6.62e-05 ibias_v=0.6476 level_pos=0.4774 level_neg=-0.4784
+        crossover=2.4199e+06 crossover_pos=2.3831e+06 crossover_neg=2.367e+06
+        phase_margin=73.8664 phase_margin_pos=73.612 phase_margin_neg=74.474
+        slew_rise=1.05719e+07 slew_fall=1.80189e+07 warmup=2.3273e-07} {
     if {[string first " $item" $card] < 0} {
         lappend missing $item
     }
