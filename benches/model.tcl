@@ -218,6 +218,54 @@ proc warmup_time {times en run} {
     return [expr {[crossing $times $run $half rise $t_en] - $t_en}]
 }
 
+# Area and centroid of OUT about its last value, from RUN's rise to the end of the data
+proc release_moments {times out en run {span 2e-6}} {
+    set half [expr {0.5 * [tcl::mathfunc::max {*}$en]}]
+    if {$half <= 0} {
+        fail "EN never rises"
+    }
+    set t_run [crossing $times $run $half rise [crossing $times $en $half rise]]
+    if {[lindex $times end] - $t_run < $span} {
+        fail [format "the data end %.4g s after RUN, less than %.4g s" [expr {[lindex $times end] - $t_run}] $span]
+    }
+    set final [lindex $out end]
+    set area 0.0
+    set moment 0.0
+    set t0 $t_run
+    set v0 ""
+    foreach t1 $times v1 $out {
+        if {$t1 <= $t_run} {
+            set before_t $t1
+            set before_v $v1
+            continue
+        }
+        if {$v0 eq ""} {
+            set v0 [expr {$before_v + ($v1 - $before_v) * ($t_run - $before_t) / ($t1 - $before_t) - $final}]
+        }
+        set v1 [expr {$v1 - $final}]
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        set moment [expr {$moment + 0.5 * (($t0 - $t_run) * $v0 + ($t1 - $t_run) * $v1) * ($t1 - $t0)}]
+        set t0 $t1
+        set v0 $v1
+    }
+    if {$area == 0} {
+        fail "OUT does not move after RUN"
+    }
+    return [list $area [expr {$moment / $area}]]
+}
+
+# Size in V and time in s of the release kick, from its area and centroid at OUT.
+# The loop's mean delay is taken off the centroid, and its integrator turns the area into a size.
+proc kick_parameters {area centroid crossover phase_margin} {
+    set loop_gain [expr {2 * acos(-1) * $crossover}]
+    set delay [expr {2 * tan((90 - $phase_margin) * acos(-1) / 360) / $loop_gain}]
+    set loop_mean [expr {(1 - $loop_gain * $delay) / $loop_gain}]
+    if {$centroid <= $loop_mean} {
+        fail [format "release centroid %.4g s is not later than the loop's mean delay %.4g s" $centroid $loop_mean]
+    }
+    return [list [expr {$area * $loop_gain}] [expr {$centroid - $loop_mean}]]
+}
+
 # Settling of one view's wake in ns, or "" when the view does not reach VREF + 8 vin
 proc wake_settle {path vin} {
     set status [catch {
@@ -256,11 +304,12 @@ proc model_card {figures} {
     return [format ".model velsense_card velsense_model gain=%.6g offset=%.6g ibias_v=%.6g\
         \n+ level_pos=%.6g level_neg=%.6g crossover=%.6g crossover_pos=%.6g crossover_neg=%.6g\
         \n+ phase_margin=%.6g phase_margin_pos=%.6g phase_margin_neg=%.6g\
-        \n+ slew_rise=%.6g slew_fall=%.6g warmup=%.6g" \
+        \n+ slew_rise=%.6g slew_fall=%.6g warmup=%.6g kick=%.6g kick_time=%.6g" \
         $gain [expr {1e-3 * $offset_mv}] $ibias_v $level_pos_v $level_neg_v \
         [expr {1e6 * $crossover_mhz}] [expr {1e6 * $crossover_pos_mhz}] [expr {1e6 * $crossover_neg_mhz}] \
         $phase_margin_deg $phase_margin_pos_deg $phase_margin_neg_deg \
-        [expr {1e6 * $slew_rise_v_us}] [expr {1e6 * $slew_fall_v_us}] [expr {1e-9 * $warmup_ns}]]
+        [expr {1e6 * $slew_rise_v_us}] [expr {1e6 * $slew_fall_v_us}] [expr {1e-9 * $warmup_ns}] \
+        [expr {1e-3 * $kick_mv}] [expr {1e-9 * $kick_ns}]]
 }
 
 proc print_figure {name value {digits 4}} {
@@ -318,12 +367,17 @@ proc main {} {
     set slew_rise_v_us [expr {1e-6 * $rise}]
     set slew_fall_v_us [expr {1e-6 * $fall}]
 
-    # Take the warm-up time from EN to RUN
+    # Take the warm-up time from EN to RUN, and the release kick at zero input
     set folder [file join $work warmup]
     write_deck [file join $model_benches model_warmup.sp] $folder $header $netlist $top
     run_ngspice $folder warmup.txt
-    set data [read_wrdata [file join $folder warmup.txt] {time en run}]
-    set warmup_ns [expr {1e9 * [warmup_time [dict get $data time] [dict get $data en] [dict get $data run]]}]
+    set data [read_wrdata [file join $folder warmup.txt] {time en run out}]
+    dict with data {}
+    set warmup_ns [expr {1e9 * [warmup_time $time $en $run]}]
+    lassign [release_moments $time $out $en $run] area centroid
+    lassign [kick_parameters $area $centroid [expr {1e6 * $crossover_mhz}] $phase_margin_deg] kick kick_time
+    set kick_mv [expr {1e3 * $kick}]
+    set kick_ns [expr {1e9 * $kick_time}]
 
     # Print the parameters
     set parameters [dict create gain $gain offset_mv $offset_mv ibias_v $ibias_v \
@@ -331,7 +385,8 @@ proc main {} {
         crossover_mhz $crossover_mhz phase_margin_deg $phase_margin_deg \
         crossover_pos_mhz [dict get $loop pos ugf_mhz] crossover_neg_mhz [dict get $loop neg ugf_mhz] \
         phase_margin_pos_deg [dict get $loop pos pm_deg] phase_margin_neg_deg [dict get $loop neg pm_deg] \
-        slew_rise_v_us $slew_rise_v_us slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns]
+        slew_rise_v_us $slew_rise_v_us slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns \
+        kick_mv $kick_mv kick_ns $kick_ns]
     dict for {name value} $parameters {
         print_figure $name $value [expr {$name eq "gain" ? 5 : 4}]
         if {$name eq "offset_mv"} {

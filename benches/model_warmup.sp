@@ -1,4 +1,4 @@
-* velsense model bench: warm-up time from EN to RUN
+* velsense model bench: warm-up time from EN to RUN and the release at zero input
 .include bench_parts.inc
 
 .param t_en=2u
@@ -19,13 +19,15 @@ xadc out 0 bench_adc
 
 .control
 set num_threads=1
-save v(en) v(run)
-tran 0.2n 3u 0 1n
+save v(en) v(run) v(out) v(vref)
+tran 0.2n 5u 0 1n
 let en = v(en)
 let run = v(run)
+let out = v(out)
+let vref = v(vref)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata warmup.txt en run
+wrdata warmup.txt en run out vref
 .endc
 .end

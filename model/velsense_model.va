@@ -6,7 +6,7 @@
 module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
     inout VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN;
     electrical VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN;
-    electrical enable, dominant, delayed;
+    electrical enable, dominant, delayed, kicked, lifted;
 
     // closed-loop transfer
     parameter real gain = 8.0 from (0:inf);
@@ -23,6 +23,10 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
     parameter real slew_fall = 10e6 from (0:inf);
     parameter real rout = 1.0 from (0:inf);
 
+    // release
+    parameter real kick = 0.0;
+    parameter real kick_time = 20e-9 from (0:inf);
+
     // wake-up and reference
     parameter real warmup = 200e-9 from (0:inf);
     parameter real run_level = 0.9 from (0:1);
@@ -36,7 +40,7 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
 
     real cnorm, tau_enable, level, weight_pos, weight_zero, weight_neg;
     real loop_gain, margin, tau_pass;
-    real en, b, iref_pin, present, run, target, error, rate, x, z;
+    real en, b, iref_pin, present, run, target, error, rate, x, z, m, k;
 
     analog begin
         // Charge the internal states on a 1 pF scale, so that their
@@ -84,6 +88,15 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
         // non-dominant poles lumped into a delay: a first-order all-pass
         z = V(delayed, VSS);
         I(delayed, VSS) <+ cnorm * (ddt(z) - (x - z) / tau_pass);
-        I(OUT, VSS) <+ (V(OUT, VSS) - (2 * z - x)) / rout;
+
+        // release kick: OUT is lifted by kick over about kick_time after RUN,
+        // and the loop then takes the lift back out through the dominant pole
+        m = V(kicked, VSS);
+        I(kicked, VSS) <+ cnorm * (ddt(m) + run * m / kick_time
+            - (1 - run) * (kick - m) / hold_time);
+        k = V(lifted, VSS);
+        I(lifted, VSS) <+ cnorm * (ddt(k) - run * m / kick_time + (1 - run) * k / hold_time);
+
+        I(OUT, VSS) <+ (V(OUT, VSS) - (2 * z - x + k)) / rout;
     end
 endmodule
