@@ -218,8 +218,8 @@ proc warmup_time {times en run} {
     return [expr {[crossing $times $run $half rise $t_en] - $t_en}]
 }
 
-# Area and centroid of OUT about its last value, from RUN's rise to the end of the data
-proc release_moments {times out en run {span 2e-6}} {
+# Area of OUT about its last value, from RUN's rise to the end of the data, in V s
+proc release_area {times out en run {span 2e-6}} {
     set half [expr {0.5 * [tcl::mathfunc::max {*}$en]}]
     if {$half <= 0} {
         fail "EN never rises"
@@ -230,40 +230,41 @@ proc release_moments {times out en run {span 2e-6}} {
     }
     set final [lindex $out end]
     set area 0.0
-    set moment 0.0
-    set t0 $t_run
-    set v0 ""
+    set t0 ""
     foreach t1 $times v1 $out {
-        if {$t1 <= $t_run} {
-            set before_t $t1
-            set before_v $v1
-            continue
-        }
-        if {$v0 eq ""} {
-            set v0 [expr {$before_v + ($v1 - $before_v) * ($t_run - $before_t) / ($t1 - $before_t) - $final}]
-        }
         set v1 [expr {$v1 - $final}]
-        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
-        set moment [expr {$moment + 0.5 * (($t0 - $t_run) * $v0 + ($t1 - $t_run) * $v1) * ($t1 - $t0)}]
-        set t0 $t1
-        set v0 $v1
+        if {$t1 > $t_run} {
+            if {$t0 eq ""} {
+                set t0 $t_run
+                set v0 [expr {$before_v + ($v1 - $before_v) * ($t_run - $before_t) / ($t1 - $before_t)}]
+            }
+            set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+            set t0 $t1
+            set v0 $v1
+        }
+        set before_t $t1
+        set before_v $v1
     }
     if {$area == 0} {
         fail "OUT does not move after RUN"
     }
-    return [list $area [expr {$moment / $area}]]
+    return $area
 }
 
-# Size in V and time in s of the release kick, from its area and centroid at OUT.
-# The loop's mean delay is taken off the centroid, and its integrator turns the area into a size.
-proc kick_parameters {area centroid crossover phase_margin} {
-    set loop_gain [expr {2 * acos(-1) * $crossover}]
-    set delay [expr {2 * tan((90 - $phase_margin) * acos(-1) / 360) / $loop_gain}]
-    set loop_mean [expr {(1 - $loop_gain * $delay) / $loop_gain}]
-    if {$centroid <= $loop_mean} {
-        fail [format "release centroid %.4g s is not later than the loop's mean delay %.4g s" $centroid $loop_mean]
+# Size in V of the lift at the release, from the area that it leaves at OUT.
+# The loop is an integrator, so the area times its gain is the lift that it took back out.
+proc kick_size {area crossover} {
+    return [expr {$area * 2 * acos(-1) * $crossover}]
+}
+
+# Growth of the kick with the output step, from releases at two inputs.
+# The loop's own response to a step takes step / loop gain off the area, and the rest is the kick's.
+proc kick_gain {area_pos step_pos area_neg step_neg crossover} {
+    if {$step_pos == $step_neg} {
+        fail "the two releases have the same step ($step_pos V)"
     }
-    return [list [expr {$area * $loop_gain}] [expr {$centroid - $loop_mean}]]
+    set loop_gain [expr {2 * acos(-1) * $crossover}]
+    return [expr {1 + $loop_gain * ($area_pos - $area_neg) / ($step_pos - $step_neg)}]
 }
 
 # Settling of one view's wake in ns, or "" when the view does not reach VREF + 8 vin
@@ -304,12 +305,13 @@ proc model_card {figures} {
     return [format ".model velsense_card velsense_model gain=%.6g offset=%.6g ibias_v=%.6g\
         \n+ level_pos=%.6g level_neg=%.6g crossover=%.6g crossover_pos=%.6g crossover_neg=%.6g\
         \n+ phase_margin=%.6g phase_margin_pos=%.6g phase_margin_neg=%.6g\
-        \n+ slew_rise=%.6g slew_fall=%.6g warmup=%.6g kick=%.6g kick_time=%.6g" \
+        \n+ slew_rise=%.6g slew_fall=%.6g warmup=%.6g\
+        \n+ kick=%.6g kick_gain=%.6g" \
         $gain [expr {1e-3 * $offset_mv}] $ibias_v $level_pos_v $level_neg_v \
         [expr {1e6 * $crossover_mhz}] [expr {1e6 * $crossover_pos_mhz}] [expr {1e6 * $crossover_neg_mhz}] \
         $phase_margin_deg $phase_margin_pos_deg $phase_margin_neg_deg \
         [expr {1e6 * $slew_rise_v_us}] [expr {1e6 * $slew_fall_v_us}] [expr {1e-9 * $warmup_ns}] \
-        [expr {1e-3 * $kick_mv}] [expr {1e-9 * $kick_ns}]]
+        [expr {1e-3 * $kick_mv}] $kick_gain]
 }
 
 proc print_figure {name value {digits 4}} {
@@ -374,10 +376,21 @@ proc main {} {
     set data [read_wrdata [file join $folder warmup.txt] {time en run out}]
     dict with data {}
     set warmup_ns [expr {1e9 * [warmup_time $time $en $run]}]
-    lassign [release_moments $time $out $en $run] area centroid
-    lassign [kick_parameters $area $centroid [expr {1e6 * $crossover_mhz}] $phase_margin_deg] kick kick_time
-    set kick_mv [expr {1e3 * $kick}]
-    set kick_ns [expr {1e9 * $kick_time}]
+    set kick_mv [expr {1e3 * [kick_size [release_area $time $out $en $run] [expr {1e6 * $crossover_mhz}]]}]
+
+    # Take the kick's growth with the step from releases at +20 and -20 mV
+    set release {}
+    foreach {sign vin} {pos 0.02 neg -0.02} {
+        set folder [file join $work release_$sign]
+        write_deck [file join $model_benches model_warmup.sp] $folder $header $netlist $top [dict create vin $vin]
+        run_ngspice $folder warmup.txt
+        set data [read_wrdata [file join $folder warmup.txt] {time en run out vref}]
+        dict with data {}
+        dict set release $sign area [release_area $time $out $en $run]
+        dict set release $sign step [expr {[lindex $out end] - [lindex $vref end]}]
+    }
+    set kick_gain [kick_gain [dict get $release pos area] [dict get $release pos step] \
+        [dict get $release neg area] [dict get $release neg step] [expr {1e6 * $crossover_mhz}]]
 
     # Print the parameters
     set parameters [dict create gain $gain offset_mv $offset_mv ibias_v $ibias_v \
@@ -386,7 +399,7 @@ proc main {} {
         crossover_pos_mhz [dict get $loop pos ugf_mhz] crossover_neg_mhz [dict get $loop neg ugf_mhz] \
         phase_margin_pos_deg [dict get $loop pos pm_deg] phase_margin_neg_deg [dict get $loop neg pm_deg] \
         slew_rise_v_us $slew_rise_v_us slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns \
-        kick_mv $kick_mv kick_ns $kick_ns]
+        kick_mv $kick_mv kick_gain $kick_gain]
     dict for {name value} $parameters {
         print_figure $name $value [expr {$name eq "gain" ? 5 : 4}]
         if {$name eq "offset_mv"} {

@@ -1,6 +1,7 @@
-* velsense model bench: warm-up time from EN to RUN and the release at zero input
+* velsense model bench: warm-up time from EN to RUN and the release
 .include bench_parts.inc
 
+.param vin=0
 .param t_en=2u
 .option method=gear
 
@@ -8,7 +9,7 @@ vdd vdd 0 {vdd}
 xvref vref 0 bench_vref
 xibias ibias 0 bench_ibias iref={iref} cline={cline}
 
-ishunt 0 hot 0
+ishunt 0 hot {vin/10m}
 xshunt inp inn 0 hot bench_shunt
 
 ven en_in 0 PWL(0 0 {t_en} 0 {t_en + 0.2n} {vdd})

@@ -141,6 +141,30 @@ The model keeps the measured crossover and phase margin, which are the figures t
 
 The model's equations were then changed in up to three attempts, each with its new parameters taken by the model bench from block simulations at the same corner and none from the two wakes that the row compares. Each attempt was judged by ``signoff sim signoff/velsense.toml model --corner tt`` on the extracted core.
 
-First attempt, loop as an integrator with a delay. The loop bench's data at zero input show that the loop gain above its dominant pole is an integrator followed by a delay. The magnitude times f/fc stays within 1.4 % of 1 up to twice the crossover, while the phase falls as a delay of 17 to 20 ns from a quarter of the crossover to five times it. A single lumped pole with the same phase margin rolls the magnitude off and leaves the closed loop a complex pair decaying with 38 ns, whereas a delay gives a real closed-loop pole of about 43 ns, close to the transistors' 44 ns tail. The lumped pole was replaced by a first-order all-pass whose phase at the crossover is 90 degrees minus the phase margin, and the model bench now measures the loop at 0, +60 and -60 mV (2.420, 2.383 and 2.367 MHz, 73.9, 73.6 and 74.5 degrees). The model interpolates crossover and phase margin quadratically on OUT - VREF. A 5 mV step of the model with EN held high now decays like the transistors' (1.56 % of the step left 200 ns after it, against 1.58 %), and steps from 0 to +60 and -60 mV settle in 292 and 296 ns, against 274 and 308 ns on the transistors. The wakes settle in 523.3 ns at +60 mV and 525.9 ns at -60 mV, against 438.4 and 549.5 ns, which gives settle_error_pct = 19.4 %. The -60 mV wake is now within 4.3 %, but the +60 mV wake of the transistors is 68 ns faster than their own closed-loop step of the same size, which the model cannot follow without the release.
+First attempt, loop as an integrator with a delay. The loop bench's data at zero input show that the loop gain above its dominant pole is an integrator followed by a delay. The magnitude times f/fc stays within 1.4 % of 1 up to twice the crossover, while the phase falls as a delay of 17 to 20 ns from a quarter of the crossover to five times it. A single lumped pole with the same phase margin rolls the magnitude off and leaves the closed loop a complex pair decaying with 38 ns, whereas a delay gives a real closed-loop pole of about 43 ns, close to the transistors' 44 ns tail. The lumped pole was replaced by a first-order all-pass whose phase at the crossover is 90 degrees minus the phase margin, and the model bench now measures the loop at 0, +60 and -60 mV (2.420, 2.383 and 2.367 MHz, 73.9, 73.6 and 74.5 degrees). The model interpolates crossover and phase margin quadratically on OUT - VREF. Closed-loop steps with EN held high, run in plain ngspice on the corner's header and cells for both views, show the change. A 5 mV step of the model now decays like the transistors' (1.56 % of the step left 200 ns after it, against 1.58 %), and steps from 0 to +60 and -60 mV settle in 292 and 296 ns, against 274 and 308 ns on the transistors. The wakes settle in 523.3 ns at +60 mV and 525.9 ns at -60 mV, against 438.4 and 549.5 ns, which gives settle_error_pct = 19.4 %. The -60 mV wake is now within 4.3 %, but the +60 mV wake of the transistors is 68 ns faster than their own closed-loop step of the same size, which the model cannot follow without the release.
 
-Second attempt, release kick at zero input. A zero-input wake of the transistors, which the row does not compare, lifts OUT by up to 62 mV after RUN, because O1 and MIR are held below their running levels during the warm-up. The model now has a kick state that lifts OUT by a size kick over about kick_time after RUN, and the loop takes the lift back out through the dominant pole. The model bench extends its warm-up deck to 2.8 us after RUN and takes the area and centroid of OUT about its final value from RUN on. Because the loop is an integrator with a delay, the area times the loop gain is the kick's size, and the centroid less the loop's mean delay is its time (79.4 mV and 21.4 ns at tt). The model's own zero-input wake then peaks at 57 mV, 40 ns after RUN, against 62 mV on the transistors. The wakes settle in 506.1 ns at +60 mV and 538.2 ns at -60 mV, against 438.4 and 549.5 ns, which gives settle_error_pct = 15.5 %. Wakes of the transistors at +20, +40, -20 and -40 mV, set beside closed-loop steps of the same size with EN held high, show why. The area of the kick grows almost linearly with the input, from 0.75 nV s at -60 mV through 5.6 nV s at zero to 10.7 nV s at +60 mV, because the pair already sees the input during the warm-up and O1 and MIR are left apart by its imbalance (O1 40 mV below MIR at +60 mV and 25 mV above it at -60 mV at the release). A kick of one size is too small at +60 mV and too large at -60 mV.
+Second attempt, release kick at zero input. A zero-input wake of the transistors, which the row does not compare, lifts OUT by up to 62 mV after RUN, because O1 and MIR are held below their running levels during the warm-up. The model now has a kick state that lifts OUT by a size kick over about kick_time after RUN, and the loop takes the lift back out through the dominant pole. The model bench extends its warm-up deck to 2.8 us after RUN and takes the area and centroid of OUT about its final value from RUN on. Because the loop is an integrator with a delay, the area times the loop gain is the kick's size, and the centroid less the loop's mean delay is its time (79.4 mV and 21.4 ns at tt). The model's own zero-input wake then peaks at 57 mV, 40 ns after RUN, against 62 mV on the transistors. The wakes settle in 506.1 ns at +60 mV and 538.2 ns at -60 mV, against 438.4 and 549.5 ns, which gives settle_error_pct = 15.5 %. Wakes of the transistors at +20, +40, -20 and -40 mV, set beside closed-loop steps of the same size with EN held high (plain ngspice, outside the bench), show why. The area of the kick grows almost linearly with the input, from 0.75 nV s at -60 mV through 5.6 nV s at zero to 10.7 nV s at +60 mV, because the pair already sees the input during the warm-up and O1 and MIR are left apart by its imbalance (O1 40 mV below MIR at +60 mV and 25 mV above it at -60 mV at the release). A kick of one size is too small at +60 mV and too large at -60 mV.
+
+Third attempt, a kick that grows with the step. The lift at the release is now kick + kick_gain (target - VREF). The model bench runs its warm-up deck twice more, at +20 and -20 mV, which the row does not compare. From each release it takes the area of OUT about its final value, adds the step over the loop gain (the area that the model's own loop leaves for a step), and the difference between the two gives kick_gain (0.195 at tt). As first written, the kick also kept a time of its own, taken from the centroid of the zero-input release less the loop's mean delay. That version gave 472.7 and 523.5 ns at tt (7.8 %) and 597.8 and 689.4 ns at ss_hot against 561.2 and 708.7 ns (6.5 %). At ff_cold, though, the zero-input release has almost no kick (OUT dips by 7.5 mV and then rises by 1.6 mV), its centroid gave a kick time of 320 ns, and the model woke in 1169 and 1165 ns against 411 and 431 ns (184 %). The measured times at tt and ss_hot (21.4 and 23.2 ns) lie close to the loop's delay there (18.6 and 21.1 ns), so the lift now builds up over the loop's delay and the kick has no time of its own. The model bench then gives these results on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, +60 and -60 mV
+     - Model, +60 and -60 mV
+     - settle_error_pct
+   * - tt
+     - 438.6 and 549.5 ns
+     - 480.7 and 523.8 ns
+     - 9.6 %
+   * - ss_hot
+     - 561.2 and 708.7 ns
+     - 605.6 and 688.9 ns
+     - 7.9 %
+   * - ff_cold
+     - 410.2 and 430.7 ns
+     - 397.6 and 399.6 ns
+     - 7.2 %
+
+Only tt is judged. The agreement does not hang on a narrow window. Model-only wakes at tt with the card edited (plain ngspice) move by at most 8 ns when kick or kick_gain changes by 20 %, and by at most 12 ns when every crossover changes by 5 %. The model's approach to the final value is monotonic at both signs, as the transistors' is, so no band crossing decides the figure. model_agreement is met, and its pending row is removed. The planted mirror slip, applied to a scratch copy and built with ``make netlists layout model``, still moves offset_abs_mv from 0.0662 mV to 45.19 mV, and the model bench exits normally with no settling figures, because neither view then ends within 5 % of VREF + 8 vin.

@@ -25,7 +25,7 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
 
     // release
     parameter real kick = 0.0;
-    parameter real kick_time = 20e-9 from (0:inf);
+    parameter real kick_gain = 0.0;
 
     // wake-up and reference
     parameter real warmup = 200e-9 from (0:inf);
@@ -40,7 +40,7 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
 
     real cnorm, tau_enable, level, weight_pos, weight_zero, weight_neg;
     real loop_gain, margin, tau_pass;
-    real en, b, iref_pin, present, run, target, error, rate, x, z, m, k;
+    real en, b, iref_pin, present, run, target, error, rate, x, z, lift, m, k;
 
     analog begin
         // Charge the internal states on a 1 pF scale, so that their
@@ -89,13 +89,15 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
         z = V(delayed, VSS);
         I(delayed, VSS) <+ cnorm * (ddt(z) - (x - z) / tau_pass);
 
-        // release kick: OUT is lifted by kick over about kick_time after RUN,
-        // and the loop then takes the lift back out through the dominant pole
+        // release kick: OUT is lifted over the loop's delay after RUN, and the
+        // loop then takes the lift back out through the dominant pole. The
+        // lift grows with the step, since the pair sees the input during the warm-up.
+        lift = kick + kick_gain * (target - V(VREF, VSS));
         m = V(kicked, VSS);
-        I(kicked, VSS) <+ cnorm * (ddt(m) + run * m / kick_time
-            - (1 - run) * (kick - m) / hold_time);
+        I(kicked, VSS) <+ cnorm * (ddt(m) + run * m / (2 * tau_pass)
+            - (1 - run) * (lift - m) / hold_time);
         k = V(lifted, VSS);
-        I(lifted, VSS) <+ cnorm * (ddt(k) - run * m / kick_time + (1 - run) * k / hold_time);
+        I(lifted, VSS) <+ cnorm * (ddt(k) - run * m / (2 * tau_pass) + (1 - run) * k / hold_time);
 
         I(OUT, VSS) <+ (V(OUT, VSS) - (2 * z - x + k)) / rout;
     end

@@ -109,7 +109,7 @@ expect_close "warm-up 231.5 ns" [warmup_time $times $en $run] 231.5e-9 0.01
 expect_error "warm-up with RUN high before EN" {warmup_time $times $en [lmap v $run {expr {1.8}}]} "*never crosses*"
 expect_error "warm-up with EN low" {warmup_time $times [lmap v $en {expr {0.0}}] $run} "*EN never rises*"
 
-# Release moments: an exponential of 50 mV and 40 ns after RUN, either sign, on a final value
+# Release area: an exponential after RUN on a final value, either sign
 proc release_wave {height tau {stop 4e-6}} {
     set times {}
     set en {}
@@ -125,26 +125,24 @@ proc release_wave {height tau {stop 4e-6}} {
     return [list $times $out $en $run]
 }
 lassign [release_wave 0.05 40e-9] times out en run
-lassign [release_moments $times $out $en $run] area centroid
-expect_close "release area of 50 mV over 40 ns" $area 2e-9 0.01
-expect_close "release centroid 40 ns" $centroid 40e-9 0.01
+expect_close "release area of 50 mV over 40 ns" [release_area $times $out $en $run] 2e-9 0.01
 lassign [release_wave -0.02 80e-9] times out en run
-lassign [release_moments $times $out $en $run] area centroid
-expect_close "release area of -20 mV over 80 ns" $area -1.6e-9 0.01
-expect_close "release centroid of a negative kick" $centroid 80e-9 0.01
+expect_close "release area of -20 mV over 80 ns" [release_area $times $out $en $run] -1.6e-9 0.01
 lassign [release_wave 0.05 40e-9 2.5e-6] times out en run
-expect_error "release data too short" {release_moments $times $out $en $run} "*less than*"
+expect_error "release data too short" {release_area $times $out $en $run} "*less than*"
 lassign [release_wave 0.05 40e-9] times out en run
-expect_error "release without RUN" {release_moments $times $out $en [lmap v $run {expr {0.0}}]} "*never crosses*"
-expect_error "release with a flat OUT" {release_moments $times [lmap v $out {expr {0.9}}] $en $run} "*does not move*"
+expect_error "release without RUN" {release_area $times $out $en [lmap v $run {expr {0.0}}]} "*never crosses*"
+expect_error "release with EN and RUN swapped" {release_area $times $out $run $en} "*never crosses*"
+expect_error "release with a flat OUT" {release_area $times [lmap v $out {expr {0.9}}] $en $run} "*does not move*"
 
-# Kick from the moments: 2 MHz with no excess phase, then 70 degrees
-lassign [kick_parameters 2e-9 100e-9 2e6 90] kick kick_time
-expect_close "kick size from the area" $kick [expr {2e-9 * 2 * acos(-1) * 2e6}] 1e-6
-expect_close "kick time, integrator alone" $kick_time 20.42e-9 0.002
-lassign [kick_parameters 2e-9 80e-9 2e6 70] kick kick_time
-expect_close "kick time with a delay" $kick_time 28.49e-9 0.002
-expect_error "kick before the loop's mean delay" {kick_parameters 2e-9 40e-9 2e6 70} "*not later*"
+# Kick size and growth at a 2.5 MHz crossover, the two releases in either order
+expect_close "kick size" [kick_size 2e-9 2.5e6] [expr {2e-9 * 2 * acos(-1) * 2.5e6}] 1e-9
+expect_close "kick size of a negative area" [kick_size -1e-9 2.5e6] [expr {-1e-9 * 2 * acos(-1) * 2.5e6}] 1e-9
+expect_close "kick gain" [kick_gain -3e-9 0.16 13e-9 -0.16 2.5e6] 0.2146 0.001
+expect_close "kick gain, releases swapped" [kick_gain 13e-9 -0.16 -3e-9 0.16 2.5e6] 0.2146 0.001
+set value [kick_gain [expr {-0.16 / (2 * acos(-1) * 2.5e6)}] 0.16 [expr {0.08 / (2 * acos(-1) * 2.5e6)}] -0.08 2.5e6]
+report "kick gain of a pure step" [expr {abs($value) < 1e-9}] "got $value"
+expect_error "kick gain from equal steps" {kick_gain 1e-9 0.16 2e-9 0.16 2.5e6} "*same step*"
 
 # Settling error: the worse sign in either order, as a magnitude
 expect_close "settle error, worse sign second" [settle_error {0.06 438.0 450.0 -0.06 549.0 441.0}] [expr {100.0 * 108 / 549}] 1e-9
@@ -157,12 +155,12 @@ expect_error "settle error with nothing to compare" {settle_error {}} "*no settl
 set card [model_card {gain 7.96457 offset_mv -0.0662 ibias_v 0.6476 level_pos_v 0.4774 level_neg_v -0.4784
     crossover_mhz 2.4199 crossover_pos_mhz 2.3831 crossover_neg_mhz 2.367
     phase_margin_deg 73.8664 phase_margin_pos_deg 73.612 phase_margin_neg_deg 74.474
-    slew_rise_v_us 10.5719 slew_fall_v_us 18.0189 warmup_ns 232.73 kick_mv 79.367 kick_ns 21.433}]
+    slew_rise_v_us 10.5719 slew_fall_v_us 18.0189 warmup_ns 232.73 kick_mv 79.367 kick_gain 0.1953}]
 set missing {}
 foreach item {gain=7.96457 offset=-6.62e-05 ibias_v=0.6476 level_pos=0.4774 level_neg=-0.4784
         crossover=2.4199e+06 crossover_pos=2.3831e+06 crossover_neg=2.367e+06
         phase_margin=73.8664 phase_margin_pos=73.612 phase_margin_neg=74.474
-        slew_rise=1.05719e+07 slew_fall=1.80189e+07 warmup=2.3273e-07 kick=0.079367 kick_time=2.1433e-08} {
+        slew_rise=1.05719e+07 slew_fall=1.80189e+07 warmup=2.3273e-07 kick=0.079367 kick_gain=0.1953} {
     if {[string first " $item" $card] < 0} {
         lappend missing $item
     }
