@@ -167,4 +167,4 @@ Third attempt, a kick that grows with the step. The lift at the release is now k
      - 397.6 and 399.6 ns
      - 7.2 %
 
-Only tt is judged. The agreement does not hang on a narrow window. Model-only wakes at tt with the card edited (plain ngspice) move by at most 9 ns when kick or kick_gain changes by 20 %, and by at most 16 ns when every crossover changes by 5 %, which leaves settle_error_pct at or below 12.3 %. The model's approach to the final value is monotonic at both signs, as the transistors' is, so no band crossing decides the figure. model_agreement is met, and its pending row is removed. The planted mirror slip, applied to a scratch copy and built with ``make netlists layout model``, still moves offset_abs_mv from 0.0662 mV to 45.19 mV, and the model bench exits normally with no settling figures, because neither view then ends within 5 % of VREF + 8 vin.
+Only tt is judged. The agreement does not hang on a narrow window. Model-only wakes at tt with the card edited (plain ngspice) move by at most 9 ns when kick or kick_gain changes by 20 %, and by at most 16 ns when every crossover changes by 5 %, which leaves settle_error_pct at or below 12.3 %. The model approaches its final value without overshoot at both signs, and the transistors overshoot by only 0.2 mV at +60 mV, so no crossing of the band's edge decides the figure. model_agreement is met, and its pending row is removed. The planted mirror slip, applied to a scratch copy and built with ``make netlists layout model``, still moves offset_abs_mv from 0.0662 mV to 45.19 mV, and the model bench exits normally with no settling figures, because neither view then ends within 5 % of VREF + 8 vin.
