@@ -348,6 +348,16 @@ proc main {} {
     set offset_mv [expr {1e3 * [dict get $dc offset]}]
     set ibias_v [dict get $dc ibias]
 
+    # Print the DC figures at once, so that a fault which stops a later deck still shows its offset
+    set parameters [dict create gain $gain offset_mv $offset_mv ibias_v $ibias_v \
+        level_pos_v [dict get $dc level_pos] level_neg_v [dict get $dc level_neg]]
+    dict for {name value} $parameters {
+        print_figure $name $value [expr {$name eq "gain" ? 5 : 4}]
+        if {$name eq "offset_mv"} {
+            print_figure offset_abs_mv [expr {abs($offset_mv)}]
+        }
+    }
+
     # Take crossover and phase margin of the loop at zero, +60 and -60 mV
     set folder [file join $work loop]
     write_deck [file join $model_benches model_loop.sp] $folder $header $netlist $top
@@ -392,20 +402,16 @@ proc main {} {
     set kick_gain [kick_gain [dict get $release pos area] [dict get $release pos step] \
         [dict get $release neg area] [dict get $release neg step] [expr {1e6 * $crossover_mhz}]]
 
-    # Print the parameters
-    set parameters [dict create gain $gain offset_mv $offset_mv ibias_v $ibias_v \
-        level_pos_v [dict get $dc level_pos] level_neg_v [dict get $dc level_neg] \
-        crossover_mhz $crossover_mhz phase_margin_deg $phase_margin_deg \
+    # Print the other parameters
+    set others [dict create crossover_mhz $crossover_mhz phase_margin_deg $phase_margin_deg \
         crossover_pos_mhz [dict get $loop pos ugf_mhz] crossover_neg_mhz [dict get $loop neg ugf_mhz] \
         phase_margin_pos_deg [dict get $loop pos pm_deg] phase_margin_neg_deg [dict get $loop neg pm_deg] \
         slew_rise_v_us $slew_rise_v_us slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns \
         kick_mv $kick_mv kick_gain $kick_gain]
-    dict for {name value} $parameters {
-        print_figure $name $value [expr {$name eq "gain" ? 5 : 4}]
-        if {$name eq "offset_mv"} {
-            print_figure offset_abs_mv [expr {abs($offset_mv)}]
-        }
+    dict for {name value} $others {
+        print_figure $name $value
     }
+    set parameters [dict merge $parameters $others]
 
     # Write the model card for the wake decks and for the record
     set card [model_card $parameters]
