@@ -168,7 +168,13 @@ proc dc_parameters {figures} {
     if {$gain <= 0} {
         fail [format "DC gain %.4g is not positive" $gain]
     }
-    return [dict create gain $gain offset [expr {$out_zero_v / $gain}] ibias $ibias_v]
+    set high [expr {max($out_pos_v, $out_neg_v)}]
+    set low [expr {min($out_pos_v, $out_neg_v)}]
+    if {$high <= 0 || $low >= 0} {
+        fail "OUT - VREF at the two inputs ($low and $high V) does not span zero"
+    }
+    return [dict create gain $gain offset [expr {$out_zero_v / $gain}] ibias $ibias_v \
+        level_pos $high level_neg $low]
 }
 
 # Time of the first crossing of level in one direction after a given time
@@ -212,6 +218,55 @@ proc warmup_time {times en run} {
     return [expr {[crossing $times $run $half rise $t_en] - $t_en}]
 }
 
+# Area of OUT about its last value, from RUN's rise to the end of the data, in V s
+proc release_area {times out en run {span 2e-6}} {
+    set half [expr {0.5 * [tcl::mathfunc::max {*}$en]}]
+    if {$half <= 0} {
+        fail "EN never rises"
+    }
+    set t_run [crossing $times $run $half rise [crossing $times $en $half rise]]
+    if {[lindex $times end] - $t_run < $span} {
+        fail [format "the data end %.4g s after RUN, less than %.4g s" [expr {[lindex $times end] - $t_run}] $span]
+    }
+    set final [lindex $out end]
+    set area 0.0
+    set t0 ""
+    foreach t1 $times v1 $out {
+        set v1 [expr {$v1 - $final}]
+        if {$t1 > $t_run} {
+            if {$t0 eq ""} {
+                set t0 $t_run
+                set v0 [expr {$before_v + ($v1 - $before_v) * ($t_run - $before_t) / ($t1 - $before_t)}]
+            }
+            set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+            set t0 $t1
+            set v0 $v1
+        }
+        set before_t $t1
+        set before_v $v1
+    }
+    if {$area == 0} {
+        fail "OUT does not move after RUN"
+    }
+    return $area
+}
+
+# Size in V of the lift at the release, from the area that it leaves at OUT.
+# The loop is an integrator, so the area times its gain is the lift that it took back out.
+proc kick_size {area crossover} {
+    return [expr {$area * 2 * acos(-1) * $crossover}]
+}
+
+# Growth of the kick with the output step, from releases at two inputs.
+# The loop's own response to a step takes step / loop gain off the area, and the rest is the kick's.
+proc kick_gain {area_pos step_pos area_neg step_neg crossover} {
+    if {$step_pos == $step_neg} {
+        fail "the two releases have the same step ($step_pos V)"
+    }
+    set loop_gain [expr {2 * acos(-1) * $crossover}]
+    return [expr {1 + $loop_gain * ($area_pos - $area_neg) / ($step_pos - $step_neg)}]
+}
+
 # Settling of one view's wake in ns, or "" when the view does not reach VREF + 8 vin
 proc wake_settle {path vin} {
     set status [catch {
@@ -247,10 +302,16 @@ proc settle_error {comparisons} {
 # The model card, from the figures as printed
 proc model_card {figures} {
     dict with figures {}
-    return [format ".model velsense_card velsense_model gain=%.6g offset=%.6g crossover=%.6g\
-        \n+ phase_margin=%.6g slew_rise=%.6g slew_fall=%.6g warmup=%.6g ibias_v=%.6g" \
-        $gain [expr {1e-3 * $offset_mv}] [expr {1e6 * $crossover_mhz}] $phase_margin_deg \
-        [expr {1e6 * $slew_rise_v_us}] [expr {1e6 * $slew_fall_v_us}] [expr {1e-9 * $warmup_ns}] $ibias_v]
+    return [format ".model velsense_card velsense_model gain=%.6g offset=%.6g ibias_v=%.6g\
+        \n+ level_pos=%.6g level_neg=%.6g crossover=%.6g crossover_pos=%.6g crossover_neg=%.6g\
+        \n+ phase_margin=%.6g phase_margin_pos=%.6g phase_margin_neg=%.6g\
+        \n+ slew_rise=%.6g slew_fall=%.6g warmup=%.6g\
+        \n+ kick=%.6g kick_gain=%.6g" \
+        $gain [expr {1e-3 * $offset_mv}] $ibias_v $level_pos_v $level_neg_v \
+        [expr {1e6 * $crossover_mhz}] [expr {1e6 * $crossover_pos_mhz}] [expr {1e6 * $crossover_neg_mhz}] \
+        $phase_margin_deg $phase_margin_pos_deg $phase_margin_neg_deg \
+        [expr {1e6 * $slew_rise_v_us}] [expr {1e6 * $slew_fall_v_us}] [expr {1e-9 * $warmup_ns}] \
+        [expr {1e-3 * $kick_mv}] $kick_gain]
 }
 
 proc print_figure {name value {digits 4}} {
@@ -287,13 +348,27 @@ proc main {} {
     set offset_mv [expr {1e3 * [dict get $dc offset]}]
     set ibias_v [dict get $dc ibias]
 
-    # Take crossover and phase margin of the loop at zero input
+    # Print the DC figures at once, so that a fault which stops a later deck still shows its offset
+    set parameters [dict create gain $gain offset_mv $offset_mv ibias_v $ibias_v \
+        level_pos_v [dict get $dc level_pos] level_neg_v [dict get $dc level_neg]]
+    dict for {name value} $parameters {
+        print_figure $name $value [expr {$name eq "gain" ? 5 : 4}]
+        if {$name eq "offset_mv"} {
+            print_figure offset_abs_mv [expr {abs($offset_mv)}]
+        }
+    }
+
+    # Take crossover and phase margin of the loop at zero, +60 and -60 mV
     set folder [file join $work loop]
     write_deck [file join $model_benches model_loop.sp] $folder $header $netlist $top
-    run_ngspice $folder loop.txt
-    set loop [parse_figures [run_script loop.tcl [list [file join $folder loop.txt]]] {pm_deg ugf_mhz}]
-    set phase_margin_deg [dict get $loop pm_deg]
-    set crossover_mhz [dict get $loop ugf_mhz]
+    run_ngspice $folder {loop_0.txt loop_6.txt loop_-6.txt}
+    set loop {}
+    foreach {sign file} {zero loop_0.txt pos loop_6.txt neg loop_-6.txt} {
+        set figures [parse_figures [run_script loop.tcl [list [file join $folder $file]]] {pm_deg ugf_mhz}]
+        dict set loop $sign $figures
+    }
+    set phase_margin_deg [dict get $loop zero pm_deg]
+    set crossover_mhz [dict get $loop zero ugf_mhz]
 
     # Take the open-loop slew of the core between 0.6 and 1.2 V
     set folder [file join $work slew]
@@ -304,26 +379,39 @@ proc main {} {
     set slew_rise_v_us [expr {1e-6 * $rise}]
     set slew_fall_v_us [expr {1e-6 * $fall}]
 
-    # Take the warm-up time from EN to RUN
+    # Take the warm-up time from EN to RUN, and the release kick at zero input
     set folder [file join $work warmup]
     write_deck [file join $model_benches model_warmup.sp] $folder $header $netlist $top
     run_ngspice $folder warmup.txt
-    set data [read_wrdata [file join $folder warmup.txt] {time en run}]
-    set warmup_ns [expr {1e9 * [warmup_time [dict get $data time] [dict get $data en] [dict get $data run]]}]
+    set data [read_wrdata [file join $folder warmup.txt] {time en run out}]
+    dict with data {}
+    set warmup_ns [expr {1e9 * [warmup_time $time $en $run]}]
+    set kick_mv [expr {1e3 * [kick_size [release_area $time $out $en $run] [expr {1e6 * $crossover_mhz}]]}]
 
-    # Print the parameters
-    set parameters [dict create gain $gain offset_mv $offset_mv crossover_mhz $crossover_mhz \
-        phase_margin_deg $phase_margin_deg slew_rise_v_us $slew_rise_v_us \
-        slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns ibias_v $ibias_v]
-    print_figure gain $gain 5
-    print_figure offset_mv $offset_mv
-    print_figure offset_abs_mv [expr {abs($offset_mv)}]
-    print_figure ibias_v $ibias_v
-    print_figure crossover_mhz $crossover_mhz
-    print_figure phase_margin_deg $phase_margin_deg
-    print_figure slew_rise_v_us $slew_rise_v_us
-    print_figure slew_fall_v_us $slew_fall_v_us
-    print_figure warmup_ns $warmup_ns 2
+    # Take the kick's growth with the step from releases at +20 and -20 mV
+    set release {}
+    foreach {sign vin} {pos 0.02 neg -0.02} {
+        set folder [file join $work release_$sign]
+        write_deck [file join $model_benches model_warmup.sp] $folder $header $netlist $top [dict create vin $vin]
+        run_ngspice $folder warmup.txt
+        set data [read_wrdata [file join $folder warmup.txt] {time en run out vref}]
+        dict with data {}
+        dict set release $sign area [release_area $time $out $en $run]
+        dict set release $sign step [expr {[lindex $out end] - [lindex $vref end]}]
+    }
+    set kick_gain [kick_gain [dict get $release pos area] [dict get $release pos step] \
+        [dict get $release neg area] [dict get $release neg step] [expr {1e6 * $crossover_mhz}]]
+
+    # Print the other parameters
+    set others [dict create crossover_mhz $crossover_mhz phase_margin_deg $phase_margin_deg \
+        crossover_pos_mhz [dict get $loop pos ugf_mhz] crossover_neg_mhz [dict get $loop neg ugf_mhz] \
+        phase_margin_pos_deg [dict get $loop pos pm_deg] phase_margin_neg_deg [dict get $loop neg pm_deg] \
+        slew_rise_v_us $slew_rise_v_us slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns \
+        kick_mv $kick_mv kick_gain $kick_gain]
+    dict for {name value} $others {
+        print_figure $name $value
+    }
+    set parameters [dict merge $parameters $others]
 
     # Write the model card for the wake decks and for the record
     set card [model_card $parameters]

@@ -1,6 +1,7 @@
-* velsense model bench: warm-up time from EN to RUN
+* velsense model bench: warm-up time from EN to RUN and the release
 .include bench_parts.inc
 
+.param vin=0
 .param t_en=2u
 .option method=gear
 
@@ -8,7 +9,7 @@ vdd vdd 0 {vdd}
 xvref vref 0 bench_vref
 xibias ibias 0 bench_ibias iref={iref} cline={cline}
 
-ishunt 0 hot 0
+ishunt 0 hot {vin/10m}
 xshunt inp inn 0 hot bench_shunt
 
 ven en_in 0 PWL(0 0 {t_en} 0 {t_en + 0.2n} {vdd})
@@ -19,13 +20,15 @@ xadc out 0 bench_adc
 
 .control
 set num_threads=1
-save v(en) v(run)
-tran 0.2n 3u 0 1n
+save v(en) v(run) v(out) v(vref)
+tran 0.2n 5u 0 1n
 let en = v(en)
 let run = v(run)
+let out = v(out)
+let vref = v(vref)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata warmup.txt en run
+wrdata warmup.txt en run out vref
 .endc
 .end

@@ -77,6 +77,9 @@ expect_close "dc offset, input-referred" [dict get $dc offset] [expr {-5.3e-4 / 
 set dc [dc_parameters {out_zero_v 2e-3 ibias_v 0.65 out_pos_v -0.4784 vin_pos_v -0.06 out_neg_v 0.4773 vin_neg_v 0.06}]
 expect_close "dc gain, inputs swapped" [dict get $dc gain] 7.9641667 1e-6
 expect_close "dc offset keeps its sign" [dict get $dc offset] [expr {2e-3 / 7.9641667}] 1e-6
+expect_close "dc upper level, inputs swapped" [dict get $dc level_pos] 0.4773 1e-9
+expect_close "dc lower level, inputs swapped" [dict get $dc level_neg] -0.4784 1e-9
+expect_error "dc levels on one side of zero" {dc_parameters {out_zero_v 0 ibias_v 0.65 out_pos_v 0.5 vin_pos_v 0.06 out_neg_v 0.02 vin_neg_v -0.06}} "*does not span zero*"
 expect_error "dc equal inputs" {dc_parameters {out_zero_v 0 ibias_v 0.65 out_pos_v 0.4 vin_pos_v 0.06 out_neg_v 0.3 vin_neg_v 0.06}} "*equal*"
 expect_error "dc inverted gain" {dc_parameters {out_zero_v 0 ibias_v 0.65 out_pos_v -0.4 vin_pos_v 0.06 out_neg_v 0.4 vin_neg_v -0.06}} "*not positive*"
 
@@ -106,6 +109,41 @@ expect_close "warm-up 231.5 ns" [warmup_time $times $en $run] 231.5e-9 0.01
 expect_error "warm-up with RUN high before EN" {warmup_time $times $en [lmap v $run {expr {1.8}}]} "*never crosses*"
 expect_error "warm-up with EN low" {warmup_time $times [lmap v $en {expr {0.0}}] $run} "*EN never rises*"
 
+# Release area: an exponential after RUN on a final value, either sign
+proc release_wave {height tau {stop 4e-6}} {
+    set times {}
+    set en {}
+    set run {}
+    set out {}
+    for {set k 0} {$k * 0.5e-9 <= $stop} {incr k} {
+        set t [expr {$k * 0.5e-9}]
+        lappend times $t
+        lappend en [expr {$t >= 1e-6 ? 1.8 : 0.0}]
+        lappend run [expr {$t >= 1.2e-6 ? 1.8 : 0.0}]
+        lappend out [expr {0.9 + ($t > 1.2e-6 ? $height * exp(-($t - 1.2e-6) / $tau) : 0.0)}]
+    }
+    return [list $times $out $en $run]
+}
+lassign [release_wave 0.05 40e-9] times out en run
+expect_close "release area of 50 mV over 40 ns" [release_area $times $out $en $run] 2e-9 0.01
+lassign [release_wave -0.02 80e-9] times out en run
+expect_close "release area of -20 mV over 80 ns" [release_area $times $out $en $run] -1.6e-9 0.01
+lassign [release_wave 0.05 40e-9 2.5e-6] times out en run
+expect_error "release data too short" {release_area $times $out $en $run} "*less than*"
+lassign [release_wave 0.05 40e-9] times out en run
+expect_error "release without RUN" {release_area $times $out $en [lmap v $run {expr {0.0}}]} "*never crosses*"
+expect_error "release with EN and RUN swapped" {release_area $times $out $run $en} "*never crosses*"
+expect_error "release with a flat OUT" {release_area $times [lmap v $out {expr {0.9}}] $en $run} "*does not move*"
+
+# Kick size and growth at a 2.5 MHz crossover, the two releases in either order
+expect_close "kick size" [kick_size 2e-9 2.5e6] [expr {2e-9 * 2 * acos(-1) * 2.5e6}] 1e-9
+expect_close "kick size of a negative area" [kick_size -1e-9 2.5e6] [expr {-1e-9 * 2 * acos(-1) * 2.5e6}] 1e-9
+expect_close "kick gain" [kick_gain -3e-9 0.16 13e-9 -0.16 2.5e6] 0.2146 0.001
+expect_close "kick gain, releases swapped" [kick_gain 13e-9 -0.16 -3e-9 0.16 2.5e6] 0.2146 0.001
+set value [kick_gain [expr {-0.16 / (2 * acos(-1) * 2.5e6)}] 0.16 [expr {0.08 / (2 * acos(-1) * 2.5e6)}] -0.08 2.5e6]
+report "kick gain of a pure step" [expr {abs($value) < 1e-9}] "got $value"
+expect_error "kick gain from equal steps" {kick_gain 1e-9 0.16 2e-9 0.16 2.5e6} "*same step*"
+
 # Settling error: the worse sign in either order, as a magnitude
 expect_close "settle error, worse sign second" [settle_error {0.06 438.0 450.0 -0.06 549.0 441.0}] [expr {100.0 * 108 / 549}] 1e-9
 expect_close "settle error, worse sign first" [settle_error {-0.06 549.0 441.0 0.06 438.0 450.0}] [expr {100.0 * 108 / 549}] 1e-9
@@ -114,11 +152,15 @@ expect_error "settle error with no transistor time" {settle_error {0.06 0.0 450.
 expect_error "settle error with nothing to compare" {settle_error {}} "*no settling*"
 
 # Model card in the model's own units
-set card [model_card {gain 7.96457 offset_mv -0.0662 crossover_mhz 2.4199 phase_margin_deg 73.8664
-    slew_rise_v_us 10.5719 slew_fall_v_us 18.0189 warmup_ns 232.73 ibias_v 0.6476}]
+set card [model_card {gain 7.96457 offset_mv -0.0662 ibias_v 0.6476 level_pos_v 0.4774 level_neg_v -0.4784
+    crossover_mhz 2.4199 crossover_pos_mhz 2.3831 crossover_neg_mhz 2.367
+    phase_margin_deg 73.8664 phase_margin_pos_deg 73.612 phase_margin_neg_deg 74.474
+    slew_rise_v_us 10.5719 slew_fall_v_us 18.0189 warmup_ns 232.73 kick_mv 79.367 kick_gain 0.1953}]
 set missing {}
-foreach item {gain=7.96457 offset=-6.62e-05 crossover=2.4199e+06 phase_margin=73.8664
-        slew_rise=1.05719e+07 slew_fall=1.80189e+07 warmup=2.3273e-07 ibias_v=0.6476} {
+foreach item {gain=7.96457 offset=-6.62e-05 ibias_v=0.6476 level_pos=0.4774 level_neg=-0.4784
+        crossover=2.4199e+06 crossover_pos=2.3831e+06 crossover_neg=2.367e+06
+        phase_margin=73.8664 phase_margin_pos=73.612 phase_margin_neg=74.474
+        slew_rise=1.05719e+07 slew_fall=1.80189e+07 warmup=2.3273e-07 kick=0.079367 kick_gain=0.1953} {
     if {[string first " $item" $card] < 0} {
         lappend missing $item
     }
