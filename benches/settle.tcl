@@ -5,13 +5,6 @@ proc fail {message} {
     exit 1
 }
 
-proc number_or_fail {text what} {
-    if {![regexp $::number_pattern $text]} {
-        fail "$what is not a number: '$text'"
-    }
-    return [expr {double($text)}]
-}
-
 source [file join [file dirname [info script]] wrdata.tcl]
 
 # Interpolate y at x on a non-decreasing grid

@@ -2,6 +2,14 @@
 
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
+# Read a number, or stop through the caller's fail
+proc number_or_fail {text what} {
+    if {![regexp $::number_pattern $text]} {
+        fail "$what is not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
 # Read a wrdata table into a dict of columns
 proc read_wrdata {path needed} {
     if {![file exists $path]} {
