@@ -7,6 +7,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] options.tcl]
+
 # Read the options
 if {[info exists env(SIGNOFF_DIR)]} {
     set work $env(SIGNOFF_DIR)
@@ -18,15 +20,7 @@ set options [dict create \
     --rtl [file join $root rtl velsense_seq.sv] \
     --bench [file join $root benches seq_tb.sv] \
     --reset [file join $root benches seq_reset_tb.sv]]
-if {[llength $argv] % 2 != 0} {
-    fail "options come in pairs: $argv"
-}
-foreach {name value} $argv {
-    if {![dict exists $options $name]} {
-        fail "unknown option $name"
-    }
-    dict set options $name $value
-}
+set options [parse_options $options $argv "options come in pairs: $argv"]
 set work [dict get $options --work]
 file mkdir $work
 

@@ -5,6 +5,7 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] options.tcl]
 source [file join [file dirname [info script]] wrdata.tcl]
 
 # Interpolate y at x on a non-decreasing grid
@@ -54,15 +55,7 @@ proc last_exit {times values centre half_width} {
 
 # Parse the command line
 set options [dict create --file "" --vin "" --band 1e-3 --final-delay 12e-6 --vdd ""]
-if {[llength $argv] % 2 != 0} {
-    fail "usage: settle.tcl --file F --vin V \[--band B\] \[--final-delay T\] \[--vdd V\]"
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        fail "unknown option $key"
-    }
-    dict set options $key $value
-}
+set options [parse_options $options $argv "usage: settle.tcl --file F --vin V \[--band B\] \[--final-delay T\] \[--vdd V\]"]
 
 set path [dict get $options --file]
 if {$path eq ""} {

@@ -5,6 +5,7 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] options.tcl]
 source [file join [file dirname [info script]] wrdata.tcl]
 
 proc gcd {a b} {
@@ -31,15 +32,7 @@ proc bin_amplitude {values bin} {
 
 # Parse the command line
 set options [dict create --file "" --cycles "" --gain 8 --harmonics 9]
-if {[llength $argv] % 2 != 0} {
-    fail "usage: spectrum.tcl --file F --cycles M \[--gain G\] \[--harmonics H\]"
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        fail "unknown option $key"
-    }
-    dict set options $key $value
-}
+set options [parse_options $options $argv "usage: spectrum.tcl --file F --cycles M \[--gain G\] \[--harmonics H\]"]
 set path [dict get $options --file]
 if {$path eq ""} {
     fail "no --file given"

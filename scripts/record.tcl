@@ -7,6 +7,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join $root benches options.tcl]
+
 proc say {message} {
     puts stderr "record.tcl: $message"
     flush stderr
@@ -16,15 +18,7 @@ proc say {message} {
 set options [dict create --run "" --sequencer [file join $root build seq velsense_seq.vvp] \
     --work [file join $root build record] --output [file join $root doc records model_sine.txt] \
     --samples 256 --cycles 7 --period 4e-6 --amplitude 0.055 --command "make record"]
-if {[llength $argv] % 2 != 0} {
-    fail "usage: record.tcl --run FOLDER \[--sequencer VVP\] \[--work FOLDER\] \[--output FILE\]"
-}
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        fail "unknown option $key"
-    }
-    dict set options $key $value
-}
+set options [parse_options $options $argv "usage: record.tcl --run FOLDER \[--sequencer VVP\] \[--work FOLDER\] \[--output FILE\]"]
 set run [dict get $options --run]
 set sequencer [file normalize [dict get $options --sequencer]]
 set work [file normalize [dict get $options --work]]
