@@ -168,3 +168,8 @@ Third attempt, a kick that grows with the step. The lift at the release is now k
      - 7.2 %
 
 Only tt is judged. The agreement does not hang on a narrow window. Model-only wakes at tt with the card edited (plain ngspice) move by at most 9 ns when kick or kick_gain changes by 20 %, and by at most 16 ns when every crossover changes by 5 %, which leaves settle_error_pct at or below 12.3 %. The model approaches its final value without overshoot at both signs, and the transistors overshoot by only 0.2 mV at +60 mV, so no crossing of the band's edge decides the figure. model_agreement is met, and its pending row is removed. The planted mirror slip, applied to a scratch copy and built with ``make netlists layout model``, still moves offset_abs_mv from 0.0662 mV to 45.19 mV, and the model bench exits normally with no settling figures, because neither view then ends within 5 % of VREF + 8 vin.
+
+Strobe count of the channel bench
+---------------------------------
+
+The first whole sign-off run after the channel bench learned to count strobes gave no sampled gain error at ss_cold, although that run printed two strobes and no fault (``signoff run signoff/velsense.toml`` on 2026-12-25, extracted core). The count was formed as the length of the vector of rising edges times its mean, which need not come out as a whole number, and the test for exactly two strobes then failed, so the deck skipped its sample figures. The count is now rounded to the nearest whole number before it is printed and compared, and the channel at ss_cold gives 0.378 % again.
