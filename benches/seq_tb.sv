@@ -8,7 +8,7 @@ module velsense_seq_tb;
     localparam int  RUN_EARLIEST = 7;
     localparam int  RUN_LATEST   = 28;
     localparam real RUN_TYPICAL  = 230.5;
-    localparam real RUN_FALL     = 2.0;
+    localparam real RUN_FALL     = 10.0;
     localparam real FOREVER      = 1.0e9;
 
     typedef enum {EXPECT_SAMPLE, EXPECT_FAULT, EXPECT_ABORT} outcome_t;
