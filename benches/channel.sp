@@ -11,6 +11,7 @@
 .param wakes=2
 .param t_stop={wakes > 1 ? 24.5u : 5.5u}
 .csparam wakes={wakes} t_stop={t_stop} wake1_fall={wake1_fall} wake2_fall={wake2_fall}
+.csparam restart_start={restart_start}
 
 vdd vdd 0 {vdd}
 xvref vref 0 bench_vref
@@ -50,7 +51,7 @@ xprobe_mid vdd 0 bench_switch_probe level=0.9
 xprobe_high vdd 0 bench_switch_probe level=1.38
 
 .control
-save v(en) v(sample) v(fault) v(top) v(bottom) v(hot) v(out) v(vref)
+save v(en) v(sample) v(fault) v(top) v(bottom) v(hot) v(out) v(vref) v(wake) v(run)
 + i(v.xprobe_low.vhigh) i(v.xprobe_mid.vhigh) i(v.xprobe_high.vhigh)
 tran 1n $&t_stop 0 5n
 let half = 0.5*vecmax(v(en))
@@ -81,6 +82,24 @@ if wakes gt 1
 end
 echo "faults = $&faults"
 
+* Time the restart of the second wake's count
+if wakes gt 1
+  meas tran t_restart_en_fall when v(en)=$&half fall=1 td=$&restart_start
+  meas tran t_restart_run_fall when v(run)=$&half fall=1 td=$&restart_start
+  meas tran t_restart_wake_rise when v(wake)=$&half rise=1 td=$&restart_start
+  meas tran t_restart_en_rise when v(en)=$&half rise=1 td=$&restart_start
+  meas tran t_restart_run_rise when v(run)=$&half rise=1 td=$&t_restart_en_rise
+  meas tran t_restart_strobe when v(sample)=$&half rise=1 td=$&restart_start
+  let restart_en_low = 1e9*(t_restart_en_rise - t_restart_en_fall)
+  let restart_run_fall = 1e9*(t_restart_run_fall - t_restart_en_fall)
+  let restart_run_rise = 1e9*(t_restart_run_rise - t_restart_en_rise)
+  let restart_strobe = 1e9*(t_restart_strobe - t_restart_wake_rise)
+  echo "restart_en_low_ns = $&restart_en_low"
+  echo "restart_run_fall_ns = $&restart_run_fall"
+  echo "restart_run_ns = $&restart_run_rise"
+  echo "restart_strobe_ns = $&restart_strobe"
+end
+
 * Switch resistance at 0.42, 0.9 and 1.38 V
 meas tran i_low avg i(v.xprobe_low.vhigh) from=1u to=2u
 meas tran i_mid avg i(v.xprobe_mid.vhigh) from=1u to=2u
@@ -96,9 +115,10 @@ echo "switch_ohm_138 = $&r_high"
 if wakes gt 1 and strobes eq 2 and faults eq 0
 
   * Time the wakes and strobes
+  * The second wake's strobe follows the third rise of en, after the restart.
   meas tran t_en1 when v(en)=$&half rise=1
   meas tran t_sample1 when v(sample)=$&half rise=1
-  meas tran t_en2 when v(en)=$&half rise=2
+  meas tran t_en2 when v(en)=$&half rise=3
   meas tran t_sample2 when v(sample)=$&half rise=2
   let wait1_ns = 1e9*(t_sample1 - t_en1)
   let wait2_ns = 1e9*(t_sample2 - t_en2)

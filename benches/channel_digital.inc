@@ -10,7 +10,9 @@
 .param wake1_fall = 5u
 .param wake2_rise = 20u        ; second wake
 .param wake2_fall = 24u
-.param dropout_start = 20.992u ; wake dropout in the second wake
+.param restart_start = 20.49225u ; wake dropout that restarts the second wake's count
+.param restart_width = 40n
+.param dropout_start = 20.992u ; wake dropout that the synchroniser misses
 .param dropout_width = 10n
 
 * Drive clock, reset and wake
@@ -18,12 +20,17 @@ vclk clk 0 PULSE(0 {vdd} {clock_delay} {clock_edge} {clock_edge}
 + {clock_period/2 - clock_edge} {clock_period})
 vrst_n rst_n 0 PWL(0 0 {reset_release} 0 {reset_release + clock_edge} {vdd})
 
-* Place the dropout 5 ns clear of the clock edges on either side (edges at
-* 20.98725 and 21.00725 us), so the synchroniser never samples it low.
+* Hold wake low across the clock edges at 20.50725 and 20.52725 us, 5 ns clear
+* of the edges on either side. The synchroniser sees it, so en falls 500 ns
+* into the second wake's count for two clocks and the count starts again.
+* Place the short dropout 5 ns clear of the clock edges on either side (edges
+* at 20.98725 and 21.00725 us), so the synchroniser never samples it low.
 vwake wake 0 PWL(0 0
 + {wake1_rise} 0 {wake1_rise + wake_edge} {vdd}
 + {wake1_fall} {vdd} {wake1_fall + wake_edge} 0
 + {wake2_rise} 0 {wake2_rise + wake_edge} {vdd}
++ {restart_start} {vdd} {restart_start + wake_edge} 0
++ {restart_start + restart_width} 0 {restart_start + restart_width + wake_edge} {vdd}
 + {dropout_start} {vdd} {dropout_start + wake_edge} 0
 + {dropout_start + dropout_width} 0 {dropout_start + dropout_width + wake_edge} {vdd}
 + {wake2_fall} {vdd} {wake2_fall + wake_edge} 0)
