@@ -123,6 +123,21 @@ foreach {label order} [list "worst margin first" [list $low_margin $high_peaking
             peaking_db $peaking [expr {0.01 * $peaking}]]
 }
 
+# Two falls of |T| through 1 in one file, the worse margin first and last
+# |T| and the phase are straight lines in dB and degrees against log f, with
+# corners on the sweep's points, so the crossings are exact: |T| falls from
+# +1 to -1 dB between 10^5.0 and 10^5.1 Hz and between 10^6.5 and 10^6.6 Hz,
+# crossing at 10^5.05 Hz = 0.112202 MHz and 10^6.55 Hz = 3.548134 MHz. The
+# phase there is -145 and -110 deg in the first case and the other way round
+# in the second, so the worse margin is 180 - 145 = 35 deg.
+foreach {label case crossing} {
+    "worse crossing first" loop_two_crossings_worst_low.txt 5.05
+    "worse crossing last" loop_two_crossings_worst_high.txt 6.55
+} {
+    expect_figures "two crossings, $label" [run_tool loop.tcl [list [case_file $case]]] \
+        [list pm_deg 35.0 0.01 ugf_mhz [expr {pow(10.0, $crossing) / 1e6}] 1e-5 peaking_db 0.0 1e-4]
+}
+
 # Loops that cannot be measured
 set file [write_loop [file join $scratch short_sweep.txt] stop 1e4]
 expect_failure "|T| never crosses 1" [run_tool loop.tcl [list $file]]

@@ -105,6 +105,62 @@ proc expect_failure {name paths} {
     }
 }
 
+# Run the closed-loop analysis that follows the bench's simulations
+# The open-loop table is only printed, so it is given the loop's own data.
+set analysis_driver {
+import sys
+from pathlib import Path
+sys.path.insert(0, sys.argv[1])
+import polezero
+folders = {"with Rz": Path(sys.argv[3]), "without Rz": Path(sys.argv[4])}
+try:
+    polezero.analyse(Path(sys.argv[2]), folders, 1e-5, 200e6)
+except polezero.PoleZeroError as problem:
+    print(f"polezero.py: error: {problem}", file=sys.stderr)
+    sys.exit(1)
+}
+
+# Lay out the files that the analysis reads, each from a file or left out ("")
+proc run_analysis {op with_rz without_rz} {
+    set folders {}
+    foreach {name source targets} [list op $op polezero_op.txt \
+            with_rz $with_rz {polezero_loop.txt polezero_open.txt} \
+            without_rz $without_rz {polezero_loop.txt polezero_open.txt}] {
+        set folder [file join $::scratch analysis $name]
+        file delete -force $folder
+        file mkdir $folder
+        if {$source ne ""} {
+            foreach target $targets {
+                file copy -force $source [file join $folder $target]
+            }
+        }
+        lappend folders $folder
+    }
+    lassign [run_command [list python3 -c $::analysis_driver [file join $::root benches] {*}$folders]] \
+        status stdout_text stderr_text
+
+    # Keep the figures, and leave the printed tables aside
+    set figures {}
+    foreach line [split $stdout_text "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return [dict create status $status figures $figures stray {} stderr $stderr_text]
+}
+
+proc expect_analysis_failure {name result} {
+    if {[dict get $result status] eq "0"} {
+        report $name 0 "exited 0 with [dict get $result figures]"
+    } elseif {[dict size [dict get $result figures]] > 0} {
+        report $name 0 "failed but printed [dict get $result figures]"
+    } elseif {![string match "*error*" [dict get $result stderr]]} {
+        report $name 0 "failed without an error message"
+    } else {
+        report $name 1
+    }
+}
+
 puts "scratch folder $scratch"
 
 # Recover known roots
@@ -114,6 +170,43 @@ set file [write_response [file join $scratch rhp.txt] 5000.0 {-2e3 -10e6} {50e6}
 expect_fit "two poles, RHP zero" $file 5000.0 {-2e3 -10e6} {50e6}
 set file [write_response [file join $scratch descending.txt] 1000.0 {-1e3 -20e6} {-5e6} 1]
 expect_fit "frequencies descending" $file 1000.0 {-1e3 -20e6} {-5e6}
+
+# Closed-loop Q and phase margin of two-pole loops T = A/((1+s/p1)(1+s/p2))
+# Both have p1 = 1 kHz and p2 = 1 MHz, with A set so that |T| = 1 at fc.
+#   A^2 = (1 + (fc/p1)^2)(1 + (fc/p2)^2)
+#   PM = 180 - atan(fc/p1) - atan(fc/p2)
+#   closed loop s^2 + (p1 + p2) s + p1 p2 (1 + A) = 0, so f0 = sqrt(p1 p2 (1 + A)) and Q = f0 / (p1 + p2)
+# fc = 1 MHz: A = sqrt(2000002) = 1414.2143, PM = 180 - 89.94270 - 45 = 45.0573 deg,
+#   f0 = sqrt(1e9 x 1415.2143) = 1.189628 MHz, Q = 1.189628 / 1.001 = 1.18844
+# fc = 2 MHz: A = sqrt(20000005) = 4472.1365, PM = 180 - 89.97135 - 63.43495 = 26.5937 deg,
+#   f0 = sqrt(1e9 x 4473.1365) = 2.114979 MHz, Q = 2.114979 / 1.001 = 2.11287
+# The phase margin is read between sweep points 40 a decade apart, hence 0.01 deg.
+set op [case_file polezero_op.txt]
+set pm45 [case_file polezero_pm45.txt]
+set pm27 [case_file polezero_pm27.txt]
+expect_figures "two-pole loops, 45 deg with Rz and 27 deg without" [run_analysis $op $pm45 $pm27] \
+    {pm_rz_deg 45.0573 0.01 crossover_rz_mhz 1.0 0.001 q_rz 1.18844 0.001
+     pm_no_rz_deg 26.5937 0.01 crossover_no_rz_mhz 2.0 0.001 q_no_rz 2.11287 0.001}
+
+# Take the highest Q of the pairs that carry a tenth of the step, in both orders
+# Each loop is T = N/(C - N), where C is the product of the closed-loop pairs.
+expect_figures "two closed-loop pairs, Q 1.5 below and above Q 0.7" \
+    [run_analysis $op [case_file polezero_pairs_high_q_low.txt] [case_file polezero_pairs_high_q_high.txt]] \
+    {q_rz 1.5 0.001 q_no_rz 1.5 0.001}
+
+# Pass over a Q-3 pair that a zero pair at 310 kHz leaves with 3 % of the step
+expect_figures "Q-3 doublet passed over for the Q-0.6 pair" \
+    [run_analysis $op [case_file polezero_doublet.txt] $pm45] \
+    {q_rz 0.6 0.001 q_no_rz 1.18844 0.001}
+
+# Analyses that cannot run
+expect_analysis_failure "no operating point" [run_analysis "" $pm45 $pm27]
+set op_lines [lsearch -all -inline -not -glob [read_lines $op] "rz =*"]
+expect_analysis_failure "operating point without rz" \
+    [run_analysis [write_lines [file join $scratch op_without_rz.txt] $op_lines] $pm45 $pm27]
+expect_analysis_failure "no loop gain without Rz" [run_analysis $op $pm45 ""]
+set short [write_lines [file join $scratch pm27_short.txt] [lrange [read_lines $pm27] 0 120]]
+expect_analysis_failure "sweep ends at 0.94 MHz, before |T| = 1" [run_analysis $op $pm45 $short]
 
 # Broken inputs
 expect_failure "missing file" [list [file join $scratch absent.txt]]

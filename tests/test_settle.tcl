@@ -172,6 +172,41 @@ foreach vin {0.06 -0.06} {
     expect_failure "settles to VREF - 8 vin, vin $vin" [run_tool settle.tcl [list --file $file --vin $vin]]
 }
 
+# Final value taken --final-delay after EN, before and after a late step
+# Every signal is straight between the file's rows, so every answer is exact.
+# EN crosses 0.9 V at 1001 ns. OUT rises 1 mV/ns from VREF to VREF + 480 mV
+# and steps 3 mV more over 30 ns from EN + 9 us.
+#   final value after the step (12 us by default, or 10 us): the band's lower
+#   edge is 2 mV into the step's 3 mV, so settle = 9000 + 20 = 9020 ns
+#   final value before the step (8 us): 479 mV of 480 at 1 mV/ns, so settle = 479 ns
+# PBIAS falls 1.1 V in 220 ns to 0.7 V: within 10 mV at 1.09 / 1.1 x 220 = 218 ns.
+# RUN rises from 200 to 210 ns after EN, so run_ns = 205 and PBIAS is then
+# 1.1 x (220 - 205) / 220 = 75 mV from its final value.
+set file [case_file settle_late_step.txt]
+expect_figures "late step, default final delay" [run_tool settle.tcl [list --file $file --vin 0.06]] \
+    {t_en_ns 1001 0.001 settle_ns 9020 0.01 excursion_mv 0 1e-4 warmup_ns 218 0.01 peak_idd_ua 1010 0.01
+     run_ns 205 0.01 pbias_at_run_mv 75 0.01}
+expect_figures "late step, final delay 10 us" \
+    [run_tool settle.tcl [list --file $file --vin 0.06 --final-delay 10e-6]] {settle_ns 9020 0.01}
+expect_figures "late step, final delay 8 us" \
+    [run_tool settle.tcl [list --file $file --vin 0.06 --final-delay 8e-6]] {settle_ns 479 0.01 run_ns 205 0.01}
+expect_failure "final delay past the data" \
+    [run_tool settle.tcl [list --file $file --vin 0.06 --final-delay 15e-6]]
+expect_failure "final delay not a number" \
+    [run_tool settle.tcl [list --file $file --vin 0.06 --final-delay 8us]]
+
+# Run time after a previous wake
+# EN and RUN of a previous wake fall at 0.5 us, and RUN rose at 0.205 us. EN
+# crosses 0.9 V at 3001 ns and RUN rises from 340 to 350 ns after it, so
+# run_ns = 345. PBIAS falls 1.1 V in 440 ns, so it is 1.1 x (440 - 345) / 440
+# = 237.5 mV from its final value then, and within 10 mV at 436 ns. OUT falls
+# 1 mV/ns to VREF - 480 mV (settle 479 ns). The previous wake's 1.5 mA peak
+# lies before EN and the 1010 uA one after it.
+expect_figures "run time after a previous wake" \
+    [run_tool settle.tcl [list --file [case_file settle_second_wake.txt] --vin -0.06]] \
+    {t_en_ns 3001 0.001 settle_ns 479 0.01 warmup_ns 436 0.01 peak_idd_ua 1010 0.01 run_ns 345 0.01
+     pbias_at_run_mv 237.5 0.01}
+
 # Final value taken before EN
 set file [write_wake [file join $scratch short.txt] length 6e-6]
 expect_failure "data ends 6 us after EN" [run_tool settle.tcl [list --file $file --vin 0.06]]

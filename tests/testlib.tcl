@@ -109,3 +109,12 @@ proc write_lines {path lines} {
     close $channel
     return $path
 }
+
+# Copy a case from tests/cases without its title line
+proc case_file {name {target ""}} {
+    if {$target eq ""} {
+        set target [file join $::scratch $name]
+    }
+    set lines [read_lines [file join $::root tests cases $name]]
+    return [write_lines $target [lsearch -all -inline -not -glob $lines "#*"]]
+}
