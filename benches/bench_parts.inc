@@ -3,12 +3,19 @@
 * Reference current and IBIAS line, set per corner or per run
 .param iref=10u cline=1p
 
-* Reference sink: iref into IBIAS through a kit mirror, with the line's capacitance.
+* Reference sink: iref into IBIAS through a low-voltage cascode mirror of kit
+* devices, with the line's capacitance. The cascode holds both mirror drains
+* at one voltage, so the sink stays within 1 % down to about 0.3 V.
 * The current stops at t_cut, which by default lies far beyond any run.
 .subckt bench_ibias IBIAS VSS iref=10u cline=1p t_cut=1
 iref_in VSS REF PWL(0 {iref} {t_cut} {iref} {t_cut + 10n} 0)
-XREF REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
-XSINK IBIAS REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+iref_bias VSS CASB PWL(0 {iref} {t_cut} {iref} {t_cut + 10n} 0)
+XCASB CASB CASB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1
+XREFC REF CASB REFM VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1
+XREF REFM REF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1
+vmeter IBIAS DRAIN 0
+XSINKC DRAIN CASB SINKM VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1
+XSINK SINKM REF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1
 CLINE IBIAS VSS {cline}
 .ends bench_ibias
 

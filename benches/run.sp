@@ -4,7 +4,7 @@
 
 .param vdd=1.8 vin=0.06
 .param t_en=2u t_cut=4u t_stop=8u
-.csparam t_en={t_en} t_cut={t_cut} t_stop={t_stop}
+.csparam t_en={t_en} t_cut={t_cut} t_stop={t_stop} iref={iref}
 .option method=gear
 
 vdd vdd 0 {vdd}
@@ -23,9 +23,23 @@ xdut vdd 0 inp inn vref ibias en out run velsense
 xadc out 0 bench_adc
 
 .control
-save v(run) v(en)
+save v(run) v(en) v(ibias) i(v.xibias.vmeter)
 tran 1n $&t_stop 0 10n
 let half = 0.5 * v(en)[length(v(en)) - 1]
+
+* IBIAS pin and the current the sink delivers, settled, before the cut
+let settled_from = t_en + 1u
+let settled_to = t_cut - 100n
+meas tran ibias_pin avg v(ibias) from=$&settled_from to=$&settled_to
+meas tran sink_current avg i(v.xibias.vmeter) from=$&settled_from to=$&settled_to
+let ibias_pin_v = ibias_pin
+let sink_ua = 1e6 * sink_current
+if iref > 0
+  echo "ibias_pin_v = $&ibias_pin_v"
+  echo "sink_ua = $&sink_ua"
+  let sink_error_pct = 100 * abs(sink_current / iref - 1)
+  echo "sink_error_pct = $&sink_error_pct"
+end
 
 * Highest RUN between EN and the cut, then the time to RUN if it rose
 let peak_end = t_cut - 10n
