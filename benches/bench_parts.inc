@@ -3,12 +3,19 @@
 * Reference current and IBIAS line, set per corner or per run
 .param iref=10u cline=1p
 
-* Reference sink: iref into IBIAS through a kit mirror, with the line's capacitance.
+* Reference sink: iref into IBIAS through a low-voltage cascode mirror of kit
+* devices, with the line's capacitance. The cascode holds both mirror drains
+* at one voltage, so the sink stays within 1 % down to about 0.3 V.
 * The current stops at t_cut, which by default lies far beyond any run.
 .subckt bench_ibias IBIAS VSS iref=10u cline=1p t_cut=1
 iref_in VSS REF PWL(0 {iref} {t_cut} {iref} {t_cut + 10n} 0)
-XREF REF REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
-XSINK IBIAS REF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+iref_bias VSS CASB PWL(0 {iref} {t_cut} {iref} {t_cut + 10n} 0)
+XCASB CASB CASB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1
+XREFC REF CASB REFM VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1
+XREF REFM REF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1
+vmeter IBIAS DRAIN 0
+XSINKC DRAIN CASB SINKM VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1
+XSINK SINKM REF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1
 CLINE IBIAS VSS {cline}
 .ends bench_ibias
 
@@ -45,9 +52,11 @@ xswitch A B VDD VSS VDD VSS bench_adc_switch
 
 * Reference buffer: 0.9 V behind 100 Ohm of closed-loop output resistance,
 * with 20 pF of on-chip decoupling. vpin meters the VREF pin's current.
-.subckt bench_vref VREF VSS level=0.9
-vbuffer source VSS {level}
-rout source decoupled 100
+* The buffer sources freely but sinks at most isink, as a class-A follower
+* biased at 25 uA would, so charge pushed into VREF lifts the pin.
+.subckt bench_vref VREF VSS level=0.9 isink=25u
+vlevel source VSS {level}
+bbuffer VSS decoupled I = max((v(source) - v(decoupled)) / 100, -{isink})
 xdecoupling decoupled VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 vpin decoupled VREF 0
 .ends bench_vref
