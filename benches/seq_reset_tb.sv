@@ -62,7 +62,7 @@ module velsense_seq_reset_tb;
         if (en === 1'b1 && run_present) run = 1'b1;
     end
 
-    always @(negedge en) #(2.0) run = 1'b0;
+    always @(negedge en) #(10.0) run = 1'b0;
 
     // Hold wake for a number of clocks, with settle_cycles unknown while it is low
     task automatic wake_for(int cycles, int clocks);

@@ -28,6 +28,7 @@ ROWS = [
     ("supply_off", "Supply-pin current in power-down (nA)", "at most 200", "max"),
     ("psrr_1mhz", "Supply rejection at 1 MHz, input-referred (dB)", "at least 40", "min"),
     ("function", "Sampled gain error, whole channel (%)", "at most 1.2", "max"),
+    ("restart_strobe", "Wake to strobe after a seen dropout (ns)", "at least 2000", "min"),
     ("hold_step", "Held sample against OUT at the hold edge (mV)", "at most 1", "max"),
     ("weak_reference_strobes", "Strobes with the reference absent or at 2 uA", "at most 0", "max"),
     ("weak_reference_fault", "Wakes ending in fault, reference absent or at 2 uA", "at least 1", "min"),
