@@ -267,7 +267,127 @@ proc kick_gain {area_pos step_pos area_neg step_neg crossover} {
     return [expr {1 + $loop_gain * ($area_pos - $area_neg) / ($step_pos - $step_neg)}]
 }
 
-# Settling of one view's wake in ns, or "" when the view does not reach VREF + 8 vin
+# Value of a sampled signal at time t, interpolated linearly
+proc value_at {times values t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$high < 1 || $t < [lindex $times 0] || $t > [lindex $times $high]} {
+        fail [format "no data at %.6g s" $t]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ([lindex $values $high] - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# OUT about its last value, sampled every step from RUN's rise over span, in V
+proc release_samples {times out en run span step} {
+    set half [expr {0.5 * [tcl::mathfunc::max {*}$en]}]
+    if {$half <= 0} {
+        fail "EN never rises"
+    }
+    set t_run [crossing $times $run $half rise [crossing $times $en $half rise]]
+    if {[lindex $times end] - $t_run < $span} {
+        fail [format "the data end %.4g s after RUN, less than %.4g s" [expr {[lindex $times end] - $t_run}] $span]
+    }
+    set final [lindex $out end]
+    set samples {}
+    set count [expr {int(round($span / $step))}]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend samples [expr {[value_at $times $out [expr {$t_run + $k * $step}]] - $final}]
+    }
+    return $samples
+}
+
+# The loop's delay at the crossover, as the model takes it from the phase margin
+proc loop_delay {crossover phase_margin} {
+    return [expr {tan((90 - $phase_margin) * acos(-1) / 360) / (2 * acos(-1) * $crossover)}]
+}
+
+# The model's own release about its final value, with its loop linear, for a lift
+# of size fast that builds up over the loop's delay and an input offset of size
+# slow that fades with slow_time. Fourth-order Runge-Kutta, one value a step.
+proc release_response {loop_gain delay fast slow slow_time step count} {
+    if {$loop_gain <= 0 || $delay <= 0 || $slow_time <= 0 || $step <= 0} {
+        fail "loop gain, delay, slow time and step must be positive"
+    }
+    set state [list 0.0 0.0 $fast 0.0 $slow]
+    set response {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign $state x z m lift s
+        lappend response [expr {2 * $z - $x + $lift}]
+        set slopes {}
+        set trial $state
+        foreach weight {0.5 0.5 1.0 0.0} {
+            lassign $trial x z m lift s
+            set slope [list [expr {$loop_gain * ($s - 2 * $z + $x - $lift)}] [expr {($x - $z) / $delay}] \
+                [expr {-$m / (2 * $delay)}] [expr {$m / (2 * $delay)}] [expr {-$s / $slow_time}]]
+            lappend slopes $slope
+            set trial [lmap value $state rate $slope {expr {$value + $weight * $step * $rate}}]
+        }
+        lassign $slopes k1 k2 k3 k4
+        set state [lmap value $state a $k1 b $k2 c $k3 d $k4 {
+            expr {$value + $step * ($a + 2 * $b + 2 * $c + $d) / 6.0}
+        }]
+    }
+    return $response
+}
+
+# Split the release into a fast lift and a slow input offset. Their areas add up to
+# the measured area, and slow_time is searched on a grid. Each residual is weighed
+# against the release's own size plus the settling band, so the tail near the band
+# counts as much as the peak.
+proc slow_kick_fit {samples step area crossover phase_margin band} {
+    set loop_gain [expr {2 * acos(-1) * $crossover}]
+    set delay [loop_delay $crossover $phase_margin]
+    set count [llength $samples]
+    if {$count < 100} {
+        fail "$count release samples, fewer than 100"
+    }
+    if {$band <= 0} {
+        fail "the settling band must be positive"
+    }
+    set weights [lmap value $samples {expr {1.0 / (abs($value) + $band) ** 2}}]
+    set fast [release_response $loop_gain $delay 1.0 0.0 1.0 $step $count]
+    set best ""
+    for {set k 0} {$k <= 60} {incr k} {
+        set slow_time [expr {5e-9 * 100.0 ** ($k / 60.0)}]
+        set slow [release_response $loop_gain $delay 0.0 1.0 $slow_time $step $count]
+        set shared [expr {$loop_gain * $area}]
+        set moved [expr {$loop_gain * $slow_time}]
+        set numerator 0.0
+        set denominator 0.0
+        foreach y $samples w $weights f $fast s $slow {
+            set d [expr {$s - $moved * $f}]
+            set numerator [expr {$numerator + $w * $d * ($y - $shared * $f)}]
+            set denominator [expr {$denominator + $w * $d * $d}]
+        }
+        set slow_kick [expr {$numerator / $denominator}]
+        set residual 0.0
+        foreach y $samples w $weights f $fast s $slow {
+            set residual [expr {$residual + $w * ($shared * $f + $slow_kick * ($s - $moved * $f) - $y) ** 2}]
+        }
+        if {$best eq "" || $residual < [dict get $best residual]} {
+            set best [dict create residual $residual slow_time $slow_time slow_kick $slow_kick \
+                kick [kick_size [expr {$area - $slow_kick * $slow_time}] $crossover]]
+        }
+    }
+    return [dict remove $best residual]
+}
+
+# Settling of one view's wake from EN and from RUN in ns, or "" when the view
+# does not reach VREF + 8 vin
 proc wake_settle {path vin} {
     set status [catch {
         exec [info nameofexecutable] [file join $::model_benches settle.tcl] --file $path --vin $vin 2>@1
@@ -278,7 +398,39 @@ proc wake_settle {path vin} {
         }
         fail "settle.tcl failed on $path: [string trim [lindex [split $output "\n"] end]]"
     }
-    return [dict get [parse_figures $output settle_ns] settle_ns]
+    set figures [parse_figures $output {settle_ns run_ns}]
+    dict with figures {}
+    return [dict create from_en $settle_ns from_run [expr {$settle_ns - $run_ns}]]
+}
+
+# OUT - VREF of one view's wake at a delay after EN's rise, in V
+proc final_level {path {delay 12e-6}} {
+    set data [read_wrdata $path {time out vref en}]
+    dict with data {}
+    set half [expr {0.5 * [tcl::mathfunc::max {*}$en]}]
+    if {$half <= 0} {
+        fail "EN never rises in $path"
+    }
+    set t_final [expr {[crossing $time $en $half rise] + $delay}]
+    if {$t_final > [lindex $time end]} {
+        fail [format "%s ends at %.6g s, before EN + %.4g s" $path [lindex $time end] $delay]
+    }
+    return [expr {[value_at $time $out $t_final] - [value_at $time $vref $t_final]}]
+}
+
+# Worst difference of the model's final value from the transistors', as a magnitude
+proc final_error {comparisons} {
+    if {[llength $comparisons] == 0} {
+        fail "no final values to compare"
+    }
+    set worst ""
+    foreach {vin transistors model} $comparisons {
+        set error [expr {abs($model - $transistors)}]
+        if {$worst eq "" || $error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
 }
 
 # Worst relative difference of the model's settling from the transistors', in percent
@@ -306,12 +458,12 @@ proc model_card {figures} {
         \n+ level_pos=%.6g level_neg=%.6g crossover=%.6g crossover_pos=%.6g crossover_neg=%.6g\
         \n+ phase_margin=%.6g phase_margin_pos=%.6g phase_margin_neg=%.6g\
         \n+ slew_rise=%.6g slew_fall=%.6g warmup=%.6g\
-        \n+ kick=%.6g kick_gain=%.6g" \
+        \n+ kick=%.6g kick_gain=%.6g slow_kick=%.6g slow_time=%.6g" \
         $gain [expr {1e-3 * $offset_mv}] $ibias_v $level_pos_v $level_neg_v \
         [expr {1e6 * $crossover_mhz}] [expr {1e6 * $crossover_pos_mhz}] [expr {1e6 * $crossover_neg_mhz}] \
         $phase_margin_deg $phase_margin_pos_deg $phase_margin_neg_deg \
         [expr {1e6 * $slew_rise_v_us}] [expr {1e6 * $slew_fall_v_us}] [expr {1e-9 * $warmup_ns}] \
-        [expr {1e-3 * $kick_mv}] $kick_gain]
+        [expr {1e-3 * $kick_mv}] $kick_gain [expr {1e-3 * $slow_kick_mv}] [expr {1e-9 * $slow_time_ns}]]
 }
 
 proc print_figure {name value {digits 4}} {
@@ -379,14 +531,22 @@ proc main {} {
     set slew_rise_v_us [expr {1e-6 * $rise}]
     set slew_fall_v_us [expr {1e-6 * $fall}]
 
-    # Take the warm-up time from EN to RUN, and the release kick at zero input
+    # Take the warm-up time from EN to RUN, and the release at zero input
     set folder [file join $work warmup]
     write_deck [file join $model_benches model_warmup.sp] $folder $header $netlist $top
     run_ngspice $folder warmup.txt
     set data [read_wrdata [file join $folder warmup.txt] {time en run out}]
     dict with data {}
     set warmup_ns [expr {1e9 * [warmup_time $time $en $run]}]
-    set kick_mv [expr {1e3 * [kick_size [release_area $time $out $en $run] [expr {1e6 * $crossover_mhz}]]}]
+
+    # Split the release into its fast lift and its slow offset
+    set step 1e-9
+    set samples [release_samples $time $out $en $run 2e-6 $step]
+    set parts [slow_kick_fit $samples $step [release_area $time $out $en $run] \
+        [expr {1e6 * $crossover_mhz}] $phase_margin_deg 1e-3]
+    set kick_mv [expr {1e3 * [dict get $parts kick]}]
+    set slow_kick_mv [expr {1e3 * [dict get $parts slow_kick]}]
+    set slow_time_ns [expr {1e9 * [dict get $parts slow_time]}]
 
     # Take the kick's growth with the step from releases at +20 and -20 mV
     set release {}
@@ -407,7 +567,7 @@ proc main {} {
         crossover_pos_mhz [dict get $loop pos ugf_mhz] crossover_neg_mhz [dict get $loop neg ugf_mhz] \
         phase_margin_pos_deg [dict get $loop pos pm_deg] phase_margin_neg_deg [dict get $loop neg pm_deg] \
         slew_rise_v_us $slew_rise_v_us slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns \
-        kick_mv $kick_mv kick_gain $kick_gain]
+        kick_mv $kick_mv kick_gain $kick_gain slow_kick_mv $slow_kick_mv slow_time_ns $slow_time_ns]
     dict for {name value} $others {
         print_figure $name $value
     }
@@ -420,7 +580,9 @@ proc main {} {
     close $channel
 
     # Wake both views from one deck at each sign
-    set comparisons {}
+    set from_en {}
+    set from_run {}
+    set finals {}
     set unmeasured {}
     foreach {sign vin} {pos 0.06 neg -0.06} {
         set folder [file join $work wake_$sign]
@@ -428,24 +590,37 @@ proc main {} {
         file copy -force [file join $work velsense_model.inc] $folder
         run_ngspice $folder {wake_transistors.txt wake_model.txt}
         set settle {}
+        set level {}
         foreach view {transistors model} {
-            set value [wake_settle [file join $folder wake_$view.txt] $vin]
-            if {$value eq ""} {
+            set path [file join $folder wake_$view.txt]
+            set final [final_level $path]
+            print_figure final_${view}_${sign}_mv [expr {1e3 * $final}] 3
+            lappend level $final
+            set times [wake_settle $path $vin]
+            if {$times eq ""} {
                 lappend unmeasured "$view at $vin V"
-            } else {
-                print_figure settle_${view}_${sign}_ns $value 2
+                continue
             }
-            lappend settle $value
+            print_figure settle_${view}_${sign}_ns [dict get $times from_en] 2
+            print_figure run_settle_${view}_${sign}_ns [dict get $times from_run] 2
+            lappend settle $times
         }
-        lappend comparisons $vin {*}$settle
+        lappend finals $vin {*}$level
+        if {[llength $settle] == 2} {
+            lassign $settle transistors model
+            lappend from_en $vin [dict get $transistors from_en] [dict get $model from_en]
+            lappend from_run $vin [dict get $transistors from_run] [dict get $model from_run]
+        }
     }
 
-    # Compare, unless a view never reached VREF + 8 vin
+    # Compare the final values, and the settling unless a view never reached VREF + 8 vin
+    print_figure final_error_mv [expr {1e3 * [final_error $finals]}] 3
     if {[llength $unmeasured] > 0} {
-        say "no settle_error_pct: the wake of [join $unmeasured {, }] does not end within 5 % of VREF + 8 vin"
+        say "no settling errors: the wake of [join $unmeasured {, }] does not end within 5 % of VREF + 8 vin"
         return
     }
-    print_figure settle_error_pct [settle_error $comparisons] 3
+    print_figure settle_error_pct [settle_error $from_en] 3
+    print_figure run_settle_error_pct [settle_error $from_run] 3
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -6,7 +6,7 @@
 module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
     inout VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN;
     electrical VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN;
-    electrical enable, dominant, delayed, kicked, lifted;
+    electrical enable, dominant, delayed, kicked, lifted, fading;
 
     // closed-loop transfer
     parameter real gain = 8.0 from (0:inf);
@@ -26,6 +26,8 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
     // release
     parameter real kick = 0.0;
     parameter real kick_gain = 0.0;
+    parameter real slow_kick = 0.0;
+    parameter real slow_time = 50e-9 from (0:inf);
 
     // wake-up and reference
     parameter real warmup = 200e-9 from (0:inf);
@@ -40,7 +42,7 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
 
     real cnorm, tau_enable, level, weight_pos, weight_zero, weight_neg;
     real loop_gain, margin, tau_pass;
-    real en, b, iref_pin, present, run, target, error, rate, x, z, lift, m, k;
+    real en, b, iref_pin, present, run, target, error, rate, x, z, lift, m, k, drift;
 
     analog begin
         // Charge the internal states on a 1 pF scale, so that their
@@ -57,7 +59,9 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
         // reference pin: the bias diode, connected while EN is high
         iref_pin = en * (ibias_v + iref * ibias_r - V(IBIAS, VSS)) / ibias_r;
         I(VDD, IBIAS) <+ iref_pin;
-        present = 0.5 * (1 + tanh((iref_pin - 0.5 * iref) / (0.1 * iref)));
+        // Keep the detector sharp. A run left 5e-5 short of 1 leaks the dominant
+        // node toward VREF through the hold term and pulls the final value in by 0.3 mV.
+        present = 0.5 * (1 + tanh((iref_pin - 0.5 * iref) / (0.02 * iref)));
 
         // RUN: warm-up ended and reference present
         run = present * 0.5 * (1 + tanh((b - run_level) / run_width));
@@ -74,20 +78,27 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
             + weight_neg * phase_margin_neg;
         tau_pass = tan((90 - margin) * `M_PI / 360) / loop_gain;
 
-        // dominant pole with slew limit, held at VREF until RUN
+        // slow part of the release, an input offset that fades after RUN
+        drift = V(fading, VSS);
+        I(fading, VSS) <+ cnorm * (ddt(drift) + run * drift / slow_time
+            - (1 - run) * (slow_kick - drift) / hold_time);
+
+        // dominant pole, held at VREF until RUN
         target = V(VREF, VSS) + gain * (V(INP, INN) + offset);
-        error = loop_gain * (target - V(OUT, VSS));
-        if (error >= 0)
-            rate = slew_rise * tanh(error / slew_rise);
-        else
-            rate = slew_fall * tanh(error / slew_fall);
+        error = loop_gain * (target + drift - V(OUT, VSS));
         x = V(dominant, VSS);
-        I(dominant, VSS) <+ cnorm * (ddt(x) - run * rate
+        I(dominant, VSS) <+ cnorm * (ddt(x) - run * error
             - (1 - run) * (V(VREF, VSS) - x) / hold_time);
 
-        // non-dominant poles lumped into a delay: a first-order all-pass
+        // non-dominant poles lumped into a delay, a first-order all-pass.
+        // The slew limit sits here, on the output side, so the dominant node
+        // keeps integrating while OUT is limited and makes up the lag later.
         z = V(delayed, VSS);
-        I(delayed, VSS) <+ cnorm * (ddt(z) - (x - z) / tau_pass);
+        if (x >= z)
+            rate = slew_rise * tanh((x - z) / (tau_pass * slew_rise));
+        else
+            rate = slew_fall * tanh((x - z) / (tau_pass * slew_fall));
+        I(delayed, VSS) <+ cnorm * (ddt(z) - rate);
 
         // release kick: OUT is lifted over the loop's delay after RUN, and the
         // loop then takes the lift back out through the dominant pole. The

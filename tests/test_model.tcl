@@ -46,16 +46,16 @@ proc trapezoid {rise fall} {
 }
 
 # Write a wake in the wake bench's columns: EN at 20 us, exponential from VREF after 200 ns
-proc write_exponential_wake {path vin final tau} {
+proc write_exponential_wake {path vin final tau {vref 0.9}} {
     set channel [open $path w]
     puts $channel " time out vref en pbias idd run"
     for {set k 0} {$k <= 3400} {incr k} {
         set t [expr {$k < 200 ? $k * 100e-9 : 20e-6 + ($k - 200) * 4e-9}]
-        set s [expr {$t - 20e-6}]
+        set s [expr {($k - 200) * 4e-9}]
         set en [expr {min(1.8, max(0.0, 1.8 * $s / 4e-9))}]
-        set run [expr {$s > 200e-9 ? 1.8 : 0.0}]
-        set out [expr {$s > 200e-9 ? 0.9 + $final * (1 - exp(-($s - 200e-9) / $tau)) : 0.9}]
-        puts $channel [format " %.9e %.9e 0.9 %.3f 0.7 -1e-4 %.3f" $t $out $en $run]
+        set run [expr {$k > 250 ? 1.8 : 0.0}]
+        set out [expr {$vref + ($k > 250 ? $final * (1 - exp(-($s - 200e-9) / $tau)) : 0.0)}]
+        puts $channel [format " %.9e %.9e %.9e %.3f 0.7 -1e-4 %.3f" $t $out $vref $en $run]
     }
     close $channel
     return $path
@@ -144,6 +144,76 @@ set value [kick_gain [expr {-0.16 / (2 * acos(-1) * 2.5e6)}] 0.16 [expr {0.08 / 
 report "kick gain of a pure step" [expr {abs($value) < 1e-9}] "got $value"
 expect_error "kick gain from equal steps" {kick_gain 1e-9 0.16 2e-9 0.16 2.5e6} "*same step*"
 
+# Interpolation inside the data and refusal outside it
+set times {0.0 1e-9 3e-9}
+set values {0.0 2.0 -2.0}
+set value [value_at $times $values 2e-9]
+report "value between samples" [expr {abs($value) < 1e-12}] "got $value"
+expect_close "value on a rising segment" [value_at $times $values 0.25e-9] 0.5 1e-9
+expect_close "value on a falling segment" [value_at $times $values 2.5e-9] -1.0 1e-9
+expect_error "value past the data" {value_at $times $values 4e-9} "*no data*"
+expect_error "value before the data" {value_at $times $values -1e-9} "*no data*"
+
+# Release sampled from RUN about its last value
+lassign [release_wave 0.05 40e-9] times out en run
+set samples [release_samples $times $out $en $run 2e-6 1e-9]
+expect_close "release samples, count" [llength $samples] 2000 1e-9
+expect_close "release sample 10 ns after RUN" [lindex $samples 10] [expr {0.05 * exp(-9.75 / 40)}] 0.002
+expect_close "release sample 40 ns after RUN" [lindex $samples 40] [expr {0.05 * exp(-39.75 / 40)}] 0.002
+lassign [release_wave -0.02 80e-9] times out en run
+set samples [release_samples $times $out $en $run 2e-6 1e-9]
+expect_close "release sample of a negative lift" [lindex $samples 80] [expr {-0.02 * exp(-79.75 / 80)}] 0.002
+lassign [release_wave 0.05 40e-9 2.5e-6] times out en run
+expect_error "release samples past the data" {release_samples $times $out $en $run 2e-6 1e-9} "*less than*"
+lassign [release_wave 0.05 40e-9] times out en run
+expect_error "release samples without RUN" {release_samples $times $out $en [lmap v $run {expr {0.0}}] 2e-6 1e-9} "*never crosses*"
+
+# The model's linear release at a 2.5 MHz crossover and 74 degrees of phase margin.
+# A lift leaves an area of lift over loop gain, an offset one of offset times its time,
+# and the lift dies out with the closed loop's slower real pole.
+set loop_gain [expr {2 * acos(-1) * 2.5e6}]
+set delay [loop_delay 2.5e6 74.0]
+expect_close "loop delay" $delay [expr {tan(8.0 * acos(-1) / 180) / $loop_gain}] 1e-9
+proc response_area {response step} {
+    set area 0.0
+    foreach value $response {
+        set area [expr {$area + $value * $step}]
+    }
+    return [expr {$area - 0.5 * [lindex $response 0] * $step}]
+}
+set lift [release_response $loop_gain $delay 0.08 0.0 1.0 1e-9 1500]
+expect_close "release lift starts at zero" [expr {1.0 + [lindex $lift 0]}] 1.0 1e-9
+expect_close "release lift area" [response_area $lift 1e-9] [expr {0.08 / $loop_gain}] 0.005
+set product [expr {$loop_gain * $delay}]
+set pole [expr {((1 - $product) - sqrt((1 - $product) ** 2 - 4 * $product)) / (2 * $delay)}]
+expect_close "release lift tail" [expr {[lindex $lift 500] / [lindex $lift 400]}] [expr {exp(-100e-9 * $pole)}] 0.002
+set drift [release_response $loop_gain $delay 0.0 0.003 80e-9 1e-9 1500]
+expect_close "release offset area" [response_area $drift 1e-9] [expr {0.003 * 80e-9}] 0.005
+set negative [release_response $loop_gain $delay -0.08 0.0 1.0 1e-9 1500]
+expect_close "release of a negative lift" [lindex $negative 60] [expr {-[lindex $lift 60]}] 1e-9
+expect_error "release with no loop gain" {release_response 0 $delay 0.08 0.0 1.0 1e-9 10} "*positive*"
+
+# Split of a release made by the model itself, and of its mirror image
+set slow_time [expr {5e-9 * 100.0 ** (36 / 60.0)}]
+foreach {name kick slow} {"" 0.07 0.003 ", signs swapped" -0.07 -0.003} {
+    set fast [release_response $loop_gain $delay $kick 0.0 1.0 1e-9 1000]
+    set drift [release_response $loop_gain $delay 0.0 $slow $slow_time 1e-9 1000]
+    set samples [lmap f $fast d $drift {expr {$f + $d}}]
+    set area [expr {$kick / $loop_gain + $slow * $slow_time}]
+    set parts [slow_kick_fit $samples 1e-9 $area 2.5e6 74.0 1e-3]
+    expect_close "release split, fast lift$name" [dict get $parts kick] $kick 0.01
+    expect_close "release split, slow offset$name" [dict get $parts slow_kick] $slow 0.01
+    expect_close "release split, slow time$name" [dict get $parts slow_time] $slow_time 0.01
+}
+expect_error "release split of too few samples" {slow_kick_fit [lrange $samples 0 50] 1e-9 $area 2.5e6 74.0 1e-3} "*fewer than 100*"
+expect_error "release split with no band" {slow_kick_fit $samples 1e-9 $area 2.5e6 74.0 0} "*band*"
+
+# Final value: the worse sign in either order, as a magnitude
+expect_close "final error, worse sign second" [final_error {0.06 0.4773 0.4771 -0.06 -0.4784 -0.4790}] 6e-4 1e-9
+expect_close "final error, worse sign first" [final_error {-0.06 -0.4784 -0.4790 0.06 0.4773 0.4771}] 6e-4 1e-9
+expect_close "final error, model above" [final_error {0.06 0.4773 0.4980}] 0.0207 1e-9
+expect_error "final error with nothing to compare" {final_error {}} "*no final values*"
+
 # Settling error: the worse sign in either order, as a magnitude
 expect_close "settle error, worse sign second" [settle_error {0.06 438.0 450.0 -0.06 549.0 441.0}] [expr {100.0 * 108 / 549}] 1e-9
 expect_close "settle error, worse sign first" [settle_error {-0.06 549.0 441.0 0.06 438.0 450.0}] [expr {100.0 * 108 / 549}] 1e-9
@@ -155,12 +225,14 @@ expect_error "settle error with nothing to compare" {settle_error {}} "*no settl
 set card [model_card {gain 7.96457 offset_mv -0.0662 ibias_v 0.6476 level_pos_v 0.4774 level_neg_v -0.4784
     crossover_mhz 2.4199 crossover_pos_mhz 2.3831 crossover_neg_mhz 2.367
     phase_margin_deg 73.8664 phase_margin_pos_deg 73.612 phase_margin_neg_deg 74.474
-    slew_rise_v_us 10.5719 slew_fall_v_us 18.0189 warmup_ns 232.73 kick_mv 79.367 kick_gain 0.1953}]
+    slew_rise_v_us 10.5719 slew_fall_v_us 18.0189 warmup_ns 232.73 kick_mv 79.367 kick_gain 0.1953
+    slow_kick_mv 2.38 slow_time_ns 99.76}]
 set missing {}
 foreach item {gain=7.96457 offset=-6.62e-05 ibias_v=0.6476 level_pos=0.4774 level_neg=-0.4784
         crossover=2.4199e+06 crossover_pos=2.3831e+06 crossover_neg=2.367e+06
         phase_margin=73.8664 phase_margin_pos=73.612 phase_margin_neg=74.474
-        slew_rise=1.05719e+07 slew_fall=1.80189e+07 warmup=2.3273e-07 kick=0.079367 kick_gain=0.1953} {
+        slew_rise=1.05719e+07 slew_fall=1.80189e+07 warmup=2.3273e-07 kick=0.079367 kick_gain=0.1953
+        slow_kick=0.00238 slow_time=9.976e-08} {
     if {[string first " $item" $card] < 0} {
         lappend missing $item
     }
@@ -204,11 +276,28 @@ set source [write_lines [file join $scratch untitled.sp] {{.param vin=0.06}}]
 expect_error "deck without a title" {write_deck $source $folder /h /n ""} "*title line*"
 expect_error "deck from a missing file" {write_deck [file join $scratch none.sp] $folder /h /n ""} "*no such deck*"
 
-# Wake settling through settle.tcl, a wake that misses VREF + 8 vin, and a garbled file
+# Wake settling through settle.tcl from EN and from RUN, 200 ns later, a wake that
+# misses VREF + 8 vin, and a garbled file
 set path [write_exponential_wake [file join $scratch wake_good.txt] 0.06 0.48 40e-9]
-expect_close "wake settle of an exponential" [wake_settle $path 0.06] [expr {198 + 40 * log(480.0)}] 0.002
+set times [wake_settle $path 0.06]
+expect_close "wake settle of an exponential" [dict get $times from_en] [expr {198 + 40 * log(480.0)}] 0.002
+expect_close "wake settle from RUN" [dict get $times from_run] [expr {40 * log(480.0) - 2}] 0.002
 set path [write_exponential_wake [file join $scratch wake_negative.txt] -0.06 -0.48 50e-9]
-expect_close "wake settle, negative input" [wake_settle $path -0.06] [expr {198 + 50 * log(480.0)}] 0.002
+set times [wake_settle $path -0.06]
+expect_close "wake settle, negative input" [dict get $times from_en] [expr {198 + 50 * log(480.0)}] 0.002
+expect_close "wake settle from RUN, negative input" [dict get $times from_run] [expr {50 * log(480.0) - 2}] 0.002
+
+# Final OUT - VREF 12 us after EN, on a VREF away from 0.9 V and on a wake still moving then
+set path [write_exponential_wake [file join $scratch wake_final.txt] 0.06 0.4773 40e-9 0.8991]
+expect_close "final value" [final_level $path] 0.4773 1e-6
+set path [write_exponential_wake [file join $scratch wake_final_negative.txt] -0.06 -0.4784 40e-9 0.8991]
+expect_close "final value, negative input" [final_level $path] -0.4784 1e-6
+set path [write_exponential_wake [file join $scratch wake_slow.txt] 0.06 0.48 5e-6]
+expect_close "final value of a slow wake" [final_level $path] [expr {0.48 * (1 - exp(-(12e-6 + 2e-9 - 200e-9) / 5e-6))}] 1e-5
+expect_error "final value past the data" {final_level $path 13e-6} "*before EN*"
+write_lines [file join $scratch wake_novref.txt] [lmap line [read_lines $path] {regsub {^(\s*\S+\s+\S+)\s+\S+} $line {\1}}]
+expect_error "final value without VREF" {final_level [file join $scratch wake_novref.txt]} "*no column 'vref'*"
+expect_error "final value from a missing file" {final_level [file join $scratch none.txt]} "*no such file*"
 set path [write_exponential_wake [file join $scratch wake_off.txt] 0.06 0.60 40e-9]
 set value [wake_settle $path 0.06]
 report "wake off its final value gives no settling" [expr {$value eq ""}] "got '$value'"
