@@ -34,6 +34,8 @@ ROWS = [
     ("weak_reference_fault", "Wakes ending in fault, reference absent or at 2 uA", "at least 1", "min"),
     ("closed_loop_q", "Closed-loop pole Q with Rz, pole-zero fit", "at most 0.82", "max"),
     ("model_agreement", "Model against transistors, wake settling (%)", "at most 15", "max"),
+    ("model_run_settle", "Model against transistors, settling from RUN (%)", "at most 15", "max"),
+    ("model_final", "Model against transistors, final value (mV)", "at most 1", "max"),
     ("model_offset", "Systematic offset taken by the model (mV)", "at most 0.5", "max"),
     ("logic_bench", "Sequencer testbench failures", "at most 0", "max"),
     ("logic_reset", "Unknown sequencer outputs after reset", "at most 0", "max"),
