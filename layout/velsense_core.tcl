@@ -47,7 +47,7 @@ set devices {
     RZ   res_high_po       1   30.5  -   O1    CZ    -
     RS   res_high_po    0.35   40    -   PBIAS PBS   -
     CC   cap_mim_m3_1     33   33    -   CZ    OUT   -
-    CD   cap_mim_m3_1     14   14    -   CD    VSS   -
+    CD   cap_mim_m3_1   13.5 13.5    -   CD    VSS   -
 }
 
 # Bias block rows, left to right
@@ -751,8 +751,10 @@ set x [expr {($dx1 + $dx2) / 2 + 2.0}]
 paint_rect m4 [expr {$x - 0.4}] [expr {$dy2 - 4.0}] [expr {$x + 0.4}] [expr {$dy2 + 1.2}]
 track CD m4 [expr {$dy2 + 0.8}] [lindex $column(CD) 0] [expr {$x + 0.4}] 0.8
 
-# Place RS upright left of CD, clear of the bias tracks that run right
-set rs [place xrs $rs_generator [expr {$dx1 - 2.0 - [lindex $rs_size 0]}] [expr {$nmos_track_top + 1.0}] $rs_params]
+# Place RS upright left of CD, its low end above CD's metal-4 track and
+# clear of the bias tracks that run right
+set rs_y [expr {max($nmos_track_top + 1.0, $dy2 + 1.6)}]
+set rs [place xrs $rs_generator [expr {$dx1 - 2.0 - [lindex $rs_size 0]}] $rs_y $rs_params]
 lassign [bounds $rs] sx1 sy1 sx2 sy2
 if {$sx1 < $bias_right + 1.0} {error "RS overlaps the bias block"}
 set ends [lsort -real -index 1 [dict get $rs xpolycontact]]
