@@ -173,3 +173,32 @@ Strobe count of the channel bench
 ---------------------------------
 
 The first whole sign-off run after the channel bench learned to count strobes gave no sampled gain error at ss_cold, although that run printed two strobes and no fault (``signoff run signoff/velsense.toml`` on 2026-12-25, extracted core). The count was formed as the length of the vector of rising edges times its mean, which need not come out as a whole number, and the test for exactly two strobes then failed, so the deck skipped its sample figures. The count is now rounded to the nearest whole number before it is printed and compared, and the channel at ss_cold gives 0.378 % again.
+
+Charge into VREF during the warm-up
+-----------------------------------
+
+With the bench's reference buffer given a sink limit of 25 uA, the wake bench on the schematic gave excursions of 175 to 282 mV against the reference source's level at -60 mV (tt, ss_cold and ff_hot, 1 and 5 pF lines), and the VREF pin returned up to 436 uA to the buffer (ff_hot, 5 pF). M7 turns on as soon as PBIAS falls, while M6 waits for the pair's current of about 40 uA to charge MIR and O1, about 3.4 pF of gate, so S0 carried four times the mirror's charge into VREF, near 10 pC a wake. Four changes were tried on the schematic (``signoff sim signoff/velsense.toml wake --schematic`` at the five corners, 1 and 5 pF):
+
+* A PMOS of 30 or 90 um fed from PBIAS into MIR during the line-charge window. The window is too short for PBIAS to turn it on, and the peak fell by at most 10 %.
+* M7's gate behind a fixed resistor of 30 to 70 kOhm, left in place in run. M7 then lagged PBIAS at the release, excursions reached 41 to 82 mV, and EN to RUN grew because M7's gate charge reached PBIAS late.
+* M7's gate behind a long NMOS in triode as the resistor, so that the delay would follow the process. Its resistance rises with temperature, which is the wrong way, and the excursion at ff_hot with a 5 pF line reached 99 mV.
+* M7's gate behind RS (res_high_po, 0.35 um by 40 um, about 40 kOhm) through the warm-up, with SS shorting RS once RUNA rises. This is kept.
+
+On the extracted core the VREF pin now returns at most 41.8 uA to the buffer and draws at most 63.3 uA from it between EN and RUN, and the excursion is at most 31.9 mV (wake at the five corners, 1 and 5 pF lines). RS delays the charge that M7's gate draws from PBIAS, so EN to RUN at ss_cold with 8 uA and a 5 pF line rose from 393.9 to 403.4 ns, over the 400 ns of run_time. The timer capacitor CD was reduced from 14 um to 13.5 um a side, and the run bench gives 392.4 ns there (extracted).
+
+Sink compliance at ss_cold
+--------------------------
+
+The IBIAS pin sits at 0.36 V at ss_cold with 10 uA, and the bench's simple NMOS mirror (W = 4 um, L = 2 um) then delivered 9.67 uA. Longer and wider mirrors of nfet_01v8 and nfet_01v8_lvt (W/L from 20/10 to 80/8) still lost 1.4 to 1.9 % there, since the output's drain sits far below the diode's. The pin cannot be raised without a PMOS diode of another threshold, which would have to be matched by M5 and M7. The bench sink is now a low-voltage cascode mirror that holds both mirror drains at one voltage, and it delivers 10 uA within 0.52 % at every corner (run bench, extracted core).
+
+Supply rejection at 1 MHz
+-------------------------
+
+The psrr bench first gave 40.8 dB at tt, 37.7 dB at ss_hot and 39.3 dB at ff_hot at 1 MHz on the extracted core, against the psrr_1mhz row's 40 dB. An AC run with the IBIAS line at 1 fF instead of 1 pF improved the output ripple by 11 dB at ss_hot, and holding PBIAS to VDD with an ideal 1 F improved it by 11.5 dB. The line's capacitance to VSS pulls PBIAS off VDD through the bias diode's 1/gm, about 4 kOhm at 10 uA, and the tail and M7 both follow. Holding either gate alone to VDD gained at most 1.4 dB. These changes were tried, each on the schematic at ss_hot, where the baseline was 38.5 dB (``signoff sim signoff/velsense.toml psrr --schematic``):
+
+* M7's gate behind RS (40 kOhm) with no bypass in run: 38.3 dB. The corner of RS with M7's gate lies near 2 MHz, too high to help at 1 MHz.
+* Cc reduced from 33 um to 30 um a side, for more loop gain at 1 MHz: 39.5 dB, with the phase margin at ff_cold down from 71 to 62.9 degrees.
+* The gates of M5 and M7 on a node filtered from PBIAS by 150 kOhm, shorted through the warm-up: 40.3 dB, but settling grew by 150 to 250 ns from the slow tail of the filter, and the warm-up charge into VREF was not reduced.
+* M7's gate filtered by 50 kOhm and 2 pF to VDD, shorted through the warm-up: 41.4 dB, but the 2 pF on PBIAS in the warm-up took EN to RUN to 405 to 480 ns, over the 400 ns of run_time.
+
+A cascode between PBIAS and the line, which would hold the line at a level independent of VDD, has no headroom at ss_cold, where PBIAS sits at 0.40 V and the sink needs about 0.3 V. The row stays open after these attempts, with its best figure on the extracted core in the open list.
