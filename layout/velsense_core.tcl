@@ -57,12 +57,18 @@ set ports {VDD VSS IBIAS EN VP VN OUT ENA ENB RUNA RUNB}
 set right_nets {OUT O1}
 set wide_nets {VDD VSS}
 
+# Keep O1 and OUT apart on the row tracks and put a VSS shield between their
+# columns, since any capacitance from O1 to OUT bypasses Rz and adds to Cc
+set apart_nets {O1 OUT}
+
 # Rules and pitches (um)
 set track_pitch 0.7
 set column_pitch 0.9
+set shield_pitch 2.0
 set row_gap 1.6
 set bias_gap 1.0
 set ring_margin 0.9
+set diffusion_gap 0.6
 
 foreach {name kind w l nf drain gate source} $devices {
     set device($name) [dict create kind $kind w $w l $l nf $nf \
@@ -103,19 +109,25 @@ proc contact {kind x y} {
 
 # Read the rectangles of a generated cell, by layer, in um. Each cell is
 # written once: writing it again after it has been placed upsets Magic's timestamps.
+# Magic writes a cell on the coarsest grid that holds it, which its magscale
+# line gives (none for 10 nm).
 proc read_cell {cell} {
     global cell_rects
     if {[info exists cell_rects($cell)]} {return $cell_rects($cell)}
     writeall force $cell
     set file [open $cell.mag]
     set layer ""
+    set unit 0.01
     set rects [dict create]
     while {[gets $file line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
             if {$layer eq "checkpaint"} continue
-            dict lappend rects $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
-                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+            dict lappend rects $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
         }
     }
     close $file
@@ -254,7 +266,7 @@ proc track {net layer y x1 x2 {width 0.36}} {
 }
 
 # Finger patterns built from the centre outwards, in units of two fingers
-# around one drain stripe. The centre devices are interleaved ABBA.
+# around one drain stripe
 proc units {name} {
     global device
     set nf [dict get $device($name) nf]
@@ -263,16 +275,7 @@ proc units {name} {
 }
 
 proc centre_out {centre outer} {
-    set pattern {}
-    if {[llength $centre] == 2} {
-        lassign $centre a b
-        set n [expr {[units $a] + [units $b]}]
-        for {set i 0} {$i < $n} {incr i} {
-            lappend pattern [expr {($i % 4 == 0 || $i % 4 == 3) ? $a : $b}]
-        }
-    } else {
-        set pattern [lrepeat [units $centre] $centre]
-    }
+    set pattern [lrepeat [units $centre] $centre]
     foreach name $outer {
         set n [units $name]
         set left [expr {$n / 2}]
@@ -304,11 +307,90 @@ proc finger_names {units} {
     return $names
 }
 
-# Wire one generated row of shared-diffusion fingers. Stripes take metal2 tracks
-# across the fingers; gates take tracks over their poly contacts, the first gate
-# net on top and the second below; dummies are tied to the outer stripes.
+# Split the mirror row into three diffusions: one half of the outer device
+# with a dummy at the row's end, the mirror group, and the other half. In the
+# group every finger is a unit of its own. The diode's outer units share their
+# drains with the group's dummies, and the other units pair up around drains,
+# mirrored about the centre (ABBA for two units each). LVS drops a dummy only
+# when its gate, drain and source share one net, so the group's dummies sit on
+# the diode's net (MIR) rather than being held off from VSS.
+proc mirror_row {diode output outer} {
+    global device
+    set diode_count [dict get $device($diode) nf]
+    set output_count [dict get $device($output) nf]
+    if {$diode_count < 2 || $diode_count % 2 || $output_count % 2} {
+        error "$diode and $output need even finger counts for the mirror group"
+    }
+    set diode_pairs [expr {($diode_count - 2) / 2}]
+    set output_pairs [expr {$output_count / 2}]
+    if {$diode_pairs % 2 && $output_pairs % 2} {
+        error "$diode and $output can't share one centre in the mirror group"
+    }
+
+    # Build the group from the centre outwards
+    set centre {}
+    if {$output_pairs % 2} {set centre [list $output $output]}
+    if {$diode_pairs % 2} {set centre [list $diode $diode]}
+    set outward {}
+    for {set i 0} {$i < max($output_pairs, $diode_pairs) / 2} {incr i} {
+        if {$i < $output_pairs / 2} {lappend outward $output $output}
+        if {$i < $diode_pairs / 2} {lappend outward $diode $diode}
+    }
+    set group [concat dummy $diode [lreverse $outward] $centre $outward $diode dummy]
+
+    # Split the outer device in two
+    set left [expr {[units $outer] / 2}]
+    set right [expr {[units $outer] - $left}]
+    return [list [concat dummy [lrepeat [expr {2 * $left}] $outer]] $group \
+        [concat [lrepeat [expr {2 * $right}] $outer] dummy]]
+}
+
+# Name the stripes of one diffusion. Every second stripe is a drain that the
+# fingers beside it share, and both stripes of a dummy carry one net. Of the
+# two parities, the one that fits with fewer drains is kept.
+proc stripe_nets {names source} {
+    global device
+    set count [llength $names]
+    set best {}
+    foreach parity {0 1} {
+        set nets {}
+        set drains 0
+        set fits 1
+        for {set k 0} {$k <= $count} {incr k} {
+            set owners {}
+            foreach name [lrange $names [expr {max($k - 1, 0)}] $k] {
+                if {$name ne "dummy"} {lappend owners $name}
+            }
+            if {$owners eq {}} {
+                lappend nets {}
+            } elseif {$k % 2 != $parity} {
+                lappend nets $source
+            } elseif {[llength [lsort -unique $owners]] == 1} {
+                lappend nets [dict get $device([lindex $owners 0]) drain]
+                incr drains
+            } else {
+                set fits 0
+            }
+        }
+
+        # Give the outer stripe of an end dummy its other stripe's net
+        if {[lindex $nets 0] eq {}} {lset nets 0 [lindex $nets 1]}
+        if {[lindex $nets end] eq {}} {lset nets end [lindex $nets end-1]}
+        for {set i 0} {$i < $count} {incr i} {
+            if {[lindex $names $i] eq "dummy" && [lindex $nets $i] ne [lindex $nets $i+1]} {set fits 0}
+        }
+        if {$fits && ($best eq {} || $drains < [lindex $best 0])} {set best [list $drains $nets]}
+    }
+    if {$best eq {}} {error "no stripe order fits the fingers $names"}
+    return [lindex $best 1]
+}
+
+# Wire one generated row of fingers, given for each row of fingers as a list of
+# diffusions, each a list of finger names. Stripes take metal2 tracks across the
+# fingers; gates take tracks over their poly contacts, the first gate net on top
+# and the second below; dummies are tied to the outer stripes of their diffusions.
 proc wire_row {rects patterns source ring_net} {
-    global device track_pitch
+    global device track_pitch apart_nets
     set rows [fingers $rects]
     set ring_left {}
     foreach layer {nsubdiffcont psubdiffcont} {
@@ -322,28 +404,23 @@ proc wire_row {rects patterns source ring_net} {
         }
     }
     set tie_done 0
-    foreach row $rows names $patterns {
+    foreach row $rows diffusions $patterns {
+        set names [concat {*}$diffusions]
         if {[llength $row] != [llength $names]} {
             error "row has [llength $row] fingers, pattern has [llength $names]"
         }
 
-        # Name the stripes: outer and odd stripes are sources, even ones drains
+        # Name the stripes, one diffusion at a time
         set count [llength $names]
         set stripe_nets {}
         set stripe_rects {}
-        for {set k 0} {$k <= $count} {incr k} {
-            if {$k == 0} {
-                lappend stripe_rects [lindex $row 0 1]
-            } else {
-                lappend stripe_rects [lindex $row [expr {$k - 1}] 2]
-            }
-            if {$k == 0 || $k == $count || $k % 2} {
-                lappend stripe_nets $source
-            } else {
-                set name [lindex $names [expr {$k - 1}]]
-                if {$name ne [lindex $names $k]} {error "fingers $k and [expr {$k + 1}] differ"}
-                lappend stripe_nets [dict get $device($name) drain]
-            }
+        set first 0
+        foreach diffusion $diffusions {
+            set last [expr {$first + [llength $diffusion] - 1}]
+            lappend stripe_rects [lindex $row $first 1]
+            foreach finger [lrange $row $first $last] {lappend stripe_rects [lindex $finger 2]}
+            lappend stripe_nets {*}[stripe_nets $diffusion $source]
+            set first [expr {$last + 1}]
         }
 
         # Spread the stripe tracks over the finger height
@@ -351,6 +428,15 @@ proc wire_row {rects patterns source ring_net} {
         set tie_here [expr {!$tie_done && $ring_left ne {}}]
         set nets [lsearch -all -inline -not -exact [lsort -unique $stripe_nets] $ring_net]
         if {$tie_here || $ring_net in $stripe_nets} {set nets [linsert $nets 0 $ring_net]}
+
+        # Put the nets to keep apart on the lowest and highest free tracks
+        lassign $apart_nets low high
+        if {$low in $nets && $high in $nets} {
+            set nets [lsearch -all -inline -not -exact $nets $low]
+            set nets [lsearch -all -inline -not -exact $nets $high]
+            set nets [linsert $nets [expr {[lindex $nets 0] eq $ring_net}] $low]
+            lappend nets $high
+        }
         lassign [lindex $stripe_rects 0] -> sy1 -> sy2
         set sy1 [expr {$sy1 + 0.3}]
         set sy2 [expr {$sy2 - 0.3}]
@@ -405,14 +491,21 @@ proc wire_row {rects patterns source ring_net} {
         }
 
         # Tie each dummy gate to its outer stripe through the top contact
-        foreach index [list 0 [expr {$count - 1}]] stripe [list [lindex $stripe_rects 0] [lindex $stripe_rects end]] {
-            lassign [lindex $row $index 3] px1 py1 px2 py2
-            lassign $stripe sx1 sy1 sx2 sy2
-            if {$index == 0} {
-                paint_rect m1 $sx1 [expr {$sy2 - 0.05}] [expr {$px1 + 0.1}] $py2
-            } else {
-                paint_rect m1 [expr {$px2 - 0.1}] [expr {$sy2 - 0.05}] $sx2 $py2
+        set first 0
+        foreach diffusion $diffusions {
+            set last [expr {$first + [llength $diffusion] - 1}]
+            foreach index [list $first $last] side {left right} {
+                if {[lindex $names $index] ne "dummy"} continue
+                lassign [lindex $row $index 3] px1 py1 px2 py2
+                if {$side eq "left"} {
+                    lassign [lindex $row $index 1] sx1 sy1 sx2 sy2
+                    paint_rect m1 $sx1 [expr {$sy2 - 0.05}] [expr {$px1 + 0.1}] $py2
+                } else {
+                    lassign [lindex $row $index 2] sx1 sy1 sx2 sy2
+                    paint_rect m1 [expr {$px2 - 0.1}] [expr {$sy2 - 0.05}] $sx2 $py2
+                }
             }
+            set first [expr {$last + 1}]
         }
     }
 }
@@ -524,21 +617,27 @@ cellname rename (UNNAMED) velsense_core
 load velsense_core
 snap internal
 
-# Size the amplifier rows
-set mirror_pattern [finger_names [centre_out {M3 M4} {M6}]]
-set supply_pattern [finger_names [centre_out {DI} {M5 M7}]]
-set pair_patterns {}
-foreach units [centroid_rows M1 M2] {lappend pair_patterns [finger_names $units]}
+# Halve the grid before the first cell is written, since a change of grid
+# after that upsets Magic's timestamps
+scalegrid 1 2
 
-proc row_params {name count {rows 1}} {
+# Size the amplifier rows
+set mirror_pattern [mirror_row M3 M4 M6]
+set supply_pattern [list [finger_names [centre_out {DI} {M5 M7}]]]
+set pair_patterns {}
+foreach units [centroid_rows M1 M2] {lappend pair_patterns [list [finger_names $units]]}
+
+proc row_params {name count {rows 1} {guard 1}} {
     global device
     set d $device($name)
     return [list w [expr {double([dict get $d w]) / [dict get $d nf]}] l [dict get $d l] \
-        nf $count m $rows guard 1]
+        nf $count m $rows guard $guard]
 }
-set mirror_params [row_params M3 [llength $mirror_pattern]]
-set pair_params [row_params M1 [llength [lindex $pair_patterns 0]] 2]
-set supply_params [row_params M7 [llength $supply_pattern]]
+set mirror_parts {}
+foreach diffusion $mirror_pattern {lappend mirror_parts [row_params M3 [llength $diffusion] 1 0]}
+set mirror_params [lindex $mirror_parts 0]
+set pair_params [row_params M1 [llength [lindex $pair_patterns 0 0]] 2]
+set supply_params [row_params M7 [llength [lindex $supply_pattern 0]]]
 foreach {group names} [list mirror {M3 M4 M6} pair {M1 M2} supply {DI M5 M7}] {
     foreach name $names {
         foreach key {kind l} {
@@ -552,7 +651,17 @@ foreach {group names} [list mirror {M3 M4 M6} pair {M1 M2} supply {DI M5 M7}] {
         }
     }
 }
-set mirror_size [probe_size sky130_fd_pr__nfet_01v8_lvt $mirror_params]
+
+# Size the mirror row from its diffusions and its own ring
+set ring_reach [expr {$ring_margin + 0.085}]
+set mirror_widths {}
+foreach params $mirror_parts {
+    lassign [probe_size sky130_fd_pr__nfet_01v8_lvt $params] width height
+    lappend mirror_widths $width
+}
+set mirror_size [list \
+    [expr {[tcl::mathop::+ {*}$mirror_widths] + $diffusion_gap * ([llength $mirror_widths] - 1) + 2 * $ring_reach}] \
+    [expr {$height + 2 * $ring_reach}]]
 set pair_size [probe_size sky130_fd_pr__pfet_01v8 $pair_params]
 set supply_size [probe_size sky130_fd_pr__pfet_01v8 $supply_params]
 set amp_width [tcl::mathfunc::max [lindex $mirror_size 0] [lindex $pair_size 0] [lindex $supply_size 0]]
@@ -693,10 +802,9 @@ set axis [expr {$block_x + 1.0 + $amp_width / 2}]
 set bias_right [expr {max([lindex $nmos_ring 2], [lindex $pmos_ring 2]) + 0.5}]
 set x [expr {max($axis + $amp_width / 2 + 1.2, $bias_right + 2.0 + [lindex $cd_size 0] + 2.0 \
     + [lindex $rz_size 0] + 2.0 + [lindex $cc_size 0] + 0.1)}]
-foreach net $right_nets {
-    set column($net) [list $x 0.4]
-    set x [expr {$x + $column_pitch}]
-}
+set column(OUT) [list $x 0.4]
+set shield_x [expr {$x + $shield_pitch}]
+set column(O1) [list [expr {$x + 2 * $shield_pitch}] 0.4]
 
 # Place Cc against the OUT column, its bottom plate joined to the column
 set cc_right [expr {[lindex $column(OUT) 0] - 0.1}]
@@ -735,6 +843,16 @@ paint_rect m4 [expr {$x - 0.3}] [expr {$y - 0.5}] [expr {$cx1 + 3.0}] [expr {$y 
 lassign [centre $rz_high] x y
 track O1 m4 $y [expr {$x - 0.3}] [lindex $column(O1) 0] 0.8
 
+# Bring the bias block's O1 up beside Rz to its O1 end, since the way straight
+# to the O1 column runs under the OUT plate of Cc
+set riser_x [expr {$rx1 - 1.0}]
+set riser_top $y
+set riser_ys {}
+paint_rect m4 [expr {$riser_x - 0.4}] [expr {$y - 0.4}] $x [expr {$y + 0.4}]
+paint_rect m3 [expr {$riser_x - 0.3}] [expr {$y - 0.3}] [expr {$riser_x + 0.3}] [expr {$y + 0.3}]
+contact via2 $riser_x $y
+contact via3 $riser_x $y
+
 # Place CD left of Rz, bottom plate strip to the left
 set cd [place xcd sky130_fd_pr__cap_mim_m3_1 [expr {$rx1 - 2.0 - [lindex $cd_size 0]}] 0.5 $cd_params 1]
 lassign [bounds $cd] dx1 dy1 dx2 dy2
@@ -748,8 +866,26 @@ track CD m4 [expr {$dy2 + 0.8}] [lindex $column(CD) 0] [expr {$x + 0.4}] 0.8
 
 # Place the amplifier rows above all that, centred on one axis
 set y [expr {max($bias_top, $ry2, $cy2, $dy2 + 1.5) + $row_gap}]
-set mirror [place xmirror sky130_fd_pr__nfet_01v8_lvt \
-    [expr {$axis - [lindex $mirror_size 0] / 2}] $y $mirror_params]
+set x [expr {$axis - [lindex $mirror_size 0] / 2 + $ring_reach}]
+set mirror [dict create]
+foreach params $mirror_parts width $mirror_widths part {left group right} {
+    set rects [place xmirror_$part sky130_fd_pr__nfet_01v8_lvt $x [expr {$y + $ring_reach}] $params]
+    dict for {layer list} $rects {dict lappend mirror $layer {*}$list}
+    set x [expr {$x + $width + $diffusion_gap}]
+}
+
+# Ring the mirror row, and give its sides to wire_row as the generator's ring would be
+lassign [bounds $mirror] x1 y1 x2 y2
+set mirror_ring [list [expr {$x1 - $ring_margin}] [expr {$y1 - $ring_margin}] \
+    [expr {$x2 + $ring_margin}] [expr {$y2 + $ring_margin}]]
+guard_ring {*}$mirror_ring pwell
+lassign $mirror_ring x1 y1 x2 y2
+foreach side [list [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2] \
+    [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2]] {
+    lassign $side a b c d
+    dict lappend mirror psubdiffcont [list [expr {$a - 0.085}] [expr {$b - 0.085}] \
+        [expr {$c + 0.085}] [expr {$d + 0.085}]]
+}
 wire_row $mirror [list $mirror_pattern] VSS VSS
 set y [expr {$y + [lindex $mirror_size 1] + $row_gap}]
 set pair [place xpair sky130_fd_pr__pfet_01v8 \
@@ -772,11 +908,20 @@ foreach t $tracks {
         paint_rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
         continue
     }
+    if {$net eq "O1" && $y < $riser_top} {
+        paint_rect $layer $x1 [expr {$y - $width / 2}] [expr {$riser_x + 0.2}] [expr {$y + $width / 2}]
+        lappend riser_ys [expr {$y - $width / 2}]
+        continue
+    }
     set cx [lindex $column($net) 0]
     paint_rect $layer [expr {min($x1, $cx)}] [expr {$y - $width / 2}] \
         [expr {max($x2, $cx)}] [expr {$y + $width / 2}]
     if {$layer eq "m2"} {contact via2 $cx $y} else {contact via3 $cx $y}
     dict lappend spans $net $y
+}
+if {$riser_ys ne {}} {
+    paint_rect m2 [expr {$riser_x - 0.2}] [tcl::mathfunc::min {*}$riser_ys] \
+        [expr {$riser_x + 0.2}] [expr {$riser_top + 0.3}]
 }
 dict for {net ys} $spans {
     lassign $column($net) cx width
@@ -785,6 +930,21 @@ dict for {net ys} $spans {
     if {[lsearch $ports $net] >= 0 && $y2 - $y1 < 2.0} {set y2 [expr {$y1 + 2.0}]}
     paint_rect m3 [expr {$cx - $width / 2}] $y1 [expr {$cx + $width / 2}] $y2
 }
+
+# Shield the O1 column over its whole length, fed from the mirror row's VSS track
+set o1_ys [dict get $spans O1]
+paint_rect m3 [expr {$shield_x - 0.2}] [expr {[tcl::mathfunc::min {*}$o1_ys] - 1.0}] \
+    [expr {$shield_x + 0.2}] [expr {[tcl::mathfunc::max {*}$o1_ys] + 1.0}]
+lassign $mirror_ring -> ring_y1 -> ring_y2
+set feed {}
+foreach t $tracks {
+    lassign $t net layer y x1 x2 width
+    if {$net eq "VSS" && $layer eq "m2" && $y > $ring_y1 && $y < $ring_y2} {set feed $t}
+}
+if {$feed eq {}} {error "the mirror row has no VSS track to feed the shield"}
+lassign $feed net layer y x1 x2 width
+paint_rect m2 $x2 [expr {$y - $width / 2}] [expr {$shield_x + 0.2}] [expr {$y + $width / 2}]
+contact via2 $shield_x $y
 
 # Label the ports on their columns
 set index 1
