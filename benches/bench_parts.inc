@@ -52,9 +52,11 @@ xswitch A B VDD VSS VDD VSS bench_adc_switch
 
 * Reference buffer: 0.9 V behind 100 Ohm of closed-loop output resistance,
 * with 20 pF of on-chip decoupling. vpin meters the VREF pin's current.
-.subckt bench_vref VREF VSS level=0.9
+* The buffer sources freely but sinks at most isink, as a class-A follower
+* biased at 25 uA would, so charge pushed into VREF lifts the pin.
+.subckt bench_vref VREF VSS level=0.9 isink=25u
 vlevel source VSS {level}
-rout source decoupled 100
+bbuffer VSS decoupled I = max((v(source) - v(decoupled)) / 100, -{isink})
 xdecoupling decoupled VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 vpin decoupled VREF 0
 .ends bench_vref

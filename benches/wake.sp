@@ -23,7 +23,7 @@ xdut vdd 0 inp inn vref ibias en out run velsense
 xadc out 0 bench_adc
 
 .control
-save v(out) v(vref) v(en) v(run) v(xdut.xcore.pbias) i(vdd) i(v.xvref.vpin)
+save v(out) v(xvref.source) v(en) v(run) v(xdut.xcore.pbias) i(vdd) i(v.xvref.vpin)
 tran 1n 33u 0 10n
 
 * VREF pin current from EN to RUN, positive into the pin
@@ -41,8 +41,9 @@ echo "vref_in_peak_ua = $&vref_in_peak_ua"
 echo "vref_out_peak_ua = $&vref_out_peak_ua"
 echo "vref_mean_ua = $&vref_mean_ua"
 
+* Judge OUT against the reference source, which the pin current cannot move
 let out = v(out)
-let vref = v(vref)
+let vref = v(xvref.source)
 let en = v(en)
 let pbias = v(xdut.xcore.pbias)
 let idd = i(vdd)

@@ -7,7 +7,7 @@ set devices {
     M1   pfet_01v8       200   1     8   MIR   VN    TAIL
     M2   pfet_01v8       200   1     8   O1    VP    TAIL
     M5   pfet_01v8        60   1     8   TAIL  PBIAS VDD
-    M7   pfet_01v8       240   1    32   OUT   PBIAS VDD
+    M7   pfet_01v8       240   1    32   OUT   PBS   VDD
     DI   pfet_01v8        15   1     2   PBIAS PBIAS VDD
     M3   nfet_01v8_lvt     8   5     2   MIR   MIR   VSS
     M4   nfet_01v8_lvt     8   5     2   O1    MIR   VSS
@@ -19,6 +19,7 @@ set devices {
     D2N  nfet_01v8         1   0.15  1   RUNA  D1    VSS
     D3N  nfet_01v8         1   0.15  1   RUNB  RUNA  VSS
     SW   nfet_01v8         1   0.15  1   PBIAS ENA   IBIAS
+    SS   nfet_01v8         1   0.15  1   PBIAS RUNA  PBS
     LK   nfet_01v8_lvt     5   0.15  1   O1    RUNB  MIR
     PDM  nfet_01v8      0.42   0.15  1   MIR   ENB   VSS
     PDO  nfet_01v8      0.42   0.15  1   O1    ENB   VSS
@@ -44,12 +45,13 @@ set devices {
     SB   pfet_01v8        10   0.5   2   BD    W2    PBIAS
     DB   pfet_01v8        90   1    12   BD    PBIAS VDD
     RZ   res_high_po       1   30.5  -   O1    CZ    -
+    RS   res_high_po    0.35   40    -   PBIAS PBS   -
     CC   cap_mim_m3_1     33   33    -   CZ    OUT   -
-    CD   cap_mim_m3_1     14   14    -   CD    VSS   -
+    CD   cap_mim_m3_1   13.5 13.5    -   CD    VSS   -
 }
 
 # Bias block rows, left to right
-set bias_nmos {IB1 IA1 MR D1N D2N D3N SW LK PDM PDO NL1 NL2 NL3 NL4 NW CW W1N W2N MRH}
+set bias_nmos {IB1 IA1 MR D1N D2N D3N SW SS LK PDM PDO NL1 NL2 NL3 NL4 NW CW W1N W2N MRH}
 set bias_pmos {IB2 IA2 PU MD D1P D2P D3P PW W1P W2P SB DB}
 
 # Ports, and the nets that run in the channel right of the amplifier
@@ -795,13 +797,16 @@ if {[string match *0p69 $rz_generator]} {lappend rz_params wmax 0}
 set cc_size [probe_size sky130_fd_pr__cap_mim_m3_1 $cc_params]
 set cd_size [probe_size sky130_fd_pr__cap_mim_m3_1 $cd_params]
 set rz_size [probe_size $rz_generator $rz_params]
+set rs_params [list w [dict get $device(RS) w] l [dict get $device(RS) l] guard 0]
+set rs_generator [resistor_generator [dict get $device(RS) w]]
+set rs_size [probe_size $rs_generator $rs_params]
 
-# Lay out the right channel, far enough out for CD, Rz and Cc to fit
+# Lay out the right channel, far enough out for RS, CD, Rz and Cc to fit
 # side by side under the amplifier rows, right of the bias block
 set axis [expr {$block_x + 1.0 + $amp_width / 2}]
 set bias_right [expr {max([lindex $nmos_ring 2], [lindex $pmos_ring 2]) + 0.5}]
-set x [expr {max($axis + $amp_width / 2 + 1.2, $bias_right + 2.0 + [lindex $cd_size 0] + 2.0 \
-    + [lindex $rz_size 0] + 2.0 + [lindex $cc_size 0] + 0.1)}]
+set x [expr {max($axis + $amp_width / 2 + 1.2, $bias_right + 2.0 + [lindex $rs_size 0] + 2.0 \
+    + [lindex $cd_size 0] + 2.0 + [lindex $rz_size 0] + 2.0 + [lindex $cc_size 0] + 0.1)}]
 set column(OUT) [list $x 0.4]
 set shield_x [expr {$x + $shield_pitch}]
 set column(O1) [list [expr {$x + 2 * $shield_pitch}] 0.4]
@@ -864,8 +869,24 @@ set x [expr {($dx1 + $dx2) / 2 + 2.0}]
 paint_rect m4 [expr {$x - 0.4}] [expr {$dy2 - 4.0}] [expr {$x + 0.4}] [expr {$dy2 + 1.2}]
 track CD m4 [expr {$dy2 + 0.8}] [lindex $column(CD) 0] [expr {$x + 0.4}] 0.8
 
+# Place RS upright left of CD, its low end above CD's metal-4 track and
+# clear of the bias tracks that run right
+set rs_y [expr {max($nmos_track_top + 1.0, $dy2 + 1.6)}]
+set rs [place xrs $rs_generator [expr {$dx1 - 2.0 - [lindex $rs_size 0]}] $rs_y $rs_params]
+lassign [bounds $rs] sx1 sy1 sx2 sy2
+if {$sx1 < $bias_right + 1.0} {error "RS overlaps the bias block"}
+set ends [lsort -real -index 1 [dict get $rs xpolycontact]]
+foreach end [list [lindex $ends 0] [lindex $ends end]] net {PBIAS PBS} {
+    lassign [centre $end] x y
+    contact via1 $x $y
+    contact via2 $x $y
+    contact via3 $x $y
+    paint_rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    track $net m4 $y [lindex $column($net) 0] [expr {$x + 0.3}] 0.8
+}
+
 # Place the amplifier rows above all that, centred on one axis
-set y [expr {max($bias_top, $ry2, $cy2, $dy2 + 1.5) + $row_gap}]
+set y [expr {max($bias_top, $ry2, $cy2, $dy2 + 1.5, $sy2) + $row_gap}]
 set x [expr {$axis - [lindex $mirror_size 0] / 2 + $ring_reach}]
 set mirror [dict create]
 foreach params $mirror_parts width $mirror_widths part {left group right} {

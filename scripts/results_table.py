@@ -17,7 +17,7 @@ ROWS = [
     ("peaking", "Closed-loop peaking (dB)", "at most 0.5", "max"),
     ("settle", "Settling to 1 mV after EN, ±60 mV (ns)", "at most 2000", "max"),
     ("settle_1us", "Settling, stretch (ns)", "at most 1000", "max"),
-    ("wake_excursion", "Wake excursion, 5 pF IBIAS line (mV)", "at most 50", "max"),
+    ("wake_excursion", "Wake excursion against the reference source, 1 and 5 pF (mV)", "at most 50", "max"),
     ("run_absent", "RUN with no reference, 1 and 5 pF (V)", "at most 0.2", "max"),
     ("run_time", "EN to RUN, 8 to 12 uA, 1 and 5 pF (ns)", "at most 400", "max"),
     ("run_cut", "Reference cut to RUN low (ns)", "at most 2000", "max"),

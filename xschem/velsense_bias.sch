@@ -134,6 +134,13 @@ N 2980 1600 2960 1600 {lab=W2}
 N 3000 1570 3000 1550 {lab=PBIAS}
 N 3000 1630 3000 1650 {lab=BD}
 N 3000 1600 3080 1600 {lab=VDD}
+N 260 2040 240 2040 {lab=RUNA}
+N 300 2010 300 1990 {lab=PBIAS}
+N 300 2070 300 2090 {lab=PBS}
+N 300 2040 380 2040 {lab=VSS}
+N 680 2010 680 1990 {lab=PBIAS}
+N 680 2070 680 2090 {lab=PBS}
+N 660 2040 640 2040 {lab=VSS}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 30 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=EN}
@@ -145,6 +152,7 @@ C {devices/opin.sym} 0 210 0 0 {name=p8 lab=ENA}
 C {devices/opin.sym} 0 240 0 0 {name=p9 lab=ENB}
 C {devices/opin.sym} 0 270 0 0 {name=p10 lab=RUNA}
 C {devices/opin.sym} 0 300 0 0 {name=p11 lab=RUNB}
+C {devices/opin.sym} 0 330 0 0 {name=p12 lab=PBS}
 T {enable buffer} 220 -140 0 0 0.5 0.5 {}
 T {small first inverter for the EN
 logic input} 220 -70 0 0 0.3 0.3 {layer=4}
@@ -316,8 +324,8 @@ C {devices/lab_pin.sym} 600 870 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 820 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 820 0 0 {name=CD
 model=cap_mim_m3_1
-W=14
-L=14
+W=13.5
+L=13.5
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 880 770 0 1 {name=l37 sig_type=std_logic lab=CD}
@@ -732,3 +740,32 @@ C {devices/lab_pin.sym} 3000 1550 0 1 {name=l237 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 3000 1650 0 1 {name=l238 sig_type=std_logic lab=BD}
 C {devices/lab_pin.sym} 3080 1600 0 1 {name=l239 sig_type=std_logic lab=VDD}
 T {MOS capacitor, 22 um2 of gate} 820 1700 0 0 0.3 0.3 {layer=4}
+T {stage-2 source gate: PBIAS through RS
+in the warm-up, so M7 turns on at the
+pace of the mirror that feeds M6; SS
+shorts RS in run} 220 1870 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 280 2040 0 0 {name=SS
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 240 2040 0 0 {name=l240 sig_type=std_logic lab=RUNA}
+C {devices/lab_pin.sym} 300 1990 0 1 {name=l241 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 300 2090 0 1 {name=l242 sig_type=std_logic lab=PBS}
+C {devices/lab_pin.sym} 380 2040 0 1 {name=l243 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 680 2040 0 0 {name=RS
+L=40
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 680 1990 0 1 {name=l244 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 680 2090 0 1 {name=l245 sig_type=std_logic lab=PBS}
+C {devices/lab_pin.sym} 640 2040 0 0 {name=l246 sig_type=std_logic lab=VSS}

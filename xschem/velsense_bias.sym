@@ -8,15 +8,15 @@ V {}
 S {}
 E {}
 L 4 -120 -90 120 -90 {}
-L 4 -120 90 120 90 {}
-L 4 -120 -90 -120 90 {}
-L 4 120 -90 120 90 {}
+L 4 -120 110 120 110 {}
+L 4 -120 -90 -120 110 {}
+L 4 120 -90 120 110 {}
 T {@symname} 0 -6 0 0 0.3 0.3 {hcenter=true}
 T {@name} 120 -110 0 1 0.2 0.2 {}
 L 4 0 -110 0 -90 {}
 T {VDD} 4 -88 0 0 0.2 0.2 {}
-L 4 0 90 0 110 {}
-T {VSS} 4 72 0 0 0.2 0.2 {}
+L 4 0 110 0 130 {}
+T {VSS} 4 92 0 0 0.2 0.2 {}
 L 4 -140 -70 -120 -70 {}
 T {EN} -115 -74 0 0 0.2 0.2 {}
 L 4 120 -70 140 -70 {}
@@ -36,7 +36,7 @@ T {RUNA} 115 46 0 1 0.2 0.2 {}
 L 4 120 70 140 70 {}
 T {RUNB} 115 66 0 1 0.2 0.2 {}
 B 5 -2.5 -112.5 2.5 -107.5 {name=VDD dir=inout}
-B 5 -2.5 107.5 2.5 112.5 {name=VSS dir=inout}
+B 5 -2.5 127.5 2.5 132.5 {name=VSS dir=inout}
 B 5 -142.5 -72.5 -137.5 -67.5 {name=EN dir=in}
 B 5 137.5 -72.5 142.5 -67.5 {name=IBIAS dir=inout}
 B 5 137.5 -52.5 142.5 -47.5 {name=PBIAS dir=out}
@@ -46,3 +46,6 @@ B 5 137.5 7.5 142.5 12.5 {name=ENA dir=out}
 B 5 137.5 27.5 142.5 32.5 {name=ENB dir=out}
 B 5 137.5 47.5 142.5 52.5 {name=RUNA dir=out}
 B 5 137.5 67.5 142.5 72.5 {name=RUNB dir=out}
+L 4 120 90 140 90 {}
+T {PBS} 115 86 0 1 0.2 0.2 {}
+B 5 137.5 87.5 142.5 92.5 {name=PBS dir=out}
