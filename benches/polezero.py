@@ -110,7 +110,7 @@ def fit_orders(frequency, response, pole_count, zero_count, iterations=40):
 
 
 # Take the lowest order that meets the tolerance, with every pole stable
-def fit_response(frequency, response, tolerance, largest_order=14):
+def fit_response(frequency, response, tolerance, largest_order=16):
     best = None
     for total in range(1, 2 * largest_order + 1):
         for pole_count in range(largest_order, 0, -1):
