@@ -182,6 +182,71 @@ The channel as first built, every leaf at transistor level on the schematic, was
      - The RUN buffer (velsense_runbuf) has a 0.5 um PMOS, and every PMOS that is off in power-down has an L of 0.5 um or more.
      - powerdown after a wake at every corner, with the buffer in place.
 
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel (the core drawn and extracted, the network and RUN buffer on the schematic, the model, the sequencer and its flow) was reviewed by reading its netlists, layout script, benches, tests and documents, by running modified copies of its benches on the extracted core, by stress cases that the benches did not contain, and by mutating the measurement scripts. Most cases concern the channel's contract with its neighbours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Between EN and RUN the VREF pin returned a peak of 109 to 129 uA to the reference, because M7 turned on with PBIAS before M6 was fed through the mirror and S0 carried the difference. The excursion row was judged at 5 pF only and against the VREF pin, which that current moves.
+     - high
+     - M7's gate (PBS) follows PBIAS through RS (about 40 kOhm) during the warm-up, so M7 turns on at the pace of the mirror, and SS shorts RS once RUNA rises. The bench's reference buffer sinks at most 25 uA. The excursion is judged against the reference source's own level.
+     - wake at +60 and -60 mV, 1 and 5 pF lines, every corner, row wake_excursion, printing vref_in_peak_ua, vref_out_peak_ua and vref_mean_ua. The model bench's rows follow the new release.
+   * - D2
+     - The IBIAS pin sat at 0.37 V at ss_cold, where the bench's simple NMOS sink delivered 9.67 uA. No compliance was stated.
+     - medium
+     - The bench sink is a low-voltage cascode mirror of kit devices. The pin cannot be raised without changing the bias diode's threshold flavour, which M5 and M7 would have to follow.
+     - run at every corner prints ibias_pin_v and sink_ua, with the row sink_current (10 uA within 1 %).
+   * - D3
+     - M3 and M4 were one two-finger unit each, side by side, so their centroids sat a unit pitch apart.
+     - medium
+     - M3 and M4 are drawn as two one-finger units each, A B B A, centred in the M6 row between dummies tied to MIR.
+     - LVS in signoff/velsense_core.toml; offset with 40 samples at tt on the extracted core.
+   * - D4
+     - The O1 and OUT metal-3 columns ran side by side, adding 26.8 fF from O1 to OUT.
+     - low
+     - A VSS column shields O1 from OUT, the MIR track runs between the O1 and OUT tracks of the mirror row, and the bias block's O1 climbs beside Rz. The extraction gives 12.1 fF, of which about 8.9 fF is M6's own gates beside its drains.
+     - extraction; loop at every corner.
+   * - D5
+     - A 50 mV, 1 MHz ripple on VDD left OUT 5.5 mV off at ss_hot, and nothing measured supply rejection.
+     - medium
+     - The psrr bench measures it. The IBIAS line's capacitance pulls PBIAS off VDD through the bias diode, and the attempts to remove that path are in the design notes. The row is open.
+     - psrr at every corner, row psrr_1mhz (at least 40 dB at 1 MHz), listed in signoff/pending.
+   * - D6
+     - Settling timed from EN carried a warm-up copied from the transistors, and a model with a gain of 8.3 or swapped slew rates still passed.
+     - high
+     - The model bench also times settling from RUN and compares the final values. doc/model.rst says which block run gives each parameter.
+     - model at tt, rows model_run_settle (15 %) and model_final (1 mV); the planted fault tests/faults/model_gain.patch (a gain of 8.3), which model_final catches.
+   * - D7
+     - The closed-loop Q, the loop script's worst over two crossings, and the settle script's final-value delay and run time had no known-answer test. Doubling Q, flipping the crossing comparison and halving the delay all passed make test.
+     - medium
+     - Known-answer tests read their inputs from tests/cases/, written by tests/cases/make_cases.py.
+     - make test (tests/test_polezero.tcl, test_loop.tcl, test_settle.tcl). Each of the three mutations, applied by hand to a copy, failed make test.
+   * - D8
+     - The documents did not say that antenna rules were not run, that density rules run only on finished tiles, or that the core configuration simulates no mismatch.
+     - low
+     - The README and the datasheet state each skipped check.
+     - README and datasheet.
+   * - D9
+     - At +10 mV the error against 8 vin was 1.26 % at ss_hot, from the systematic output offset, though the gain error was met.
+     - low
+     - The datasheet gives the total error at +10 and -10 mV. The calibration, later work, addresses it.
+     - gain prints total_error_pos10_pct and total_error_neg10_pct at every corner.
+   * - D10
+     - The sequencer bench let RUN fall 2 ns after en, while the extracted core takes 4.8 to 9.9 ns, and the channel's dropout fell where the synchroniser missed it.
+     - low
+     - RUN falls 10 ns after en in the sequencer bench and the reset test. The channel's second wake has a 40 ns dropout across two clock edges, so en falls, RUN falls and rises again and the count restarts.
+     - seq (row logic_bench); channel at every corner, row restart_strobe (the strobe at least 2000 ns after the second rise of wake).
+
 Planted faults
 --------------
 
@@ -202,6 +267,9 @@ Each planted fault is a patch that signoff applies to a copy of the project, whi
    * - tests/faults/seq_run_sync.patch
      - the run synchroniser of velsense_seq not cleared while en is low
      - logic_bench (seq), in velsense
+   * - tests/faults/model_gain.patch
+     - the model's closed-loop gain written as a fixed 8.3 in place of the gain measured on the transistors
+     - model_final (model bench), in velsense
    * - tests/faults/rz_strap.patch
      - a metal-3 strap drawn across Rz
      - lvs, in velsense_core
