@@ -11,10 +11,10 @@
 iref_in VSS REF PWL(0 {iref} {t_cut} {iref} {t_cut + 10n} 0)
 iref_bias VSS CASB PWL(0 {iref} {t_cut} {iref} {t_cut + 10n} 0)
 XCASB CASB CASB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1
-XREFC REF CASB REFM VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1
+XREFC REF CASB REFM VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1
 XREF REFM REF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1
 vmeter IBIAS DRAIN 0
-XSINKC DRAIN CASB SINKM VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1
+XSINKC DRAIN CASB SINKM VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1
 XSINK SINKM REF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=1
 CLINE IBIAS VSS {cline}
 .ends bench_ibias
