@@ -28,10 +28,10 @@ Pins
      - Kelvin sense lines from the shunt, within ±60 mV of VSS
    * - VREF
      - input
-     - 0.9 V mid-rail reference, sinks or sources the feedback network's current
+     - 0.9 V mid-rail reference from a buffer; supplies the feedback network's 9.3 uA in run, and carries the warm-up currents given under VREF and IBIAS pins
    * - IBIAS
      - input
-     - 10 uA reference sink from the chip's bias generator, on a line of 1 to 5 pF
+     - 10 uA reference sink from the chip's bias generator, on a line of 1 to 5 pF; the pin sits between 0.35 and 0.94 V
    * - EN
      - input
      - VDD-level enable from velsense_seq; high wakes the channel
@@ -60,10 +60,10 @@ Wake-up has two phases. The bias block times the warm-up from the reference curr
      - IBIAS is disconnected and PBIAS is pulled to VDD, so every current source is off. S1a and S1b isolate the inputs, S0 ties OUT to VREF, and O1 and MIR are held at VSS. RUN is low.
    * - Warm-up
      - high
-     - The reference is connected and PBIAS settles. For the first 65 ns or so (tt) a diode six times the size of the bias diode helps charge the IBIAS line, which was pulled to 0 V in power-down, and the timer is held. O1 is linked to the mirror so that M6 carries the stage-2 current, and S0 still holds OUT at VREF. The inputs are connected.
+     - The reference is connected and PBIAS settles. For the first 65 ns or so (tt) a diode six times the size of the bias diode helps charge the IBIAS line, which was pulled to 0 V in power-down, and the timer is held. O1 is linked to the mirror so that M6 carries the stage-2 current, and S0 still holds OUT at VREF. The gate of the stage-2 source M7 (PBS) follows PBIAS through RS, about 40 kOhm, so M7 turns on no faster than the mirror can feed M6, and little current flows through S0. The inputs are connected.
    * - Run
      - high
-     - RUNA rises when a capacitor charged by half the reference crosses an inverter's threshold. S0 and the O1 link open, the loop settles, and RUN rises.
+     - RUNA rises when a capacitor charged by half the reference crosses an inverter's threshold. SS shorts RS, S0 and the O1 link open, the loop settles, and RUN rises.
 
 Wake sequencing
 ---------------
