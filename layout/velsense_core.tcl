@@ -18,7 +18,10 @@ set devices {
     D1N  nfet_01v8      0.42   0.5   1   D1    CD    VSS
     D2N  nfet_01v8         1   0.15  1   RUNA  D1    VSS
     D3N  nfet_01v8         1   0.15  1   RUNB  RUNA  VSS
-    SW   nfet_01v8         1   0.15  1   PBIAS ENA   IBIAS
+    SW   nfet_01v8_lvt    20   0.5   4   PBIAS CG    IBIAS
+    GD1  nfet_01v8        40   0.5   8   CG    CG    CM
+    GD2  nfet_01v8_lvt    20   0.5   4   CM    CM    VSS
+    GR   nfet_01v8      0.42   0.15  1   CG    ENB   VSS
     SS   nfet_01v8         1   0.15  1   PBIAS RUNA  PBS
     LK   nfet_01v8_lvt     5   0.15  1   O1    RUNB  MIR
     PDM  nfet_01v8      0.42   0.15  1   MIR   ENB   VSS
@@ -35,6 +38,7 @@ set devices {
     IB2  pfet_01v8         2   0.15  1   ENB   EN    VDD
     IA2  pfet_01v8         4   0.5   1   ENA   ENB   VDD
     PU   pfet_01v8         1   0.15  1   PBIAS ENA   VDD
+    GP   pfet_01v8      0.42   2     1   CG    ENB   VDD
     MD   pfet_01v8       7.5   1     1   CD    PBIAS VDD
     D1P  pfet_01v8      0.42   0.5   1   D1    CD    VDD
     D2P  pfet_01v8         2   0.5   1   RUNA  D1    VDD
@@ -51,8 +55,8 @@ set devices {
 }
 
 # Bias block rows, left to right
-set bias_nmos {IB1 IA1 MR D1N D2N D3N SW SS LK PDM PDO NL1 NL2 NL3 NL4 NW CW W1N W2N MRH}
-set bias_pmos {IB2 IA2 PU MD D1P D2P D3P PW W1P W2P SB DB}
+set bias_nmos {IB1 IA1 MR D1N D2N D3N SW GD1 GD2 GR SS LK PDM PDO NL1 NL2 NL3 NL4 NW CW W1N W2N MRH}
+set bias_pmos {IB2 IA2 PU GP MD D1P D2P D3P PW W1P W2P SB DB}
 
 # Ports, and the nets that run in the channel right of the amplifier
 set ports {VDD VSS IBIAS EN VP VN OUT ENA ENB RUNA RUNB}

@@ -20,7 +20,7 @@ N 1200 60 1180 60 {lab=ENB}
 N 1240 30 1240 10 {lab=VDD}
 N 1240 90 1240 110 {lab=ENA}
 N 1240 60 1320 60 {lab=VDD}
-N 260 440 240 440 {lab=ENA}
+N 260 440 240 440 {lab=CG}
 N 300 410 300 390 {lab=PBIAS}
 N 300 470 300 490 {lab=IBIAS}
 N 300 440 380 440 {lab=VSS}
@@ -227,13 +227,15 @@ C {devices/lab_pin.sym} 1240 10 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 110 0 1 {name=l15 sig_type=std_logic lab=ENA}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {reference} 220 240 0 0 0.5 0.5 {}
-T {NMOS switch, since PBIAS sits near 0.4 V
-at ss_cold. Only 1 um wide, so the line's
-charge does not yank PBIAS and M7 at EN} 220 310 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 280 440 0 0 {name=SW
-L=0.15
-W=1
-nf=1
+T {common-gate NMOS with its gate CG held
+off VSS, so the IBIAS line sits at a level
+that does not follow VDD and PBIAS does not
+carry the line's ripple current. At ss_cold
+it runs in triode just below PBIAS} 220 310 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 440 0 0 {name=SW
+L=0.5
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -241,9 +243,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 240 440 0 0 {name=l17 sig_type=std_logic lab=ENA}
+C {devices/lab_pin.sym} 240 440 0 0 {name=l17 sig_type=std_logic lab=CG}
 C {devices/lab_pin.sym} 300 390 0 1 {name=l18 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 300 490 0 1 {name=l19 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 380 440 0 1 {name=l20 sig_type=std_logic lab=VSS}
@@ -769,3 +771,92 @@ mult=1}
 C {devices/lab_pin.sym} 680 1990 0 1 {name=l244 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 680 2090 0 1 {name=l245 sig_type=std_logic lab=PBS}
 C {devices/lab_pin.sym} 640 2040 0 0 {name=l246 sig_type=std_logic lab=VSS}
+T {switch gate} 1560 240 0 0 0.5 0.5 {}
+T {a long PMOS feeds two wide diodes in weak
+inversion, so CG moves with VDD by only a
+quarter of the ripple. GR holds CG at VSS
+in power-down} 1560 310 0 0 0.3 0.3 {layer=4}
+N 1620 440 1600 440 {lab=ENB}
+N 1660 410 1660 390 {lab=VDD}
+N 1660 470 1660 490 {lab=CG}
+N 1660 440 1740 440 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 440 0 0 {name=GP
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 440 0 0 {name=l300 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1660 390 0 1 {name=l301 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1660 490 0 1 {name=l302 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 1740 440 0 1 {name=l303 sig_type=std_logic lab=VDD}
+N 1920 440 1900 440 {lab=CG}
+N 1960 410 1960 390 {lab=CG}
+N 1960 470 1960 490 {lab=CM}
+N 1960 440 2040 440 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 440 0 0 {name=GD1
+L=0.5
+W=40
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1900 440 0 0 {name=l304 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 1960 390 0 1 {name=l305 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 1960 490 0 1 {name=l306 sig_type=std_logic lab=CM}
+C {devices/lab_pin.sym} 2040 440 0 1 {name=l307 sig_type=std_logic lab=VSS}
+N 2220 440 2200 440 {lab=CM}
+N 2260 410 2260 390 {lab=CM}
+N 2260 470 2260 490 {lab=VSS}
+N 2260 440 2340 440 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 440 0 0 {name=GD2
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2200 440 0 0 {name=l308 sig_type=std_logic lab=CM}
+C {devices/lab_pin.sym} 2260 390 0 1 {name=l309 sig_type=std_logic lab=CM}
+C {devices/lab_pin.sym} 2260 490 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2340 440 0 1 {name=l311 sig_type=std_logic lab=VSS}
+N 2520 440 2500 440 {lab=ENB}
+N 2560 410 2560 390 {lab=CG}
+N 2560 470 2560 490 {lab=VSS}
+N 2560 440 2640 440 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 440 0 0 {name=GR
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2500 440 0 0 {name=l312 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2560 390 0 1 {name=l313 sig_type=std_logic lab=CG}
+C {devices/lab_pin.sym} 2560 490 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2640 440 0 1 {name=l315 sig_type=std_logic lab=VSS}
