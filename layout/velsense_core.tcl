@@ -51,7 +51,7 @@ set devices {
     RZ   res_high_po       1   30.5  -   O1    CZ    -
     RS   res_high_po    0.35   40    -   PBIAS PBS   -
     CC   cap_mim_m3_1     33   33    -   CZ    OUT   -
-    CD   cap_mim_m3_1   13.5 13.5    -   CD    VSS   -
+    CD   cap_mim_m3_1   12 12    -   CD    VSS   -
 }
 
 # Bias block rows, left to right

@@ -326,8 +326,8 @@ C {devices/lab_pin.sym} 600 870 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 820 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 820 0 0 {name=CD
 model=cap_mim_m3_1
-W=13.5
-L=13.5
+W=12
+L=12
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 880 770 0 1 {name=l37 sig_type=std_logic lab=CD}
