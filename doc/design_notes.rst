@@ -184,7 +184,7 @@ With the bench's reference buffer given a sink limit of 25 uA, the wake bench on
 * M7's gate behind a long NMOS in triode as the resistor, so that the delay would follow the process. Its resistance rises with temperature, which is the wrong way, and the excursion at ff_hot with a 5 pF line reached 99 mV.
 * M7's gate behind RS (res_high_po, 0.35 um by 40 um, about 40 kOhm) through the warm-up, with SS shorting RS once RUNA rises. This is kept.
 
-On the extracted core the VREF pin now returns at most 41.8 uA to the buffer and draws at most 63.3 uA from it between EN and RUN, and the excursion is at most 31.9 mV (wake at the five corners, 1 and 5 pF lines). RS delays the charge that M7's gate draws from PBIAS, so EN to RUN at ss_cold with 8 uA and a 5 pF line rose from 393.9 to 403.4 ns, over the 400 ns of run_time. The timer capacitor CD was reduced from 14 um to 13.5 um a side, and the run bench gives 392.4 ns there (extracted).
+On the extracted core the VREF pin now returns at most 41.8 uA to the buffer and draws at most 63.3 uA from it between EN and RUN, and the excursion is at most 31.9 mV (wake at the five corners, 1 and 5 pF lines). RS delays the charge that M7's gate draws from PBIAS, so EN to RUN at ss_cold with 8 uA and a 5 pF line rose from 393.9 to 403.4 ns, over the 400 ns of run_time. The timer capacitor CD was reduced from 14 um to 13.5 um a side, and the run bench gave 392.4 ns there (extracted). CD was reduced again later for the common-gate reference switch (see Supply rejection at 1 MHz).
 
 Sink compliance at ss_cold
 --------------------------
@@ -194,11 +194,13 @@ The IBIAS pin sits at 0.36 V at ss_cold with 10 uA, and the bench's simple NMOS 
 Supply rejection at 1 MHz
 -------------------------
 
-The psrr bench first gave 40.8 dB at tt, 37.7 dB at ss_hot and 39.3 dB at ff_hot at 1 MHz on the extracted core, against the psrr_1mhz row's 40 dB. An AC run with the IBIAS line at 1 fF instead of 1 pF improved the output ripple by 11 dB at ss_hot, and holding PBIAS to VDD with an ideal 1 F improved it by 11.5 dB. The line's capacitance to VSS pulls PBIAS off VDD through the bias diode's 1/gm, about 4 kOhm at 10 uA, and the tail and M7 both follow. Holding either gate alone to VDD gained at most 1.4 dB. These changes were tried, each on the schematic at ss_hot, where the baseline was 38.5 dB (``signoff sim signoff/velsense.toml psrr --schematic``):
+The psrr bench first gave 40.8 dB at tt, 37.7 dB at ss_hot and 39.3 dB at ff_hot at 1 MHz on the extracted core, against the psrr_1mhz row's 40 dB. An AC run with the IBIAS line at 1 fF instead of 1 pF improved the output ripple by 11 dB at ss_hot, and holding PBIAS to VDD with an ideal 1 F improved it by 11.5 dB. The line's capacitance to VSS pulls PBIAS off VDD through the bias diode's 1/gm, about 4 kOhm at 10 uA, and the tail and M7 both follow. Holding either gate alone to VDD gained at most 1.4 dB. These changes were tried, each on the schematic at ss_hot, where the baseline was 38.5 dB (``signoff sim signoff/velsense.toml psrr --schematic``). The first four were rejected:
 
 * M7's gate behind RS (40 kOhm) with no bypass in run: 38.3 dB. The corner of RS with M7's gate lies near 2 MHz, too high to help at 1 MHz.
 * Cc reduced from 33 um to 30 um a side, for more loop gain at 1 MHz: 39.5 dB, with the phase margin at ff_cold down from 71 to 62.9 degrees.
 * The gates of M5 and M7 on a node filtered from PBIAS by 150 kOhm, shorted through the warm-up: 40.3 dB, but settling grew by 150 to 250 ns from the slow tail of the filter, and the warm-up charge into VREF was not reduced.
 * M7's gate filtered by 50 kOhm and 2 pF to VDD, shorted through the warm-up: 41.4 dB, but the 2 pF on PBIAS in the warm-up took EN to RUN to 405 to 480 ns, over the 400 ns of run_time.
 
-A cascode between PBIAS and the line, which would hold the line at a level independent of VDD, has no headroom at ss_cold, where PBIAS sits at 0.40 V and the sink needs about 0.3 V. The row stays open after these attempts, with its best figure on the extracted core in the open list.
+The fifth attempt is kept. The reference switch SW is now a common-gate nfet_01v8_lvt (W = 20 um, L = 0.5 um) whose gate CG comes from two diodes in weak inversion fed by a long PMOS from VDD, so the line sits at a level set from VSS and no longer follows VDD. CG carries about a fifth of the VDD ripple. At ss_cold PBIAS sits only 0.40 V above VSS and the switch runs just into triode there, which is where the rejection is lowest. On the extracted core the psrr bench gives 42.6 dB at ss_cold and 45.1 to 55.9 dB at the other corners at 1 MHz (``signoff sim signoff/velsense.toml psrr`` at the five corners). Two other ways of driving CG failed in scratch decks of the schematic. A mirror of PBIAS made PBIAS, CG and SW oscillate in transient, and pulling CG to VDD during the line-charge window left PBIAS floating when the window closed, which delayed RUN by up to 332 ns at tt with 8 uA and a 5 pF line.
+
+CG takes about 30 ns to rise after EN, so the line charges later in the warm-up, and EN to RUN at ss_cold with 8 uA and a 5 pF line rose to 409.9 ns on the extracted core. With the timer capacitor CD at 12.8 um a side it was 399.1 ns, and at 12 um it is 384.8 ns (run bench at the five corners). The shortest EN to RUN is then 168 ns (ff_hot, 12 uA), well inside the sequencer's window, and the wake bench still shows the bias settled before the release (excursion at most 29.1 mV, VREF pin at most 37.9 uA returned).
