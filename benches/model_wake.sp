@@ -34,7 +34,9 @@ set num_threads=1
 pre_osdi build/model/velsense_model.osdi
 save v(out_t) v(vref_t) v(en_t) v(run_t) v(xdut.xcore.pbias) i(vdd_t)
 + v(out_m) v(vref_m) v(en_m) v(run_m) i(vdd_m)
-tran 1n 33u 0 10n
+* Hold the step to 1 ns. At 10 ns the transistors' settling at +60 mV read 7 ns long,
+* and the model's overshoot, near the band's edge, moved its settling by 67 ns.
+tran 1n 33u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
