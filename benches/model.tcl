@@ -267,6 +267,60 @@ proc kick_gain {area_pos step_pos area_neg step_neg crossover} {
     return [expr {1 + $loop_gain * ($area_pos - $area_neg) / ($step_pos - $step_neg)}]
 }
 
+# Load current of the loaded loop runs, in A: the mean of the current that the core
+# sources above its unloaded one and of the current that it sinks below it
+proc load_probe {figures} {
+    foreach name {out_current_zero_a out_current_source_a out_current_sink_a} {
+        if {![dict exists $figures $name]} {
+            fail "no $name among the loaded loop's figures"
+        }
+    }
+    dict with figures {}
+    set source [expr {$out_current_source_a - $out_current_zero_a}]
+    set sink [expr {$out_current_zero_a - $out_current_sink_a}]
+    if {$source <= 0 || $sink <= 0} {
+        fail [format "the loaded runs do not source and sink about the unloaded current: %.4g A out, %.4g A in" $source $sink]
+    }
+    if {abs($source - $sink) > 0.1 * ($source + $sink)} {
+        fail [format "the loaded runs source %.4g A and sink %.4g A, more than a fifth of their mean apart" $source $sink]
+    }
+    return [expr {0.5 * ($source + $sink)}]
+}
+
+# Part of a release with one sign at both inputs: the mean of the releases at a
+# positive and a negative input less the release at zero, sample by sample
+proc even_part {zero pos neg} {
+    set count [llength $zero]
+    if {$count == 0 || [llength $pos] != $count || [llength $neg] != $count} {
+        fail "the releases have [llength $zero], [llength $pos] and [llength $neg] samples, not one equal count"
+    }
+    return [lmap z $zero p $pos n $neg {expr {0.5 * ($p + $n) - $z}}]
+}
+
+# Weight of the model's load dependence that brings its even part closest to the
+# transistors' in least squares, from the model's even part without it and with all of it
+proc load_scale {transistors unloaded loaded} {
+    set count [llength $transistors]
+    if {$count == 0 || [llength $unloaded] != $count || [llength $loaded] != $count} {
+        fail "the even parts have [llength $transistors], [llength $unloaded] and [llength $loaded] samples, not one equal count"
+    }
+    set numerator 0.0
+    set denominator 0.0
+    foreach t $transistors u $unloaded l $loaded {
+        set change [expr {$l - $u}]
+        set numerator [expr {$numerator + $change * ($t - $u)}]
+        set denominator [expr {$denominator + $change * $change}]
+    }
+    if {$denominator == 0} {
+        fail "the model's even part does not change with its load dependence"
+    }
+    set scale [expr {$numerator / $denominator}]
+    if {$scale <= 0} {
+        fail [format "the transistors' even part runs against the model's load dependence (scale %.4g)" $scale]
+    }
+    return $scale
+}
+
 # Value of a sampled signal at time t, interpolated linearly
 proc value_at {times values t} {
     set low 0
@@ -344,11 +398,21 @@ proc release_response {loop_gain delay fast slow slow_time step count} {
     return $response
 }
 
-# Split the release into a fast lift and a slow input offset. Their areas add up to
-# the measured area, and slow_time is searched on a grid. Each residual is weighed
-# against the release's own size plus the settling band, so the tail near the band
-# counts as much as the peak.
-proc slow_kick_fit {samples step area crossover phase_margin band} {
+# Weighted sum of the products of two equally long lists
+proc weighted_product {weights first second} {
+    set sum 0.0
+    foreach w $weights a $first b $second {
+        set sum [expr {$sum + $w * $a * $b}]
+    }
+    return $sum
+}
+
+# Split the release into a fast lift and an input offset slow_kick at RUN, whose part
+# tail_kick fades with tail_time and the rest with slow_time. The areas of the parts add
+# up to the measured area, and the two times are searched in pairs on a grid, the tail's
+# at least twice the other. Each residual is weighed against the release's own size plus
+# the settling band, so the tail near the band counts as much as the peak.
+proc release_fit {samples step area crossover phase_margin band} {
     set loop_gain [expr {2 * acos(-1) * $crossover}]
     set delay [loop_delay $crossover $phase_margin]
     set count [llength $samples]
@@ -359,29 +423,57 @@ proc slow_kick_fit {samples step area crossover phase_margin band} {
         fail "the settling band must be positive"
     }
     set weights [lmap value $samples {expr {1.0 / (abs($value) + $band) ** 2}}]
+
+    # Take each offset's response less the lift that keeps the area unchanged
     set fast [release_response $loop_gain $delay 1.0 0.0 1.0 $step $count]
-    set best ""
+    set shared [expr {$loop_gain * $area}]
+    set rest [lmap y $samples f $fast {expr {$y - $shared * $f}}]
+    set times {}
+    set shapes {}
+    set squares {}
+    set projections {}
     for {set k 0} {$k <= 60} {incr k} {
-        set slow_time [expr {5e-9 * 100.0 ** ($k / 60.0)}]
-        set slow [release_response $loop_gain $delay 0.0 1.0 $slow_time $step $count]
-        set shared [expr {$loop_gain * $area}]
-        set moved [expr {$loop_gain * $slow_time}]
-        set numerator 0.0
-        set denominator 0.0
-        foreach y $samples w $weights f $fast s $slow {
-            set d [expr {$s - $moved * $f}]
-            set numerator [expr {$numerator + $w * $d * ($y - $shared * $f)}]
-            set denominator [expr {$denominator + $w * $d * $d}]
+        set time [expr {5e-9 * 100.0 ** ($k / 60.0)}]
+        set moved [expr {$loop_gain * $time}]
+        set slow [release_response $loop_gain $delay 0.0 1.0 $time $step $count]
+        set shape [lmap s $slow f $fast {expr {$s - $moved * $f}}]
+        lappend times $time
+        lappend shapes $shape
+        lappend squares [weighted_product $weights $shape $shape]
+        lappend projections [weighted_product $weights $shape $rest]
+    }
+
+    # Solve the two amplitudes of each pair by weighted least squares
+    set total [weighted_product $weights $rest $rest]
+    set best ""
+    for {set i 0} {$i <= 60} {incr i} {
+        set g11 [lindex $squares $i]
+        set b1 [lindex $projections $i]
+        for {set j [expr {$i + 1}]} {$j <= 60} {incr j} {
+            if {[lindex $times $j] < 2 * [lindex $times $i]} {
+                continue
+            }
+            set g22 [lindex $squares $j]
+            set b2 [lindex $projections $j]
+            set g12 [weighted_product $weights [lindex $shapes $i] [lindex $shapes $j]]
+            set determinant [expr {$g11 * $g22 - $g12 * $g12}]
+            if {$determinant <= 1e-12 * $g11 * $g22} {
+                continue
+            }
+            set slow [expr {($b1 * $g22 - $b2 * $g12) / $determinant}]
+            set tail [expr {($b2 * $g11 - $b1 * $g12) / $determinant}]
+            set residual [expr {$total - $slow * $b1 - $tail * $b2}]
+            if {$best eq "" || $residual < [dict get $best residual]} {
+                set slow_time [lindex $times $i]
+                set tail_time [lindex $times $j]
+                set best [dict create residual $residual slow_kick [expr {$slow + $tail}] slow_time $slow_time \
+                    tail_kick $tail tail_time $tail_time \
+                    kick [kick_size [expr {$area - $slow * $slow_time - $tail * $tail_time}] $crossover]]
+            }
         }
-        set slow_kick [expr {$numerator / $denominator}]
-        set residual 0.0
-        foreach y $samples w $weights f $fast s $slow {
-            set residual [expr {$residual + $w * ($shared * $f + $slow_kick * ($s - $moved * $f) - $y) ** 2}]
-        }
-        if {$best eq "" || $residual < [dict get $best residual]} {
-            set best [dict create residual $residual slow_time $slow_time slow_kick $slow_kick \
-                kick [kick_size [expr {$area - $slow_kick * $slow_time}] $crossover]]
-        }
+    }
+    if {$best eq ""} {
+        fail "no pair of release times could be solved"
     }
     return [dict remove $best residual]
 }
@@ -452,18 +544,23 @@ proc settle_error {comparisons} {
 }
 
 # The model card, from the figures as printed
-proc model_card {figures} {
+proc model_card {figures {name velsense_card}} {
     dict with figures {}
-    return [format ".model velsense_card velsense_model gain=%.6g offset=%.6g ibias_v=%.6g\
+    return [format ".model %s velsense_model gain=%.6g offset=%.6g ibias_v=%.6g\
         \n+ level_pos=%.6g level_neg=%.6g crossover=%.6g crossover_pos=%.6g crossover_neg=%.6g\
         \n+ phase_margin=%.6g phase_margin_pos=%.6g phase_margin_neg=%.6g\
+        \n+ load_probe=%.6g load_scale=%.6g crossover_source=%.6g crossover_sink=%.6g\
+        \n+ phase_margin_source=%.6g phase_margin_sink=%.6g\
         \n+ slew_rise=%.6g slew_fall=%.6g warmup=%.6g\
-        \n+ kick=%.6g kick_gain=%.6g slow_kick=%.6g slow_time=%.6g" \
-        $gain [expr {1e-3 * $offset_mv}] $ibias_v $level_pos_v $level_neg_v \
+        \n+ kick=%.6g kick_gain=%.6g slow_kick=%.6g slow_time=%.6g tail_kick=%.6g tail_time=%.6g" \
+        $name $gain [expr {1e-3 * $offset_mv}] $ibias_v $level_pos_v $level_neg_v \
         [expr {1e6 * $crossover_mhz}] [expr {1e6 * $crossover_pos_mhz}] [expr {1e6 * $crossover_neg_mhz}] \
         $phase_margin_deg $phase_margin_pos_deg $phase_margin_neg_deg \
+        [expr {1e-6 * $load_probe_ua}] $load_scale [expr {1e6 * $crossover_source_mhz}] \
+        [expr {1e6 * $crossover_sink_mhz}] $phase_margin_source_deg $phase_margin_sink_deg \
         [expr {1e6 * $slew_rise_v_us}] [expr {1e6 * $slew_fall_v_us}] [expr {1e-9 * $warmup_ns}] \
-        [expr {1e-3 * $kick_mv}] $kick_gain [expr {1e-3 * $slow_kick_mv}] [expr {1e-9 * $slow_time_ns}]]
+        [expr {1e-3 * $kick_mv}] $kick_gain [expr {1e-3 * $slow_kick_mv}] [expr {1e-9 * $slow_time_ns}] \
+        [expr {1e-3 * $tail_kick_mv}] [expr {1e-9 * $tail_time_ns}]]
 }
 
 proc print_figure {name value {digits 4}} {
@@ -510,14 +607,16 @@ proc main {} {
         }
     }
 
-    # Take crossover and phase margin of the loop at zero, +60 and -60 mV
+    # Take crossover and phase margin of the loop at zero, +60 and -60 mV, and at zero
+    # with OUT sourcing and sinking a load current
     set folder [file join $work loop]
     write_deck [file join $model_benches model_loop.sp] $folder $header $netlist $top
-    run_ngspice $folder {loop_0.txt loop_6.txt loop_-6.txt}
+    set log [run_ngspice $folder {loop_0.txt loop_6.txt loop_-6.txt loop_load_80u.txt loop_load_-80u.txt}]
+    set load_probe_ua [expr {1e6 * [load_probe [parse_figures $log {out_current_zero_a out_current_source_a out_current_sink_a}]]}]
     set loop {}
-    foreach {sign file} {zero loop_0.txt pos loop_6.txt neg loop_-6.txt} {
+    foreach {case file} {zero loop_0.txt pos loop_6.txt neg loop_-6.txt source loop_load_80u.txt sink loop_load_-80u.txt} {
         set figures [parse_figures [run_script loop.tcl [list [file join $folder $file]]] {pm_deg ugf_mhz}]
-        dict set loop $sign $figures
+        dict set loop $case $figures
     }
     set phase_margin_deg [dict get $loop zero pm_deg]
     set crossover_mhz [dict get $loop zero ugf_mhz]
@@ -539,17 +638,19 @@ proc main {} {
     dict with data {}
     set warmup_ns [expr {1e9 * [warmup_time $time $en $run]}]
 
-    # Split the release into its fast lift and its slow offset
+    # Split the release into its fast lift, its slow offset and that offset's tail
     set step 1e-9
     set samples [release_samples $time $out $en $run 2e-6 $step]
-    set parts [slow_kick_fit $samples $step [release_area $time $out $en $run] \
+    set parts [release_fit $samples $step [release_area $time $out $en $run] \
         [expr {1e6 * $crossover_mhz}] $phase_margin_deg 1e-3]
     set kick_mv [expr {1e3 * [dict get $parts kick]}]
     set slow_kick_mv [expr {1e3 * [dict get $parts slow_kick]}]
     set slow_time_ns [expr {1e9 * [dict get $parts slow_time]}]
+    set tail_kick_mv [expr {1e3 * [dict get $parts tail_kick]}]
+    set tail_time_ns [expr {1e9 * [dict get $parts tail_time]}]
 
     # Take the kick's growth with the step from releases at +20 and -20 mV
-    set release {}
+    set release [dict create zero [dict create samples $samples]]
     foreach {sign vin} {pos 0.02 neg -0.02} {
         set folder [file join $work release_$sign]
         write_deck [file join $model_benches model_warmup.sp] $folder $header $netlist $top [dict create vin $vin]
@@ -558,20 +659,51 @@ proc main {} {
         dict with data {}
         dict set release $sign area [release_area $time $out $en $run]
         dict set release $sign step [expr {[lindex $out end] - [lindex $vref end]}]
+        dict set release $sign samples [release_samples $time $out $en $run 2e-6 $step]
     }
     set kick_gain [kick_gain [dict get $release pos area] [dict get $release pos step] \
         [dict get $release neg area] [dict get $release neg step] [expr {1e6 * $crossover_mhz}]]
 
-    # Print the other parameters
     set others [dict create crossover_mhz $crossover_mhz phase_margin_deg $phase_margin_deg \
         crossover_pos_mhz [dict get $loop pos ugf_mhz] crossover_neg_mhz [dict get $loop neg ugf_mhz] \
         phase_margin_pos_deg [dict get $loop pos pm_deg] phase_margin_neg_deg [dict get $loop neg pm_deg] \
+        load_probe_ua $load_probe_ua crossover_source_mhz [dict get $loop source ugf_mhz] \
+        crossover_sink_mhz [dict get $loop sink ugf_mhz] phase_margin_source_deg [dict get $loop source pm_deg] \
+        phase_margin_sink_deg [dict get $loop sink pm_deg] \
         slew_rise_v_us $slew_rise_v_us slew_fall_v_us $slew_fall_v_us warmup_ns $warmup_ns \
-        kick_mv $kick_mv kick_gain $kick_gain slow_kick_mv $slow_kick_mv slow_time_ns $slow_time_ns]
+        kick_mv $kick_mv kick_gain $kick_gain slow_kick_mv $slow_kick_mv slow_time_ns $slow_time_ns \
+        tail_kick_mv $tail_kick_mv tail_time_ns $tail_time_ns]
+    set parameters [dict merge $parameters $others]
+
+    # Run the model's own releases at 0, +20 and -20 mV without and with its load dependence
+    set folder [file join $work release_model]
+    write_deck [file join $model_benches model_release.sp] $folder $header $netlist $top
+    set channel [open [file join $folder release_cards.inc] w]
+    puts $channel "* velsense_model cards for the load scale, written by benches/model.tcl"
+    puts $channel [model_card [dict replace $parameters load_scale 0] velsense_unloaded]
+    puts $channel [model_card [dict replace $parameters load_scale 1] velsense_loaded]
+    close $channel
+    set copies {zu pu nu zl pl nl}
+    run_ngspice $folder [lmap copy $copies {string cat release_$copy.txt}]
+    foreach copy $copies {
+        set data [read_wrdata [file join $folder release_$copy.txt] {time en run out}]
+        dict with data {}
+        set model_release($copy) [release_samples $time $out $en $run 2e-6 $step]
+    }
+
+    # Scale the load dependence so that the part of the releases with one sign at both
+    # inputs matches the transistors'
+    set even_transistors [even_part [dict get $release zero samples] [dict get $release pos samples] \
+        [dict get $release neg samples]]
+    set unloaded [even_part $model_release(zu) $model_release(pu) $model_release(nu)]
+    set loaded [even_part $model_release(zl) $model_release(pl) $model_release(nl)]
+    dict set others load_scale [load_scale $even_transistors $unloaded $loaded]
+    dict set parameters load_scale [dict get $others load_scale]
+
+    # Print the other parameters
     dict for {name value} $others {
         print_figure $name $value
     }
-    set parameters [dict merge $parameters $others]
 
     # Write the model card for the wake decks and for the record
     set card [model_card $parameters]

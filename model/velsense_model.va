@@ -6,7 +6,7 @@
 module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
     inout VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN;
     electrical VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN;
-    electrical enable, dominant, delayed, kicked, lifted, fading;
+    electrical enable, dominant, delayed, kicked, lifted, fading, trailing;
 
     // closed-loop transfer
     parameter real gain = 8.0 from (0:inf);
@@ -23,11 +23,21 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
     parameter real slew_fall = 10e6 from (0:inf);
     parameter real rout = 1.0 from (0:inf);
 
+    // loop against the output current at zero input
+    parameter real load_probe = 80e-6 from (0:inf);
+    parameter real load_scale = 1.0 from [0:inf);
+    parameter real crossover_source = crossover from (0:inf);
+    parameter real crossover_sink = crossover from (0:inf);
+    parameter real phase_margin_source = phase_margin from (0:90);
+    parameter real phase_margin_sink = phase_margin from (0:90);
+
     // release
     parameter real kick = 0.0;
     parameter real kick_gain = 0.0;
     parameter real slow_kick = 0.0;
     parameter real slow_time = 50e-9 from (0:inf);
+    parameter real tail_kick = 0.0;
+    parameter real tail_time = 100e-9 from (0:inf);
 
     // wake-up and reference
     parameter real warmup = 200e-9 from (0:inf);
@@ -41,8 +51,8 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
     parameter real run_r = 1e3 from (0:inf);
 
     real cnorm, tau_enable, level, weight_pos, weight_zero, weight_neg;
-    real loop_gain, margin, tau_pass;
-    real en, b, iref_pin, present, run, target, error, rate, x, z, lift, m, k, drift;
+    real loop_gain, margin, tau_pass, load, weight_source, weight_sink;
+    real en, b, iref_pin, present, run, target, error, rate, x, z, lift, m, k, drift, tail;
 
     analog begin
         // Charge the internal states on a 1 pF scale, so that their
@@ -72,15 +82,28 @@ module velsense_model(VDD, VSS, INP, INN, VREF, IBIAS, EN, OUT, RUN);
         weight_pos = level * (level - level_neg) / (level_pos * (level_pos - level_neg));
         weight_neg = level * (level - level_pos) / (level_neg * (level_neg - level_pos));
         weight_zero = 1 - weight_pos - weight_neg;
+
+        // shift with the load current, through the three measured currents
+        load = load_scale * min(max((2 * V(delayed, VSS) - V(dominant, VSS) + V(lifted, VSS)
+            - V(OUT, VSS)) / rout, -load_probe), load_probe);
+        weight_source = load * (load + load_probe) / (2 * load_probe * load_probe);
+        weight_sink = load * (load - load_probe) / (2 * load_probe * load_probe);
+
         loop_gain = 2 * `M_PI * (weight_pos * crossover_pos + weight_zero * crossover
-            + weight_neg * crossover_neg);
+            + weight_neg * crossover_neg + weight_source * (crossover_source - crossover)
+            + weight_sink * (crossover_sink - crossover));
         margin = weight_pos * phase_margin_pos + weight_zero * phase_margin
-            + weight_neg * phase_margin_neg;
+            + weight_neg * phase_margin_neg + weight_source * (phase_margin_source - phase_margin)
+            + weight_sink * (phase_margin_sink - phase_margin);
         tau_pass = tan((90 - margin) * `M_PI / 360) / loop_gain;
 
-        // slow part of the release, an input offset that fades after RUN
-        drift = V(fading, VSS);
-        I(fading, VSS) <+ cnorm * (ddt(drift) + run * drift / slow_time
+        // slow part of the release, an input offset that fades after RUN.
+        // The offset at RUN is slow_kick, and its part tail_kick fades with tail_time.
+        tail = V(trailing, VSS);
+        I(trailing, VSS) <+ cnorm * (ddt(tail) + run * tail / tail_time
+            - (1 - run) * (tail_kick - tail) / hold_time);
+        drift = V(fading, VSS) + tail;
+        I(fading, VSS) <+ cnorm * (ddt(V(fading, VSS)) + run * (drift - tail) / slow_time
             - (1 - run) * (slow_kick - drift) / hold_time);
 
         // dominant pole, held at VREF until RUN

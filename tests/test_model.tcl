@@ -194,19 +194,61 @@ expect_close "release of a negative lift" [lindex $negative 60] [expr {-[lindex 
 expect_error "release with no loop gain" {release_response 0 $delay 0.08 0.0 1.0 1e-9 10} "*positive*"
 
 # Split of a release made by the model itself, and of its mirror image
-set slow_time [expr {5e-9 * 100.0 ** (36 / 60.0)}]
-foreach {name kick slow} {"" 0.07 0.003 ", signs swapped" -0.07 -0.003} {
+set slow_time [expr {5e-9 * 100.0 ** (12 / 60.0)}]
+set tail_time [expr {5e-9 * 100.0 ** (36 / 60.0)}]
+foreach {name kick slow tail} {"" 0.02 0.15 0.03 ", signs swapped" -0.02 -0.15 -0.03} {
     set fast [release_response $loop_gain $delay $kick 0.0 1.0 1e-9 1000]
     set drift [release_response $loop_gain $delay 0.0 $slow $slow_time 1e-9 1000]
-    set samples [lmap f $fast d $drift {expr {$f + $d}}]
-    set area [expr {$kick / $loop_gain + $slow * $slow_time}]
-    set parts [slow_kick_fit $samples 1e-9 $area 2.5e6 74.0 1e-3]
+    set trail [release_response $loop_gain $delay 0.0 $tail $tail_time 1e-9 1000]
+    set samples [lmap f $fast d $drift r $trail {expr {$f + $d + $r}}]
+    set area [expr {$kick / $loop_gain + $slow * $slow_time + $tail * $tail_time}]
+    set parts [release_fit $samples 1e-9 $area 2.5e6 74.0 1e-3]
     expect_close "release split, fast lift$name" [dict get $parts kick] $kick 0.01
-    expect_close "release split, slow offset$name" [dict get $parts slow_kick] $slow 0.01
+    expect_close "release split, offset at RUN$name" [dict get $parts slow_kick] [expr {$slow + $tail}] 0.01
     expect_close "release split, slow time$name" [dict get $parts slow_time] $slow_time 0.01
+    expect_close "release split, tail$name" [dict get $parts tail_kick] $tail 0.01
+    expect_close "release split, tail time$name" [dict get $parts tail_time] $tail_time 0.01
 }
-expect_error "release split of too few samples" {slow_kick_fit [lrange $samples 0 50] 1e-9 $area 2.5e6 74.0 1e-3} "*fewer than 100*"
-expect_error "release split with no band" {slow_kick_fit $samples 1e-9 $area 2.5e6 74.0 0} "*band*"
+expect_error "release split of too few samples" {release_fit [lrange $samples 0 50] 1e-9 $area 2.5e6 74.0 1e-3} "*fewer than 100*"
+expect_error "release split with no band" {release_fit $samples 1e-9 $area 2.5e6 74.0 0} "*band*"
+
+# Load current of the loaded loop runs, a missing run and runs swapped or lopsided
+set currents {out_current_zero_a 10e-6 out_current_source_a 90.2e-6 out_current_sink_a -69.8e-6}
+expect_close "load current" [load_probe $currents] 80e-6 1e-9
+expect_error "load current, runs swapped" {load_probe {out_current_zero_a 10e-6 out_current_source_a -69.8e-6 out_current_sink_a 90.2e-6}} "*do not source and sink*"
+expect_error "load current, lopsided" {load_probe {out_current_zero_a 10e-6 out_current_source_a 90e-6 out_current_sink_a -30e-6}} "*a fifth*"
+expect_error "load current without the sinking run" {load_probe {out_current_zero_a 10e-6 out_current_source_a 90e-6}} "*no out_current_sink_a*"
+
+# Part of a release with one sign at both inputs, and its mirror image
+set zero {0.0 0.05 0.03 0.01}
+set pos {0.0 -0.12 -0.06 -0.01}
+set neg {0.0 0.20 0.10 0.03}
+set even [even_part $zero $pos $neg]
+set expected {0.0 -0.01 -0.01 0.0}
+report "even part" [expr {[llength $even] == 4 && [tcl::mathop::+ {*}[lmap a $even b $expected {expr {abs($a - $b)}}]] < 1e-12}] "got $even"
+set even [even_part [lmap v $zero {expr {-$v}}] [lmap v $neg {expr {-$v}}] [lmap v $pos {expr {-$v}}]]
+report "even part, signs swapped" [expr {[tcl::mathop::+ {*}[lmap a $even b $expected {expr {abs($a + $b)}}]] < 1e-12}] "got $even"
+expect_error "even part with a short release" {even_part $zero [lrange $pos 0 2] $neg} "*not one equal count*"
+expect_error "even part of nothing" {even_part {} {} {}} "*not one equal count*"
+
+# Load scale: a known weight, the mirror image, the two model runs swapped, and refusals
+set unloaded {}
+set loaded {}
+for {set k 0} {$k < 400} {incr k} {
+    lappend unloaded [expr {-0.5e-3 * sin($k / 40.0) * exp(-$k / 100.0)}]
+    lappend loaded [expr {-4.5e-3 * sin($k / 40.0) * exp(-$k / 100.0)}]
+}
+set transistors [lmap u $unloaded l $loaded {expr {$u + 0.3 * ($l - $u)}}]
+expect_close "load scale" [load_scale $transistors $unloaded $loaded] 0.3 1e-9
+set flip {values {lmap v $values {expr {-$v}}}}
+expect_close "load scale, signs swapped" [load_scale [apply $flip $transistors] [apply $flip $unloaded] \
+    [apply $flip $loaded]] 0.3 1e-9
+expect_close "load scale, model runs swapped" [load_scale $transistors $loaded $unloaded] 0.7 1e-9
+set against [lmap u $unloaded l $loaded {expr {$u - 0.3 * ($l - $u)}}]
+expect_error "load scale against the model" {load_scale $against $unloaded $loaded} "*runs against*"
+expect_error "load scale with no load dependence" {load_scale $transistors $unloaded $unloaded} "*does not change*"
+expect_error "load scale with a short run" {load_scale $transistors [lrange $unloaded 1 end] $loaded} "*not one equal count*"
+expect_error "load scale of nothing" {load_scale {} {} {}} "*not one equal count*"
 
 # Final value: the worse sign in either order, as a magnitude
 expect_close "final error, worse sign second" [final_error {0.06 0.4773 0.4771 -0.06 -0.4784 -0.4790}] 6e-4 1e-9
@@ -221,24 +263,33 @@ expect_close "settle error, model slower" [settle_error {0.06 400.0 500.0 -0.06 
 expect_error "settle error with no transistor time" {settle_error {0.06 0.0 450.0}} "*not positive*"
 expect_error "settle error with nothing to compare" {settle_error {}} "*no settling*"
 
-# Model card in the model's own units
-set card [model_card {gain 7.96457 offset_mv -0.0662 ibias_v 0.6476 level_pos_v 0.4774 level_neg_v -0.4784
+# Model card in the model's own units, under its default name and another
+set figures {gain 7.96457 offset_mv -0.0662 ibias_v 0.6476 level_pos_v 0.4774 level_neg_v -0.4784
     crossover_mhz 2.4199 crossover_pos_mhz 2.3831 crossover_neg_mhz 2.367
     phase_margin_deg 73.8664 phase_margin_pos_deg 73.612 phase_margin_neg_deg 74.474
+    load_probe_ua 79.944 load_scale 0.5031 crossover_source_mhz 2.2797 crossover_sink_mhz 2.5173
+    phase_margin_source_deg 65.8182 phase_margin_sink_deg 76.9277
     slew_rise_v_us 10.5719 slew_fall_v_us 18.0189 warmup_ns 232.73 kick_mv 79.367 kick_gain 0.1953
-    slow_kick_mv 2.38 slow_time_ns 99.76}]
+    slow_kick_mv 194.63 slow_time_ns 12.559 tail_kick_mv 31.698 tail_time_ns 53.989}
+set card [model_card $figures]
 set missing {}
 foreach item {gain=7.96457 offset=-6.62e-05 ibias_v=0.6476 level_pos=0.4774 level_neg=-0.4784
         crossover=2.4199e+06 crossover_pos=2.3831e+06 crossover_neg=2.367e+06
         phase_margin=73.8664 phase_margin_pos=73.612 phase_margin_neg=74.474
+        load_probe=7.9944e-05 load_scale=0.5031 crossover_source=2.2797e+06 crossover_sink=2.5173e+06
+        phase_margin_source=65.8182 phase_margin_sink=76.9277
         slew_rise=1.05719e+07 slew_fall=1.80189e+07 warmup=2.3273e-07 kick=0.079367 kick_gain=0.1953
-        slow_kick=0.00238 slow_time=9.976e-08} {
+        slow_kick=0.19463 slow_time=1.2559e-08 tail_kick=0.031698 tail_time=5.3989e-08} {
     if {[string first " $item" $card] < 0} {
         lappend missing $item
     }
 }
 report "model card units" [expr {[llength $missing] == 0 && [string match ".model velsense_card velsense_model *" $card]}] \
     "missing $missing in '$card'"
+set card [model_card [dict replace $figures load_scale 0] velsense_unloaded]
+report "model card under another name" [expr {[string match ".model velsense_unloaded velsense_model *" $card]
+    && [string first " load_scale=0 " $card] >= 0}] $card
+expect_error "model card without the tail" {model_card [dict remove $figures tail_time_ns]} "*tail_time_ns*"
 
 # Top cell from the channel's netlist
 set top [top_subckt [file join $root spice velsense.spice]]
