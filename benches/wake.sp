@@ -24,7 +24,7 @@ xadc out 0 bench_adc
 
 .control
 save v(out) v(xvref.source) v(en) v(run) v(xdut.xcore.pbias) i(vdd) i(v.xvref.vpin)
-tran 1n 33u 0 10n
+tran 1n 33u 0 1n
 
 * VREF pin current from EN to RUN, positive into the pin
 let half = 0.5 * v(en)[length(v(en)) - 1]
