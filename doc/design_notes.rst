@@ -204,3 +204,8 @@ The psrr bench first gave 40.8 dB at tt, 37.7 dB at ss_hot and 39.3 dB at ff_hot
 The fifth attempt is kept. The reference switch SW is now a common-gate nfet_01v8_lvt (W = 20 um, L = 0.5 um) whose gate CG comes from two diodes in weak inversion fed by a long PMOS from VDD, so the line sits at a level set from VSS and no longer follows VDD. CG carries about a fifth of the VDD ripple. At ss_cold PBIAS sits only 0.40 V above VSS and the switch runs just into triode there, which is where the rejection is lowest. On the extracted core the psrr bench gives 42.6 dB at ss_cold and 45.1 to 55.9 dB at the other corners at 1 MHz (``signoff sim signoff/velsense.toml psrr`` at the five corners). Two other ways of driving CG failed in scratch decks of the schematic. A mirror of PBIAS made PBIAS, CG and SW oscillate in transient, and pulling CG to VDD during the line-charge window left PBIAS floating when the window closed, which delayed RUN by up to 332 ns at tt with 8 uA and a 5 pF line.
 
 CG takes about 30 ns to rise after EN, so the line charges later in the warm-up, and EN to RUN at ss_cold with 8 uA and a 5 pF line rose to 409.9 ns on the extracted core. With the timer capacitor CD at 12.8 um a side it was 399.1 ns, and at 12 um it is 384.8 ns (run bench at the five corners). The shortest EN to RUN is then 168 ns (ff_hot, 12 uA), well inside the sequencer's window, and the wake bench still shows the bias settled before the release (excursion at most 29.1 mV, VREF pin at most 37.9 uA returned).
+
+Time step of the wake benches
+-----------------------------
+
+The model bench's wake deck and the wake bench both ran with a 10 ns step limit. At that step the transistors' settling from RUN at +60 mV read 276.8 ns against 270.1 ns at 1 ns, and the old model's overshoot of about 0.9 mV, right at the edge of the 1 mV band, decided whether its settling read 212.5 or 145.8 ns (model bench at tt, extracted core). The wake bench at tt moved by up to 5 ns in settling and 3.4 mV in excursion between the two steps. Both decks now hold the step to 1 ns, which makes the wake bench about five times slower.
