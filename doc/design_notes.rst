@@ -209,3 +209,8 @@ Time step of the wake benches
 -----------------------------
 
 The model bench's wake deck and the wake bench both ran with a 10 ns step limit. At that step the transistors' settling from RUN at +60 mV read 276.8 ns against 270.1 ns at 1 ns, and the old model's overshoot of about 0.9 mV, right at the edge of the 1 mV band, decided whether its settling read 212.5 or 145.8 ns (model bench at tt, extracted core). The wake bench at tt moved by up to 5 ns in settling and 3.4 mV in excursion between the two steps. Both decks now hold the step to 1 ns, which makes the wake bench about five times slower.
+
+Model after the stage-2 source's gate filter
+--------------------------------------------
+
+With RS and SS in the core, the model bench at tt gave 24.9 % on model_agreement and 47.0 % on model_run_settle (model 144.6 ns against 272.9 ns from RUN at +60 mV). Part of the wake has the same sign at +60 and -60 mV, and on the transistors it grew once the release kick was gone (a dip to -19.7 mV, then +6.1 mV), while the model gave -7.4 and +2.8 mV. A loop run with 80 uA drawn from OUT showed the cause: the phase margin falls from 73.3 to 65.8 degrees when the output sources current, and the output current reaches 67.5 uA during a step. The release fit had also split the zero-input release into a slow part of 126 mV fading over 31.5 ns, which is not its shape. The model now shifts its loop with the output current, from loop runs with 80 uA drawn from and fed into OUT, scaled to the even part of the +20 and -20 mV releases (a scale of 0.50 at tt, which is not yet explained), and fits the zero-input release with two fading offsets. The model bench gives 2.0 % on model_agreement, 3.7 % on model_run_settle and 0.005 mV on model_final at tt on the final core (``signoff sim signoff/velsense.toml model --corner tt``). doc/model.rst lists the attempts.
