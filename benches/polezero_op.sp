@@ -80,12 +80,11 @@ let gate_db = @m.xcore.xbias.xdb.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xbias.
 let gate_md = @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgdo] + @m.xcore.xbias.xmd.msky130_fd_pr__pfet_01v8[cgbo]
 let diode = @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[cgg] + @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[cgso] + @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[cgbo] + @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[capbd]
 let pullup = @m.xcore.xbias.xpu.msky130_fd_pr__pfet_01v8[capbd] + @m.xcore.xbias.xpu.msky130_fd_pr__pfet_01v8[cgdo]
-let switch = @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8[capbd] + @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8[cgdo] + @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8[capbs] + @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8[cgso]
+let switch = @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8_lvt[capbd] + @m.xcore.xbias.xsw.msky130_fd_pr__nfet_01v8_lvt[cgdo]
 
-* IBIAS hangs on PBIAS through the reference switch, a few kOhm, so its line
-* capacitance counts at PBIAS up to tens of MHz.
-let line = @c.xibias.cline[capacitance] + @m.xibias.xsink.msky130_fd_pr__nfet_01v8[capbd] + @m.xibias.xsink.msky130_fd_pr__nfet_01v8[cgdo]
-let c_pbias = gate_m5 + gate_m7 + gate_md + gate_db + diode + pullup + switch + line
+* The common-gate reference switch holds the IBIAS line off PBIAS, so only
+* its drain counts there, and M7's gate reaches PBIAS through SS in run.
+let c_pbias = gate_m5 + gate_m7 + gate_md + gate_db + diode + pullup + switch
 let gm_di = @m.xcore.xbias.xdi.msky130_fd_pr__pfet_01v8[gm]
 
 let c_o1 = gate_m6 + drain_m2 + drain_m4 + link_o1 + @c.xcore.xstage2.xrz.xc0.c0[capacitance]
