@@ -697,7 +697,14 @@ proc main {} {
         [dict get $release neg samples]]
     set unloaded [even_part $model_release(zu) $model_release(pu) $model_release(nu)]
     set loaded [even_part $model_release(zl) $model_release(pl) $model_release(nl)]
-    dict set others load_scale [load_scale $even_transistors $unloaded $loaded]
+    # A scale that cannot be fitted leaves no model to wake; the DC figures printed
+    # above still stand, and the settling rows then have no value
+    if {[catch {load_scale $even_transistors $unloaded $loaded} scale]} {
+        if {![string match "*runs against*" $scale]} {error $scale}
+        say "no model wakes: $scale"
+        return
+    }
+    dict set others load_scale $scale
     dict set parameters load_scale [dict get $others load_scale]
 
     # Print the other parameters
