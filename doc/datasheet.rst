@@ -31,7 +31,7 @@ Pins
      - 0.9 V mid-rail reference from a buffer; supplies the feedback network's 9.3 uA in run, and carries the warm-up currents given under VREF and IBIAS pins
    * - IBIAS
      - input
-     - 10 uA reference sink from the chip's bias generator, on a line of 1 to 5 pF; the pin sits between 0.35 and 0.94 V
+     - 10 uA reference sink from the chip's bias generator, on a line of 1 to 5 pF; the pin sits between 0.36 and 0.62 V in run
    * - EN
      - input
      - VDD-level enable from velsense_seq; high wakes the channel
@@ -60,7 +60,7 @@ Wake-up has two phases. The bias block times the warm-up from the reference curr
      - IBIAS is disconnected and PBIAS is pulled to VDD, so every current source is off. S1a and S1b isolate the inputs, S0 ties OUT to VREF, and O1 and MIR are held at VSS. RUN is low.
    * - Warm-up
      - high
-     - The reference is connected and PBIAS settles. For the first 65 ns or so (tt) a diode six times the size of the bias diode helps charge the IBIAS line, which was pulled to 0 V in power-down, and the timer is held. O1 is linked to the mirror so that M6 carries the stage-2 current, and S0 still holds OUT at VREF. The gate of the stage-2 source M7 (PBS) follows PBIAS through RS, about 40 kOhm, so M7 turns on no faster than the mirror can feed M6, and little current flows through S0. The inputs are connected.
+     - The reference is connected through a common-gate switch whose gate is set from VSS, so the IBIAS line keeps a level of its own and does not follow VDD, and PBIAS settles. For the first 65 ns or so (tt) a diode six times the size of the bias diode helps charge the IBIAS line, which was pulled to 0 V in power-down, and the timer is held. O1 is linked to the mirror so that M6 carries the stage-2 current, and S0 still holds OUT at VREF. The gate of the stage-2 source M7 (PBS) follows PBIAS through RS, about 40 kOhm, so M7 turns on no faster than the mirror can feed M6, and little current flows through S0. The inputs are connected.
    * - Run
      - high
      - RUNA rises when a capacitor charged by half the reference crosses an inverter's threshold. SS shorts RS, S0 and the O1 link open, the loop settles, and RUN rises.
@@ -121,21 +121,21 @@ The run window counts the clock edge that raises en as clock 0. The synchronised
      - 7
      - after 80 ns
      - 60 ns and earlier
-     - 174 ns (extracted, ff_hot, 12 uA, 5 pF), 85 ns (schematic, same case)
-     - 94 ns extracted, 5 ns schematic
+     - 168 ns (extracted, ff_hot, 12 uA, 5 pF), SCHLOW ns (schematic, same case)
+     - 88 ns extracted, SCHMARGIN ns schematic
    * - Upper
      - 28
      - 500 ns and earlier
      - after 520 ns
-     - 394 ns (extracted, ss_cold, 8 uA, 5 pF)
-     - 106 ns
+     - 385 ns (extracted, ss_cold, 8 uA, 5 pF)
+     - 115 ns
 
 The lower bound refuses a RUN raised early by the charge of the IBIAS line (27 ns was seen in the design review, case A2), and the upper bound refuses a weak reference. settle_cycles below 7 always gives fault.
 
 Status output RUN
 -----------------
 
-RUN is high while the warm-up has ended and the reference is present. A leak on the timer capacitor watches the reference all the time, so RUN falls when the reference current stops during a run, and it stays low with no reference at all. Because the warm-up is timed by the reference, the time from EN to RUN measures the reference's strength, and velsense_seq takes its run window from it. The run bench gives these times from EN to RUN in ns, with a 1 pF IBIAS line (extracted core, ``signoff sim signoff/velsense.toml run --at iref=2u,8u,10u,12u --at cline=1p`` on 2026-12-25). At 2 uA the timer current falls below the leak at four corners, and RUN does not rise. At ss_hot it rises after 1583 ns, outside the run window, so velsense_seq raises fault.
+RUN is high while the warm-up has ended and the reference is present. A leak on the timer capacitor watches the reference all the time, so RUN falls when the reference current stops during a run, and it stays low with no reference at all. Because the warm-up is timed by the reference, the time from EN to RUN measures the reference's strength, and velsense_seq takes its run window from it. The run bench gives these times from EN to RUN in ns, with a 1 pF IBIAS line (extracted core, ``signoff sim signoff/velsense.toml run --at iref=2u,8u,10u,12u --at cline=1p`` on 2026-12-25). At 2 uA the timer current falls below the leak at four corners, and RUN does not rise. At ss_hot it rises after 1471 ns, outside the run window, so velsense_seq raises fault.
 
 .. list-table::
    :header-rows: 1
@@ -149,34 +149,157 @@ RUN is high while the warm-up has ended and the reference is present. A leak on 
    * - 2 uA
      - stays low
      - stays low
-     - 1583
+     - 1471
      - stays low
      - stays low
    * - 8 uA
-     - 280
-     - 356
-     - 302
-     - 339
-     - 253
+     - 273
+     - 346
+     - 289
+     - 342
+     - 257
    * - 10 uA
-     - 231
-     - 299
-     - 263
-     - 243
-     - 207
+     - 225
+     - 293
+     - 250
+     - 246
+     - 210
    * - 12 uA
-     - 202
-     - 267
-     - 238
-     - 197
+     - 195
+     - 263
+     - 227
+     - 198
      - 180
 
-With a 5 pF line, EN to RUN is at most 394 ns (ss_cold, 8 uA). With no reference, RUN stays below 0.1 mV for lines of 1 and 5 pF at every corner. When the reference is cut 2 us after EN, RUN falls within 1.2 us at every corner.
+With a 5 pF line, EN to RUN is at most 385 ns (ss_cold, 8 uA). With no reference, RUN stays below 0.1 mV for lines of 1 and 5 pF at every corner. When the reference is cut 2 us after EN, RUN falls within 0.93 us at every corner.
 
 IBIAS line
 ----------
 
-The IBIAS line may hold 1 to 5 pF. It is pulled to 0 V by the outside sink while the channel is powered down, and the warm-up charges it before the timer starts. With a 5 pF line the output moves at most 31.6 mV beyond the span from VREF to its final value during the wake (row wake_excursion, ss_hot), and RUN stays low without a reference. A longer line has not been simulated.
+The IBIAS line may hold 1 to 5 pF. It is pulled to 0 V by the outside sink while the channel is powered down, and the warm-up charges it before the timer starts. With lines of 1 and 5 pF the output moves at most 29.2 mV beyond the span from the reference source's level to its final value during the wake (row wake_excursion, ss_cold), and RUN stays low without a reference. A longer line has not been simulated.
+
+VREF and IBIAS pins
+-------------------
+
+VREF comes from a buffer shared with the ADC. In run it supplies the feedback network's 9.3 uA. During the warm-up S0 holds OUT at VREF, and any difference between the stage-2 source and M6 flows through it. The gate of the stage-2 source follows PBIAS through RS until RUN, so the two stay close, and the table gives the VREF pin's current between EN and RUN (wake bench, +60 and -60 mV, 1 and 5 pF lines, extracted core, ``signoff run signoff/velsense.toml`` on 2026-12-25). The benches' reference buffer has 100 Ohm of output resistance and 20 pF of decoupling, and sinks at most 25 uA. A buffer that sinks less lets the pin rise while the channel returns current to it, and the excursion row judges OUT against the buffer's own level for that reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Peak current returned to the reference (uA)
+     - 35.68
+     - 38
+     - 34.71
+     - 36.22
+     - 35.25
+   * - Peak current drawn from the reference (uA)
+     - 41.09
+     - 34
+     - 19.78
+     - 64.08
+     - 60.91
+   * - Mean current drawn, EN to RUN (uA)
+     - 14.01
+     - 7.948
+     - 5.069
+     - 30.74
+     - 15.38
+
+IBIAS takes its current from the chip's bias generator. The common-gate reference switch sets the pin's voltage from VSS, so it depends on the process and temperature, not on VDD. The table gives the pin's voltage in run and the error of the benches' sink, a low-voltage cascode mirror, at that voltage (run bench, same run). A sink that you connect must deliver its current within 1 % down to 0.36 V, the lowest pin voltage at 12 uA (ss_cold), and hold the line at 0 V or leave it to the channel while EN is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Lowest IBIAS pin voltage, 8 to 12 uA (V)
+     - 0.5248
+     - 0.3629
+     - 0.4371
+     - 0.6083
+     - 0.502
+   * - Highest IBIAS pin voltage, 8 to 12 uA (V)
+     - 0.5414
+     - 0.3915
+     - 0.4564
+     - 0.6226
+     - 0.5202
+   * - Bench sink's error at the pin, 8 to 12 uA (%)
+     - 0.1157
+     - 0.5325
+     - 0.713
+     - 0.00575
+     - 0.2476
+
+Supply rejection
+----------------
+
+The psrr bench drives VDD with a small signal in the closed loop at zero input and refers the output to the input by the signal gain at the same frequency (extracted core, same run). The row psrr_1mhz asks for at least 40 dB at 1 MHz at every corner. At ss_cold the common-gate switch runs close to triode, since PBIAS sits only 0.40 V above VSS there, and the rejection is lowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Rejection at 100 kHz (dB)
+     - 83.63
+     - 77.64
+     - 78.54
+     - 87.31
+     - 82.75
+   * - Rejection at 1 MHz (dB)
+     - 50.25
+     - 42.63
+     - 45.08
+     - 55.88
+     - 49.62
+
+Total error at small inputs
+---------------------------
+
+The gain error row compares the slope between +60 and -60 mV with 8. At small inputs the systematic output offset adds to it, and the total error against 8 vin from VREF is larger. The gain bench prints it at +10 and -10 mV (extracted core, same run, no mismatch). With mismatch, the offset sigma of 0.76 mV at tt dominates any single part at these inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Total error at +10 mV (%)
+     - -1.093
+     - -0.6823
+     - -1.26
+     - -0.9694
+     - -1.687
+   * - Total error at -10 mV (%)
+     - 0.2199
+     - -0.04229
+     - 0.3053
+     - 0.1684
+     - 0.5384
+   * - Gain error (%)
+     - 0.4291
+     - 0.3562
+     - 0.4899
+     - 0.3863
+     - 0.5687
 
 Power-up order
 --------------
@@ -200,46 +323,46 @@ Each cell is the worst value at that corner, from the extracted core in ``signof
      - ff_hot
    * - Open-loop DC gain at 0.9 V (dB)
      - at least 66
-     - 77.12
-     - 80.31
+     - 77.13
+     - 80.38
      - 75.12
      - 78.78
-     - 74.31
+     - 74.3
    * - Open-loop DC gain at +60 mV (dB)
      - at least 66
      - 75.88
-     - 75.92
-     - 68.49
+     - 75.87
+     - 68.43
      - 78.29
-     - 73.89
+     - 73.87
    * - Open-loop DC gain at -60 mV (dB)
      - at least 66
-     - 74.64
+     - 74.61
      - 79.19
-     - 69.92
+     - 69.81
      - 77.59
-     - 69.78
+     - 69.89
    * - Closed-loop gain error (%)
      - at most 1.2
-     - 0.429
-     - 0.3567
-     - 0.4894
+     - 0.4291
+     - 0.3562
+     - 0.4899
      - 0.3863
-     - 0.5686
+     - 0.5687
    * - Gain error, worst of 40 mismatch samples (%)
      - at most 1.2
-     - 0.5877
+     - 0.6964
      - 
      - 
      - 
      - 
    * - Phase margin (deg)
      - at least 60
-     - 73.61
-     - 76.14
-     - 75.88
-     - 70.54
-     - 70.92
+     - 72.94
+     - 75.49
+     - 75.25
+     - 69.84
+     - 70.24
    * - Closed-loop peaking (dB)
      - at most 0.5
      - 0
@@ -249,63 +372,70 @@ Each cell is the worst value at that corner, from the extracted core in ``signof
      - 0
    * - Settling to 1 mV after EN, ±60 mV (ns)
      - at most 2000
-     - 548.5
-     - 634.4
-     - 708.8
-     - 430.4
-     - 506.9
+     - 552.7
+     - 634.9
+     - 709.6
+     - 441.8
+     - 516.8
    * - Settling, stretch (ns)
      - at most 1000
-     - 548.5
-     - 634.4
-     - 708.8
-     - 430.4
-     - 506.9
-   * - Wake excursion, 5 pF IBIAS line (mV)
+     - 552.7
+     - 634.9
+     - 709.6
+     - 441.8
+     - 516.8
+   * - Wake excursion against the reference source, 1 and 5 pF (mV)
      - at most 50
-     - 21.94
-     - 25.79
-     - 31.59
-     - 16.73
-     - 22.63
+     - 25.24
+     - 29.19
+     - 20.45
+     - 24.27
+     - 22.94
    * - RUN with no reference, 1 and 5 pF (V)
      - at most 0.2
-     - 3.18e-05
-     - 2.324e-05
-     - 3.169e-05
-     - 3.59e-05
-     - 3.732e-05
+     - 2.365e-05
+     - 1.732e-05
+     - 2.819e-05
+     - 1.848e-05
+     - 2.554e-05
    * - EN to RUN, 8 to 12 uA, 1 and 5 pF (ns)
      - at most 400
-     - 290.6
-     - 393.9
-     - 320.4
-     - 339.4
-     - 252.6
+     - 273.3
+     - 384.8
+     - 288.7
+     - 342.3
+     - 257.4
    * - Reference cut to RUN low (ns)
      - at most 2000
-     - 625
-     - 782.2
-     - 1180
-     - 295.2
-     - 540.4
+     - 494
+     - 697
+     - 923.3
+     - 244.3
+     - 427
+   * - Bench sink's current at the IBIAS pin, error (%)
+     - at most 1
+     - 0.03663
+     - 0.2652
+     - 0.5135
+     - 0.00354
+     - 0.1216
    * - Offset sigma, 40 mismatch samples (mV)
      - at most 1.5
-     - 0.9197
+     - 0.7551
      - 
      - 
      - 
      - 
    * - Offset, mean plus and minus three sigma (mV)
      - at most 4.5
-     - 3.014
+     - 2.299
      - 
      - 
      - 
      - 
    * - Supply current on, VDD and VREF pins (uA)
      - at most 300
-     - 214.6
+     - 221.2
      - 
      - 
      - 
@@ -316,20 +446,34 @@ Each cell is the worst value at that corner, from the extracted core in ``signof
      - 
      - 
      - 
-     - 0.3235
+     - 1.037
+   * - Supply rejection at 1 MHz, input-referred (dB)
+     - at least 40
+     - 50.25
+     - 42.63
+     - 45.08
+     - 55.88
+     - 49.62
    * - Sampled gain error, whole channel (%)
      - at most 1.2
-     - 0.4809
-     - 0.3778
-     - 0.5793
+     - 0.4803
+     - 0.3753
+     - 0.5789
      - 0.4157
-     - 0.6653
+     - 0.6672
+   * - Wake to strobe after a seen dropout (ns)
+     - at least 2000
+     - 2055
+     - 2055
+     - 2055
+     - 2055
+     - 2055
    * - Held sample against OUT at the hold edge (mV)
      - at most 1
      - 0.341
-     - 0.248
+     - 0.247
      - 0.272
-     - 0.392
+     - 0.391
      - 0.451
    * - Strobes with the reference absent or at 2 uA
      - at most 0
@@ -347,11 +491,11 @@ Each cell is the worst value at that corner, from the extracted core in ``signof
      - 1
    * - Input noise at 10 kHz, stretch (nV/rtHz)
      - at most 30
-     - 33.26
-     - 29.02
-     - 37.9
+     - 33.24
+     - 28.96
+     - 37.87
      - 27.28
-     - 35.86
+     - 35.9
 
 The rows below are judged at tt alone. The pole-zero fit and the model's figures come from the extracted core, the model's agreement compares the Verilog-A model with it, and the sequencer's rows come from Icarus and from the OpenROAD flow, which times its own slow and fast corners.
 
@@ -363,13 +507,19 @@ The rows below are judged at tt alone. The pole-zero fit and the model's figures
      - tt
    * - Closed-loop pole Q with Rz, pole-zero fit
      - at most 0.82
-     - 0.6575
+     - 0.6484
    * - Model against transistors, wake settling (%)
      - at most 15
-     - 9.596
+     - 2.037
+   * - Model against transistors, settling from RUN (%)
+     - at most 15
+     - 3.706
+   * - Model against transistors, final value (mV)
+     - at most 1
+     - 0.005
    * - Systematic offset taken by the model (mV)
      - at most 0.5
-     - 0.0662
+     - 0.0658
    * - Sequencer testbench failures
      - at most 0
      - 0
@@ -596,7 +746,7 @@ Typical curves
 Whole channel with the sequencer
 --------------------------------
 
-The channel bench runs velsense with velsense_seq in ngspice's d_cosim at 50 MHz and settle_cycles = 100, with run and fault connected. Two wakes sample +60 and -60 mV, and the second wake has a 10 ns dropout of wake that falls between clock edges, so the synchroniser misses it (the sequencer's own bench places dropouts on every clock around the end of the count and the strobe). Both strobes come 2000 ns after en rises, at every corner. The bench's ADC samples on the bottom plate of its capacitor. Each held sample is judged on its own, as held minus (VREF + 8 vin) over 8 vin, and the worse of the two is at most 0.67 % at every corner (ff_hot). The held value stays within 0.46 mV of OUT at the hold edge.
+The channel bench runs velsense with velsense_seq in ngspice's d_cosim at 50 MHz and settle_cycles = 100, with run and fault connected. Two wakes sample +60 and -60 mV. The second wake has a 10 ns dropout of wake that falls between clock edges, so the synchroniser misses it, and then, 500 ns into its count, a 40 ns dropout across two clock edges that the synchroniser sees. en falls for two clocks, RUN falls 4.0 to 10.0 ns after en and rises again 207 to 289 ns after en rises again, and the count restarts, so the strobe comes 2055 ns after the second rise of wake at every corner (row restart_strobe). The first strobe comes 2000 ns after en rises. The bench's ADC samples on the bottom plate of its capacitor. Each held sample is judged on its own, as held minus (VREF + 8 vin) over 8 vin, and the worse of the two is at most 0.67 % at every corner (ff_hot). The held value stays within 0.46 mV of OUT at the hold edge.
 
 With the reference absent, or at 2 uA, one wake is run at every corner. No strobe is issued, and fault rises with ready 2000 ns after en (rows weak_reference_strobes and weak_reference_fault). OUT stays at VREF because RUN never rises, except at ss_hot with 2 uA, where RUN rises 1584 ns after en, outside the run window.
 
@@ -612,7 +762,7 @@ velsense_seq is synthesisable SystemVerilog (rtl/velsense_seq.sv). The seq bench
 Layout
 ------
 
-``make layout`` draws velsense_core with ``layout/velsense_core.tcl`` in Magic, from the kit's own device generators: the input pair as a two-dimensional common centroid with dummies, the mirror and M6 interdigitated in one row at one length with dummies, the bias diode, tail and stage-2 source in one row with dummies, Rz and Cc beside the amplifier, the bias block in two rows, and guard rings. Every port is labelled on metal in the top cell. The core measures 151.7 um by 128.1 um (19,432 um2). It has no DRC error in the kit's KLayout deck or in Magic's full rules, matches its schematic in LVS, and is extracted with capacitance only (``signoff run signoff/velsense_core.toml``, 2026-12-25).
+``make layout`` draws velsense_core with ``layout/velsense_core.tcl`` in Magic, from the kit's own device generators: the input pair as a two-dimensional common centroid with dummies, the mirror as a common-centroid group in the M6 row, the bias diode, tail and stage-2 source in one row with dummies, Rz and Cc beside the amplifier, the bias block in two rows, and guard rings. Every port is labelled on metal in the top cell. The mirror M3 and M4 is drawn as two one-finger units each in the order A B B A, centred between the halves of M6 with dummies tied to MIR, and a VSS column shields the O1 column from the OUT column, which leaves 12.1 fF from O1 to OUT in the extraction. RS stands upright beside the timer capacitor. The core measures 176.0 um by 133.5 um (23,496 um2). It has no DRC error in the kit's KLayout deck or in Magic's full rules, matches its schematic in LVS, and is extracted with capacitance only (``signoff run signoff/velsense_core.toml``, 2026-12-25).
 
 .. figure:: img/layout.png
 
@@ -631,4 +781,9 @@ Compensation
 Open items
 ----------
 
-The open list of the project is ``signoff/pending``. It holds the noise stretch row alone, which gates nothing and stays unmet after three recorded attempts (33.3 nV/rtHz at tt and 37.9 at ss_hot against 30, an estimate from ``.noise``).
+The open list of the project is ``signoff/pending``. It holds the noise stretch row alone, which gates nothing and stays unmet after three recorded attempts (33.2 nV/rtHz at tt and 37.9 at ss_hot against 30, an estimate from ``.noise``).
+
+Checks left out of the sign-off
+-------------------------------
+
+Antenna rules are not run on the core. Density rules run only on cells that a configuration marks as finished tiles, and velsense_core is a block for a larger layout, so its density is not checked. The core configuration simulates core_ol without mismatch, and mismatch is simulated in the channel's configuration (offset and gain, 40 samples at tt, extracted core) and at every corner by ``make corners``. The feedback network and the RUN buffer are not drawn, so their wiring is an estimate. Noise is an estimate from ``.noise``.

@@ -199,12 +199,12 @@ The signed-off channel (the core drawn and extracted, the network and RUN buffer
    * - D1
      - Between EN and RUN the VREF pin returned a peak of 109 to 129 uA to the reference, because M7 turned on with PBIAS before M6 was fed through the mirror and S0 carried the difference. The excursion row was judged at 5 pF only and against the VREF pin, which that current moves.
      - high
-     - M7's gate (PBS) follows PBIAS through RS (about 40 kOhm) during the warm-up, so M7 turns on at the pace of the mirror, and SS shorts RS once RUNA rises. The bench's reference buffer sinks at most 25 uA. The excursion is judged against the reference source's own level.
+     - M7's gate (PBS) follows PBIAS through RS (about 40 kOhm) during the warm-up, so M7 turns on at the pace of the mirror, and SS shorts RS once RUNA rises. The bench's reference buffer sinks at most 25 uA. The excursion is judged against the reference source's own level. The VREF pin now returns at most 38 uA and draws at most 64 uA between EN and RUN, and the excursion is at most 29.2 mV (extracted core, every corner).
      - wake at +60 and -60 mV, 1 and 5 pF lines, every corner, row wake_excursion, printing vref_in_peak_ua, vref_out_peak_ua and vref_mean_ua. The model bench's rows follow the new release.
    * - D2
      - The IBIAS pin sat at 0.37 V at ss_cold, where the bench's simple NMOS sink delivered 9.67 uA. No compliance was stated.
      - medium
-     - The bench sink is a low-voltage cascode mirror of kit devices. The pin cannot be raised without changing the bias diode's threshold flavour, which M5 and M7 would have to follow.
+     - The bench sink is a low-voltage cascode mirror of kit devices. The pin is not raised: PBIAS sits 0.40 V above VSS at ss_cold, and a higher pin needs a bias diode of another threshold flavour, which M5 and M7 would have to follow. The common-gate reference switch of D5 now sets the pin from VSS, at 0.36 to 0.62 V, where the sink delivers 10 uA within 0.53 %. The datasheet states the range and the compliance a sink needs.
      - run at every corner prints ibias_pin_v and sink_ua, with the row sink_current (10 uA within 1 %).
    * - D3
      - M3 and M4 were one two-finger unit each, side by side, so their centroids sat a unit pitch apart.
@@ -219,8 +219,8 @@ The signed-off channel (the core drawn and extracted, the network and RUN buffer
    * - D5
      - A 50 mV, 1 MHz ripple on VDD left OUT 5.5 mV off at ss_hot, and nothing measured supply rejection.
      - medium
-     - The psrr bench measures it. The IBIAS line's capacitance pulls PBIAS off VDD through the bias diode, and the attempts to remove that path are in the design notes. The row is open.
-     - psrr at every corner, row psrr_1mhz (at least 40 dB at 1 MHz), listed in signoff/pending.
+     - The IBIAS line's capacitance pulled PBIAS off VDD through the bias diode. The reference switch SW is now a common-gate device whose gate is set from VSS, so the line no longer follows VDD. The rejection at 1 MHz is 42.6 dB at ss_cold and 45.1 to 55.9 dB elsewhere (extracted). Four earlier attempts are in the design notes.
+     - psrr at every corner, row psrr_1mhz (at least 40 dB at 1 MHz).
    * - D6
      - Settling timed from EN carried a warm-up copied from the transistors, and a model with a gain of 8.3 or swapped slew rates still passed.
      - high
@@ -244,7 +244,7 @@ The signed-off channel (the core drawn and extracted, the network and RUN buffer
    * - D10
      - The sequencer bench let RUN fall 2 ns after en, while the extracted core takes 4.8 to 9.9 ns, and the channel's dropout fell where the synchroniser missed it.
      - low
-     - RUN falls 10 ns after en in the sequencer bench and the reset test. The channel's second wake has a 40 ns dropout across two clock edges, so en falls, RUN falls and rises again and the count restarts.
+     - RUN falls 10 ns after en in the sequencer bench and the reset test. The channel's second wake has a 40 ns dropout across two clock edges, so en falls, RUN falls and rises again and the count restarts. The channel shows RUN falling 4.0 to 10.0 ns after en (10.0 ns at ss_cold), so the bench's 10 ns has no margin there. A scratch copy of the bench with RUN falling 19 ns after en passed every case, and one at 30 ns failed dropout cases because its model of RUN kept RUN high through the restart.
      - seq (row logic_bench); channel at every corner, row restart_strobe (the strobe at least 2000 ns after the second rise of wake).
 
 Planted faults

@@ -17,53 +17,86 @@ The amplifier is a two-stage Miller design. A nulling resistor in series with th
 
 ## Results
 
-The amplifier and its bias (velsense_core) are drawn in Magic and extracted with their wiring capacitance. The feedback network and the RUN buffer stay schematic. velsense_seq is taken through the stock OpenROAD flow, and velsense_model is a Verilog-A model of the channel, compiled with OpenVAF. Both configurations were signed off with `make signoff` on 2026-12-25:
+The amplifier and its bias (velsense_core) are drawn in Magic and extracted with their wiring capacitance. The feedback network and the RUN buffer stay schematic. velsense_seq is taken through the stock OpenROAD flow, and velsense_model is a Verilog-A model of the channel, compiled with OpenVAF. Both configurations were signed off with `signoff run` on 2026-12-25, at the commit that first carried the common-gate reference switch and the model's load dependence:
 
 - `signoff run signoff/velsense_core.toml` ends in `SIGNOFF PASS`: zero DRC errors, an LVS match, a capacitance-only extraction, core_ol at every corner, and the planted layout fault caught.
-- `signoff run signoff/velsense.toml` ends in `SIGNOFF PASS`: every binding row is met with the extracted core in the channel, the Verilog-A model settles within 9.6 % of the extracted transistors at tt (against 15 %), and the four planted faults are caught.
+- `signoff run signoff/velsense.toml` ends in `SIGNOFF PASS`: every binding row is met with the extracted core in the channel, and so is every row of the project's own, among them the channel's contract with its neighbours (the wake's excursion against the reference source, the bench sink's current at the IBIAS pin, supply rejection at 1 MHz). The Verilog-A model settles within 2.0 % of the extracted transistors timed from EN and within 3.7 % timed from RUN at tt (against 15 %), its final values agree within 0.005 mV, and the five planted faults are caught.
 
-The open list in `signoff/pending` holds one row, the noise stretch row, which gates nothing: 33.3 nV/rtHz at tt and 37.9 at ss_hot against 30, unmet after three recorded attempts (doc/design_notes.rst, Noise stretch row). Every other row and part of the specification is built and met.
+The open list in `signoff/pending` holds one row, the noise stretch row, which gates nothing: 33.2 nV/rtHz at tt and 37.9 at ss_hot against 30, unmet after three recorded attempts (doc/design_notes.rst, Noise stretch row). Every other row and part of the specification is built and met.
+
+### What the sign-off leaves out
+
+- Antenna rules are not run on the core (a note of the DRC check says so).
+- Density rules run only on cells that a configuration marks as finished tiles (`density = true`). velsense_core is a block for a larger layout and is not marked, so its density is not checked.
+- The core configuration (`signoff/velsense_core.toml`) simulates core_ol without mismatch. Mismatch is simulated in `signoff/velsense.toml` (offset and gain, 40 samples at tt, with the extracted core), and `make corners` runs the offset samples at every corner outside CI.
+- The network and the RUN buffer are not drawn, so the channel's figures carry their schematic wire loads rather than an extraction, and noise is an estimate from `.noise`.
+
+### Tables
 
 The first table holds the extracted figures of that run, typed out by `python3 scripts/results_table.py` from `build/signoff/velsense/spec/values.csv`. Each cell is the worst value at that corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the passives at their matching corners. Rows that the specification states at one corner (offset, on-current, power-down current) and the mismatch rows are judged there, and the `make corners` table further down gives them at every corner. Settling 1 us, the offset margin and noise are stretch rows, which gate nothing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Open-loop DC gain at 0.9 V (dB) | at least 66 | 77.12 | 80.31 | 75.12 | 78.78 | 74.31 |
-| Open-loop DC gain at +60 mV (dB) | at least 66 | 75.88 | 75.92 | 68.49 | 78.29 | 73.89 |
-| Open-loop DC gain at -60 mV (dB) | at least 66 | 74.64 | 79.19 | 69.92 | 77.59 | 69.78 |
-| Closed-loop gain error (%) | at most 1.2 | 0.429 | 0.3567 | 0.4894 | 0.3863 | 0.5686 |
-| Gain error, worst of 40 mismatch samples (%) | at most 1.2 | 0.5877 |  |  |  |  |
-| Phase margin (deg) | at least 60 | 73.61 | 76.14 | 75.88 | 70.54 | 70.92 |
+| Open-loop DC gain at 0.9 V (dB) | at least 66 | 77.13 | 80.38 | 75.12 | 78.78 | 74.3 |
+| Open-loop DC gain at +60 mV (dB) | at least 66 | 75.88 | 75.87 | 68.43 | 78.29 | 73.87 |
+| Open-loop DC gain at -60 mV (dB) | at least 66 | 74.61 | 79.19 | 69.81 | 77.59 | 69.89 |
+| Closed-loop gain error (%) | at most 1.2 | 0.4291 | 0.3562 | 0.4899 | 0.3863 | 0.5687 |
+| Gain error, worst of 40 mismatch samples (%) | at most 1.2 | 0.6964 |  |  |  |  |
+| Phase margin (deg) | at least 60 | 72.94 | 75.49 | 75.25 | 69.84 | 70.24 |
 | Closed-loop peaking (dB) | at most 0.5 | 0 | 0 | 0 | 0 | 0 |
-| Settling to 1 mV after EN, ±60 mV (ns) | at most 2000 | 548.5 | 634.4 | 708.8 | 430.4 | 506.9 |
-| Settling, stretch (ns) | at most 1000 | 548.5 | 634.4 | 708.8 | 430.4 | 506.9 |
-| Wake excursion, 5 pF IBIAS line (mV) | at most 50 | 21.94 | 25.79 | 31.59 | 16.73 | 22.63 |
-| RUN with no reference, 1 and 5 pF (V) | at most 0.2 | 3.18e-05 | 2.324e-05 | 3.169e-05 | 3.59e-05 | 3.732e-05 |
-| EN to RUN, 8 to 12 uA, 1 and 5 pF (ns) | at most 400 | 290.6 | 393.9 | 320.4 | 339.4 | 252.6 |
-| Reference cut to RUN low (ns) | at most 2000 | 625 | 782.2 | 1180 | 295.2 | 540.4 |
-| Offset sigma, 40 mismatch samples (mV) | at most 1.5 | 0.9197 |  |  |  |  |
-| Offset, mean plus and minus three sigma (mV) | at most 4.5 | 3.014 |  |  |  |  |
-| Supply current on, VDD and VREF pins (uA) | at most 300 | 214.6 |  |  |  |  |
-| Supply-pin current in power-down (nA) | at most 200 |  |  |  |  | 0.3235 |
-| Sampled gain error, whole channel (%) | at most 1.2 | 0.4809 | 0.3778 | 0.5793 | 0.4157 | 0.6653 |
-| Held sample against OUT at the hold edge (mV) | at most 1 | 0.341 | 0.248 | 0.272 | 0.392 | 0.451 |
+| Settling to 1 mV after EN, ±60 mV (ns) | at most 2000 | 552.7 | 634.9 | 709.6 | 441.8 | 516.8 |
+| Settling, stretch (ns) | at most 1000 | 552.7 | 634.9 | 709.6 | 441.8 | 516.8 |
+| Wake excursion against the reference source, 1 and 5 pF (mV) | at most 50 | 25.24 | 29.19 | 20.45 | 24.27 | 22.94 |
+| RUN with no reference, 1 and 5 pF (V) | at most 0.2 | 2.365e-05 | 1.732e-05 | 2.819e-05 | 1.848e-05 | 2.554e-05 |
+| EN to RUN, 8 to 12 uA, 1 and 5 pF (ns) | at most 400 | 273.3 | 384.8 | 288.7 | 342.3 | 257.4 |
+| Reference cut to RUN low (ns) | at most 2000 | 494 | 697 | 923.3 | 244.3 | 427 |
+| Bench sink's current at the IBIAS pin, error (%) | at most 1 | 0.03663 | 0.2652 | 0.5135 | 0.00354 | 0.1216 |
+| Offset sigma, 40 mismatch samples (mV) | at most 1.5 | 0.7551 |  |  |  |  |
+| Offset, mean plus and minus three sigma (mV) | at most 4.5 | 2.299 |  |  |  |  |
+| Supply current on, VDD and VREF pins (uA) | at most 300 | 221.2 |  |  |  |  |
+| Supply-pin current in power-down (nA) | at most 200 |  |  |  |  | 1.037 |
+| Supply rejection at 1 MHz, input-referred (dB) | at least 40 | 50.25 | 42.63 | 45.08 | 55.88 | 49.62 |
+| Sampled gain error, whole channel (%) | at most 1.2 | 0.4803 | 0.3753 | 0.5789 | 0.4157 | 0.6672 |
+| Wake to strobe after a seen dropout (ns) | at least 2000 | 2055 | 2055 | 2055 | 2055 | 2055 |
+| Held sample against OUT at the hold edge (mV) | at most 1 | 0.341 | 0.247 | 0.272 | 0.391 | 0.451 |
 | Strobes with the reference absent or at 2 uA | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | Wakes ending in fault, reference absent or at 2 uA | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| Input noise at 10 kHz, stretch (nV/rtHz) | at most 30 | 33.26 | 29.02 | 37.9 | 27.28 | 35.86 |
+| Input noise at 10 kHz, stretch (nV/rtHz) | at most 30 | 33.24 | 28.96 | 37.87 | 27.28 | 35.9 |
 
-The rows below are judged at tt alone, from the same run. The pole-zero fit and the model's parameters come from the extracted core, the model's agreement compares the Verilog-A model with it in one deck, and the sequencer's rows come from Icarus and from the OpenROAD flow, which times its own slow and fast corners.
+The rows below are judged at tt alone, from the same run. The pole-zero fit and the model's parameters come from the extracted core, the model's rows compare the Verilog-A model with it in one deck, and the sequencer's rows come from Icarus and from the OpenROAD flow, which times its own slow and fast corners.
 
 | Row | Limit | tt |
 |---|---|---|
-| Closed-loop pole Q with Rz, pole-zero fit | at most 0.82 | 0.6575 |
-| Model against transistors, wake settling (%) | at most 15 | 9.596 |
-| Systematic offset taken by the model (mV) | at most 0.5 | 0.0662 |
+| Closed-loop pole Q with Rz, pole-zero fit | at most 0.82 | 0.6484 |
+| Model against transistors, wake settling (%) | at most 15 | 2.037 |
+| Model against transistors, settling from RUN (%) | at most 15 | 3.706 |
+| Model against transistors, final value (mV) | at most 1 | 0.005 |
+| Systematic offset taken by the model (mV) | at most 0.5 | 0.0658 |
 | Sequencer testbench failures | at most 0 | 0 |
 | Unknown sequencer outputs after reset | at most 0 | 0 |
 | Sequencer clock period signed off (ns) | at most 20 | 20 |
 | Worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 13.33 |
 | Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.2214 |
 | Violations after detailed routing | at most 0 | 0 |
+
+The channel's pins, from the printed figures of the same run (`python3 scripts/figure_table.py`, worst at each corner over both signs and 1 and 5 pF lines for VREF, over 8, 10 and 12 uA for IBIAS). The reference buffer of the benches has 100 Ohm of output resistance and 20 pF of decoupling, and sinks at most 25 uA.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Peak current returned to the reference (uA) | 35.68 | 38 | 34.71 | 36.22 | 35.25 |
+| Peak current drawn from the reference (uA) | 41.09 | 34 | 19.78 | 64.08 | 60.91 |
+| Mean current drawn, EN to RUN (uA) | 14.01 | 7.948 | 5.069 | 30.74 | 15.38 |
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Lowest IBIAS pin voltage, 8 to 12 uA (V) | 0.5248 | 0.3629 | 0.4371 | 0.6083 | 0.502 |
+| Highest IBIAS pin voltage, 8 to 12 uA (V) | 0.5414 | 0.3915 | 0.4564 | 0.6226 | 0.5202 |
+| Bench sink's error at the pin, 8 to 12 uA (%) | 0.1157 | 0.5325 | 0.713 | 0.00575 | 0.2476 |
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Rejection at 100 kHz (dB) | 83.63 | 77.64 | 78.54 | 87.31 | 82.75 |
+| Rejection at 1 MHz (dB) | 50.25 | 42.63 | 45.08 | 55.88 | 49.62 |
 
 The same benches on the schematic core (`signoff sim signoff/velsense.toml ... --schematic` at the five corners, with 40 offset samples at tt, same day) give the table below. Extraction adds wiring capacitance to the warm-up window and timer, which makes EN to RUN 30 to 45 % longer and settling 55 to 90 ns longer. Phase margin falls by at most 0.7 degrees, and the DC figures agree within 0.1 %.
 
