@@ -184,7 +184,7 @@ With the bench's reference buffer given a sink limit of 25 uA, the wake bench on
 * M7's gate behind a long NMOS in triode as the resistor, so that the delay would follow the process. Its resistance rises with temperature, which is the wrong way, and the excursion at ff_hot with a 5 pF line reached 99 mV.
 * M7's gate behind RS (res_high_po, 0.35 um by 40 um, about 40 kOhm) through the warm-up, with SS shorting RS once RUNA rises. This is kept.
 
-On the extracted core the VREF pin now returns at most 41.8 uA to the buffer and draws at most 63.3 uA from it between EN and RUN, and the excursion is at most 31.9 mV (wake at the five corners, 1 and 5 pF lines). RS delays the charge that M7's gate draws from PBIAS, so EN to RUN at ss_cold with 8 uA and a 5 pF line rose from 393.9 to 403.4 ns, over the 400 ns of run_time. The timer capacitor CD was reduced from 14 um to 13.5 um a side, and the run bench gave 392.4 ns there (extracted). CD was reduced again later for the common-gate reference switch (see Supply rejection at 1 MHz).
+With RS and SS in place, and the reference switch still a plain switch, the VREF pin on the extracted core returned at most 41.8 uA to the buffer and drew at most 63.3 uA from it between EN and RUN, and the excursion was at most 31.9 mV (wake at the five corners, 1 and 5 pF lines). RS delays the charge that M7's gate draws from PBIAS, so EN to RUN at ss_cold with 8 uA and a 5 pF line rose from 393.9 to 403.4 ns, over the 400 ns of run_time. The timer capacitor CD was reduced from 14 um to 13.5 um a side, and the run bench gave 392.4 ns there (extracted). CD was reduced again later for the common-gate reference switch (see Supply rejection at 1 MHz).
 
 Sink compliance at ss_cold
 --------------------------

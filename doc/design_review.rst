@@ -18,7 +18,7 @@ A case is rated high when a binding row could be missed, or a wrong sample store
      - O1 had been pulled to VSS, so at each wake the stage-2 source turned on before M6, and the IBIAS line left at 0 V dragged PBIAS low by charge sharing. Stage 2 then ran at several times its current for tens of ns, and at -60 mV OUT went from 0.9 V to VDD and took about 2.2 us at ss_cold to come back 1.2 V.
      - high
      - Wake-up has a warm-up and a run phase. Until RUNA and RUNB rise, O1 is linked to MIR so that M6 carries I7 (8 x I5/2) while the bias settles, and S0 holds OUT at VREF. The bias block times RUNA and RUNB from the reference, 150 to 300 ns after EN, and S1 closes at EN (velsense architecture, Enable and power-down).
-     - wake at +60 and -60 mV at every corner, printing the excursion beyond the span from VREF to the final value and the peak supply current, with the row wake_excursion (under 50 mV with a 5 pF IBIAS line). model wakes the Verilog-A model and the extracted transistors side by side at both signs, with the row model_agreement at 15 % (9.6 % at tt).
+     - wake at +60 and -60 mV at every corner, printing the excursion beyond the span from VREF to the final value and the peak supply current, with the row wake_excursion (under 50 mV against the reference source, 1 and 5 pF IBIAS lines, since D1). model wakes the Verilog-A model and the extracted transistors side by side at both signs, with the rows model_agreement at 15 % (2.0 % at tt), model_run_settle and model_final.
    * - R2
      - en tracked the raw wake while the count tracked the synchronised copy. A 10 ns low pulse at count 90 switched the analog off and on again, and sample still fired 190 ns later on an output that had not settled.
      - high
