@@ -388,9 +388,9 @@ Model record
 
 ``make record`` runs the model bench at tt for the parameters, then simulates the channel with the model in place of the transistors for 256 wakes, one every 4 us. Each wake comes from velsense_seq in d_cosim (benches/record_digital.inc), and the ADC samples on its bottom plate at the strobe, as in the channel bench. The input is a coherent sine of 55 mV at 7 cycles in 256 samples. benches/spectrum.tcl then judges each held sample against VREF + 8 vin at its strobe and finds the largest of the harmonics 2 to 9 of the held samples, folded into the first Nyquist zone. scripts/record.tcl writes the result with its provenance to doc/records/model_sine.txt and the samples beside it. You can pass other settings to the script through ``RECORD_OPTIONS`` (``--samples``, ``--cycles``, ``--period``, ``--amplitude``, ``--sequencer``).
 
-The record's deck is written for the sequencer wrapper with one 12-bit input (clk, rst_n, wake, run, settle_cycles) and one 4-bit output (en, sample, ready, fault), and it stops if fault rises. The committed record ran with the project's own wrapper, build/seq/velsense_seq.vvp from ``make seq``, and the file names the sequencer and the commit that ran. It was made with the model before the slow release part, the move of the slew limit, the load dependence and the release's tail, on the core before RS and SS, and has not been run again since.
+The record's deck is written for the sequencer wrapper with one 12-bit input (clk, rst_n, wake, run, settle_cycles) and one 4-bit output (en, sample, ready, fault), and it stops if fault rises. The committed record ran with the project's own wrapper, build/seq/velsense_seq.vvp from ``make seq``, and the file names the sequencer and the commit that ran. It was made with the model as described on this page, with its parameters from the core with RS, SS and the common-gate reference switch.
 
-.. list-table:: Model record at tt (doc/records/model_sine.txt, make record on commit b4c42fc)
+.. list-table:: Model record at tt (doc/records/model_sine.txt, make record on commit 241f319)
    :header-rows: 1
 
    * - Figure
@@ -398,12 +398,12 @@ The record's deck is written for the sequencer wrapper with one 12-bit input (cl
    * - Sample rate, sine
      - 250 kHz, 6.836 kHz (7 cycles in 256 samples), 55 mV amplitude
    * - Worst sample error against VREF + 8 vin
-     - 2.72 mV (sample 5)
+     - 2.57 mV (sample 78)
    * - Held fundamental
-     - 437.95 mV
+     - 438.19 mV
    * - Largest harmonic
      - -72.1 dBc (second)
    * - ngspice time
-     - 577 s
+     - 668 s
 
 The sample error is mostly the model's gain of 7.9646 rather than 8 (1.95 mV at the peaks) and the lag of OUT behind the moving input at the strobe, which the closed loop's mean delay of 1/(2 pi crossover), 66 ns, puts near 1.3 mV at the zero crossings. The transistors share both.
