@@ -17,7 +17,7 @@ Each response is fitted by Sanathanan-Koerner iteration on the relative error. T
 Hand analysis
 -------------
 
-The hand values use the operating point of the schematic at tt, from benches/polezero_op.sp, in both views, because the extracted devices carry no names to probe. C_O1 is the sum of M6's gate capacitance to source and bulk, the drains of M2, M4 and the O1-to-MIR link and the Rz end capacitance, so it holds no wiring. M6's gate-drain capacitance (17 fF) is added to Cc in the pole expressions and left out of the zero. The second pole is p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)). C2 is the capacitance at OUT (0.16 pF) plus the capacitance that the ADC's series R and C present at p2, C_adc / (1 + (w R_adc C_adc)^2), solved by iteration. The ADC then counts as 9.47 pF of its 10 pF. The series resistance also gives the load zero 1/(R_adc C_adc) of A. The feedback pole uses R1 || R2 = 8/9 of one unit resistor (10.01 kOhm) with the input capacitance at VN. The PBIAS pole is gm of the bias diode over the PBIAS node capacitance (3.2 pF), which includes the 1 pF IBIAS line behind the closed reference switch and the gate of the line-charge diode DB.
+The hand values use the operating point of the schematic at tt, from benches/polezero_op.sp, in both views, because the extracted devices carry no names to probe. C_O1 is the sum of M6's gate capacitance to source and bulk, the drains of M2, M4 and the O1-to-MIR link and the Rz end capacitance, so it holds no wiring. M6's gate-drain capacitance (17 fF) is added to Cc in the pole expressions and left out of the zero. The second pole is p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)). C2 is the capacitance at OUT (0.16 pF) plus the capacitance that the ADC's series R and C present at p2, C_adc / (1 + (w R_adc C_adc)^2), solved by iteration. The ADC then counts as 9.47 pF of its 10 pF. The series resistance also gives the load zero 1/(R_adc C_adc) of A. The feedback pole uses R1 || R2 = 8/9 of one unit resistor (10.01 kOhm) with the input capacitance at VN. The PBIAS pole is gm of the bias diode over the PBIAS node capacitance (2.22 pF), which includes the gate of the line-charge diode DB and M7's gate behind SS. The common-gate reference switch holds the IBIAS line off PBIAS, so the line's 1 pF does not count there.
 
 .. list-table:: Operating point values used by the hand analysis (schematic, tt)
    :header-rows: 1
@@ -25,9 +25,9 @@ The hand values use the operating point of the schematic at tt, from benches/pol
    * - Value
      - tt
    * - gm of M2, M4, M6
-     - 340 uS, 119 uS, 924 uS
+     - 342 uS, 119 uS, 927 uS
    * - cgg of M2, M4, M6 (intrinsic)
-     - 0.789 pF, 0.223 pF, 1.778 pF
+     - 0.790 pF, 0.223 pF, 1.779 pF
    * - C_O1, C_OUT without the ADC, C_MIR, C_VN
      - 1.861 pF, 0.164 pF, 0.518 pF, 0.861 pF
    * - Rz, Cc, R_adc, C_adc
@@ -36,7 +36,7 @@ The hand values use the operating point of the schematic at tt, from benches/pol
 Results at tt
 -------------
 
-The figures below come from one run of ``make polezero`` on 2026-12-25, with the extracted core and with the schematic core. Roots are given as their s-plane position divided by 2 pi, in MHz, so a negative real part is in the left half-plane. The fits meet the 1e-5 error bound with 10 to 13 poles. A dash means that no fitted root lies within a factor of 2 of the hand value.
+The figures below come from one run of ``make polezero`` on 2026-12-25, with the extracted core and with the schematic core, after the common-gate reference switch went in. Roots are given as their s-plane position divided by 2 pi, in MHz, so a negative real part is in the left half-plane. The fits meet the 1e-5 error bound with 9 to 12 poles.
 
 .. list-table:: With Rz (10.30 kOhm), MHz
    :header-rows: 1
@@ -48,47 +48,41 @@ The figures below come from one run of ``make polezero`` on 2026-12-25, with the
      - A, extracted
      - T, extracted
    * - Dominant pole
-     - -0.00361
-     - -0.00340
-     - -0.00340
-     - -0.00323
-     - -0.00323
-   * - Second pole p2 and 1/(Rz C_O1)
-     - -7.51 and -8.30
-     - -9.88 +- j4.55
-     - -9.85 +- j4.44
-     - -9.30 +- j4.55
-     - -9.20 +- j4.58
+     - -0.00363
+     - -0.00341
+     - -0.00342
+     - -0.00327
+     - -0.00327
+   * - Second pole p2, 1/(Rz C_O1) and the PBIAS pole
+     - -7.54, -8.30 and -8.69
+     - -7.11 and -10.0 +- j4.52
+     - -9.95 +- j4.60
+     - -7.53 and -9.44 +- j4.48
+     - -6.06 and -9.37 +- j4.58
    * - Miller zero
      - -7.85
-     - -7.85
-     - -7.46
-     - -7.27
-     - -7.72
+     - -8.14
+     - -8.43
+     - -7.70 +- j1.02
+     - -8.16
    * - Load zero 1/(R_adc C_adc)
      - -31.8
-     - -48.0
-     - -27.5
-     - -35.4 +- j19.5
-     - -35.9 +- j16.7
+     - -49.9
+     - -35.0
+     - -34.8 +- j18.8
+     - -34.2 +- j17.5
    * - Mirror pole gm4 / C_MIR
-     - -36.4
      - -36.5
-     - -34.2
-     - -35.9
-     - -47.5 +- j24.3
-   * - PBIAS pole
-     - -5.98
-     - -5.76
-     - -6.19
-     - -5.56
-     - -5.24
+     - -36.5
+     - -46.0
+     - -31.3
+     - -47.1 +- j22.5
    * - Feedback pole
      - -20.8
      - not in A
-     - -18.8
+     - -20.6
      - not in A
-     - -19.9
+     - -19.7
 
 .. list-table:: Without Rz, MHz
    :header-rows: 1
@@ -100,49 +94,43 @@ The figures below come from one run of ``make polezero`` on 2026-12-25, with the
      - A, extracted
      - T, extracted
    * - Dominant pole
-     - -0.00361
-     - -0.00340
-     - -0.00340
-     - -0.00323
-     - -0.00323
-   * - Second pole p2
-     - -7.51
-     - -6.96
-     - -6.86
-     - -7.06
-     - -6.85
+     - -0.00363
+     - -0.00342
+     - -0.00342
+     - -0.00327
+     - -0.00327
+   * - Second pole p2 and the PBIAS pole
+     - -7.54 and -8.69
+     - -5.74 and -8.45
+     - -5.81 and -8.41
+     - -5.19 and -8.35
+     - -5.29 and -7.86
    * - Miller zero gm6 / Cc
-     - +66.9
+     - +67.2
      - +53.0
-     - +53.2
-     - +53.2
-     - +54.6
+     - +53.4
+     - +53.7
+     - +55.4
    * - Load zero 1/(R_adc C_adc)
      - -31.8
-     - -34.5
+     - -35.6
      - -30.3
-     - -35.0 +- j19.1
-     - -32.5
+     - -34.4 +- j18.9
+     - -34.7 +- j17.4
    * - Mirror pole gm4 / C_MIR
-     - -36.4
-     - -29.5
-     - -37.7
-     - -31.6
-     - -42.7
-   * - PBIAS pole
-     - -5.98
-     - -5.32
-     - -5.43
-     - -4.85
-     - -4.96
+     - -36.5
+     - -29.9
+     - -37.9
+     - -28.8
+     - -47.6 +- j23.6
    * - Feedback pole
      - -20.8
      - not in A
      - -18.7
      - not in A
-     - -17.6
+     - -17.9
 
-Every fit also holds a zero between 5.4 and 6.6 MHz that has no hand counterpart. It pairs with the PBIAS pole as a doublet. The extraction adds wiring capacitance at the mirror and at OUT, so the load zero and the mirror pole move into complex pairs there, and the dominant pole falls by 5 %.
+Every fit also holds a zero between 6.2 and 7.9 MHz that has no hand counterpart. It pairs with the PBIAS pole as a doublet, and with Rz the two merge with 1/(Rz C_O1) into one complex pair. The extraction adds wiring capacitance at the mirror and at OUT, so the load zero and the mirror pole move into complex pairs there, and the dominant pole falls by 4 %.
 
 .. list-table:: Closed loop at zero input
    :header-rows: 1
@@ -153,19 +141,19 @@ Every fit also holds a zero between 5.4 and 6.6 MHz that has no hand counterpart
      - Without Rz, schematic
      - Without Rz, extracted
    * - Phase margin from the T data
-     - 74.4 deg at 2.55 MHz
-     - 73.9 deg at 2.42 MHz
-     - 58.5 deg at 2.36 MHz
-     - 58.3 deg at 2.24 MHz
+     - 74.3 deg at 2.57 MHz
+     - 73.2 deg at 2.45 MHz
+     - 58.4 deg at 2.37 MHz
+     - 57.5 deg at 2.26 MHz
    * - Closed-loop pole pair from the fitted T
-     - 8.71 MHz, Q 0.654
-     - 8.26 MHz, Q 0.658
-     - 3.79 MHz, Q 0.821
-     - 3.58 MHz, Q 0.824
+     - 8.72 MHz, Q 0.647
+     - 8.12 MHz, Q 0.648
+     - 3.79 MHz, Q 0.827
+     - 3.57 MHz, Q 0.846
 
-The reported Q is the highest among the closed-loop pairs that carry at least a tenth of the step response. The row closed_loop_q holds it at 0.82 at most, the Q of a 60 degree phase margin, at tt. The loop bench gives 74.2 degrees at tt on the schematic and 73.6 degrees on the extracted core, against 74.4 and 73.9 degrees from this fit. Without Rz the loop would miss the phase margin row at tt.
+The reported Q is the highest among the closed-loop pairs that carry at least a tenth of the step response. The row closed_loop_q holds it at 0.82 at most, the Q of a 60 degree phase margin, at tt. The loop bench gives 74.0 degrees at tt on the schematic and 72.9 degrees on the extracted core, against 74.3 and 73.2 degrees from this fit. Without Rz the loop would miss the phase margin row at tt.
 
 How near the cancellation is
 ----------------------------
 
-With Rz, the Miller zero lands at -7.85 MHz in the schematic fit of A, on its hand value, and at -7.27 MHz on the extracted core. It does not cancel p2 exactly, because p2 and 1/(Rz C_O1) lie within 10 % of each other by hand and merge into a complex pair near 10.5 MHz, and the zero sits 25 to 30 % below that pair. The ADC's series resistance splits the output pole and adds its zero between 27 and 48 MHz, and the PBIAS doublet near 6 MHz adds phase as well, so only near cancellation is reached, as the design review (R5) predicts. C_O1 from the operating point is 1.86 pF, a little below the 2 to 3 pF that the architecture assumed, before any wiring.
+With Rz, the Miller zero lands at -8.14 MHz in the schematic fit of A, within 4 % of its hand value, and at -7.70 +- j1.02 MHz on the extracted core. It does not cancel p2 exactly, because p2, 1/(Rz C_O1) and the PBIAS pole lie within 15 % of each other by hand and merge into a complex pair near 10.5 MHz, and the zero sits 20 to 25 % below that pair. The ADC's series resistance splits the output pole and adds its zero between 30 and 50 MHz, and the PBIAS doublet near 7 to 8 MHz adds phase as well, so only near cancellation is reached, as the design review (R5) predicts. C_O1 from the operating point is 1.86 pF, a little below the 2 to 3 pF that the architecture assumed, before any wiring.
