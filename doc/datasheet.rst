@@ -541,7 +541,7 @@ The rows below are judged at tt alone. The pole-zero fit and the model's figures
 
 The model's parameters and its agreement with the transistors are given under Channel model.
 
-The same benches on the schematic core (``signoff sim signoff/velsense.toml ... --schematic`` at the five corners, with 40 offset samples at tt, on 2026-12-25) give these figures where they differ:
+The same benches on the schematic core (``signoff sim signoff/velsense.toml BENCH --schematic`` at the five corners, with 40 offset and gain samples at every corner, on 2026-12-25) give these figures:
 
 .. list-table::
    :header-rows: 1
@@ -553,87 +553,171 @@ The same benches on the schematic core (``signoff sim signoff/velsense.toml ... 
      - ss_hot
      - ff_cold
      - ff_hot
+   * - Open-loop DC gain at 0.9 V (dB)
+     - at least 66
+     - 77.13
+     - 80.39
+     - 75.13
+     - 78.77
+     - 74.28
    * - Open-loop DC gain at +60 mV (dB)
      - at least 66
-     - 75.87
-     - 75.92
-     - 68.47
+     - 75.88
+     - 75.86
+     - 68.41
      - 78.28
-     - 73.88
+     - 73.86
    * - Open-loop DC gain at -60 mV (dB)
      - at least 66
-     - 74.62
+     - 74.6
      - 79.19
-     - 69.9
+     - 69.78
      - 77.58
-     - 69.76
+     - 69.87
+   * - Closed-loop gain error (%)
+     - at most 1.2
+     - 0.4291
+     - 0.3561
+     - 0.4898
+     - 0.3865
+     - 0.569
+   * - Gain error, worst of 40 mismatch samples (%)
+     - at most 1.2
+     - 0.5777
+     - 0.5075
+     - 0.6341
+     - 50.4
+     - 0.7167
    * - Phase margin (deg)
      - at least 60
-     - 74.16
-     - 76.82
-     - 76.54
-     - 70.94
-     - 71.3
+     - 73.97
+     - 76.55
+     - 76.36
+     - 70.8
+     - 71.19
+   * - Closed-loop peaking (dB)
+     - at most 0.5
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Settling to 1 mV after EN, ±60 mV (ns)
      - at most 2000
-     - 489.9
-     - 562.1
-     - 638
-     - 374.7
-     - 415
-   * - Wake excursion, 5 pF IBIAS line (mV)
+     - 500.3
+     - 558.3
+     - 647
+     - 384
+     - 438
+   * - Settling, stretch (ns)
+     - at most 1000
+     - 500.3
+     - 558.3
+     - 647
+     - 384
+     - 438
+   * - Wake excursion against the reference source, 1 and 5 pF (mV)
      - at most 50
-     - 22.78
-     - 31.09
-     - 33.34
-     - 21.57
-     - 23.06
+     - 37.79
+     - 39.13
+     - 84.05
+     - 42.73
+     - 37.29
+   * - RUN with no reference, 1 and 5 pF (V)
+     - at most 0.2
+     - 6.767e-07
+     - 5.585e-07
+     - 5.346e-07
+     - 1.634e-06
+     - 7.243e-07
    * - EN to RUN, 8 to 12 uA, 1 and 5 pF (ns)
      - at most 400
-     - 214.1
-     - 280.4
-     - 221.5
-     - 259.7
-     - 190
+     - 204.4
+     - 251.5
+     - 207.4
+     - 250.5
+     - 191.7
    * - Reference cut to RUN low (ns)
      - at most 2000
-     - 549.9
-     - 661.2
-     - 1047
-     - 256
-     - 476.2
+     - 409
+     - 566.8
+     - 775.1
+     - 199.7
+     - 355.7
+   * - Bench sink's current at the IBIAS pin, error (%)
+     - at most 1
+     - 0.03766
+     - 0.2657
+     - 0.522
+     - 0.00363
+     - 0.1231
    * - Offset sigma, 40 mismatch samples (mV)
      - at most 1.5
-     - 0.9548
-     - 
-     - 
-     - 
-     - 
+     - 0.7286
+     - 0.727
+     - 0.7282
+     - 0.7255
+     - 0.7278
+   * - Offset, mean plus and minus three sigma (mV)
+     - at most 4.5
+     - 2.186
+     - 2.214
+     - 2.199
+     - 2.184
+     - 2.229
+   * - Supply current on, VDD and VREF pins (uA)
+     - at most 300
+     - 221.2
+     - 213.6
+     - 213.3
+     - 229.2
+     - 227.7
    * - Supply-pin current in power-down (nA)
      - at most 200
-     - 0.2235
-     - 0.07699
-     - 0.3287
-     - 0.263
-     - 0.5883
+     - 0.2668
+     - 0.08306
+     - 0.5472
+     - 0.2918
+     - 1.295
+   * - Supply rejection at 1 MHz, input-referred (dB)
+     - at least 40
+     - 53.08
+     - 43.51
+     - 47.44
+     - 59.1
+     - 53.01
    * - Sampled gain error, whole channel (%)
      - at most 1.2
-     - 0.4807
-     - 0.3801
-     - 0.5822
+     - 0.4801
+     - 0.3776
+     - 0.5818
      - 0.4123
-     - 0.6637
+     - 0.6656
+   * - Wake to strobe after a seen dropout (ns)
+     - at least 2000
+     - 2055
+     - 2055
+     - 2055
+     - 2055
+     - 2055
+   * - Held sample against OUT at the hold edge (mV)
+     - at most 1
+     - 0.343
+     - 0.245
+     - 0.271
+     - 0.399
+     - 0.447
    * - Input noise at 10 kHz, stretch (nV/rtHz)
      - at most 30
-     - 33.25
-     - 29.01
-     - 37.88
-     - 27.28
-     - 35.86
+     - 33.23
+     - 28.95
+     - 37.86
+     - 27.27
+     - 35.89
 
-Extraction adds wiring capacitance to the warm-up window and the timer, so EN to RUN is 30 to 45 % longer on the extracted core and settling 55 to 90 ns longer. The DC figures agree within 0.1 %.
+Extraction adds wiring capacitance to the warm-up window and the timer, so EN to RUN is 30 to 55 % longer on the extracted core and settling 40 to 60 ns longer. The DC figures agree within 0.1 %. Two schematic figures miss their rows, and both are on the open list. The schematic's shorter warm-up releases OUT while the stage-2 source's gate still lags PBIAS, and at ss_hot with a 1 pF line and -60 mV the excursion reaches 84 mV, against 20 mV on the extracted core. At ff_cold one of the 40 gain samples reads 50 %, because one point of its DC sweep did not converge and fell back to a transient operating point (the row judges its samples at tt, where all pass).
 
-Offset, supply and power-down at every corner, from ``make corners`` on the extracted core (same day):
+Offset, supply and power-down at every corner, from ``make corners`` on the extracted core (same day, same commit):
 
 .. list-table::
    :header-rows: 1
@@ -647,36 +731,36 @@ Offset, supply and power-down at every corner, from ``make corners`` on the extr
      - ff_hot
    * - Offset sigma, 40 mismatch samples (mV)
      - at most 1.5
-     - 0.9197
-     - 0.92
-     - 0.9207
-     - 0.9115
-     - 0.9161
+     - 0.7551
+     - 0.7524
+     - 0.7559
+     - 0.7499
+     - 0.755
    * - Offset, mean plus and minus three sigma (mV)
      - at most 4.5
-     - 3.014
-     - 2.983
-     - 3.03
-     - 2.978
-     - 3.047
+     - 2.299
+     - 2.324
+     - 2.288
+     - 2.292
+     - 2.277
    * - Supply current on, VDD and VREF pins (uA)
      - at most 300
-     - 214.6
-     - 204.3
-     - 208.2
-     - 220.4
-     - 222
+     - 221.2
+     - 213.2
+     - 213
+     - 229.9
+     - 228.2
    * - Supply-pin current in power-down (nA)
      - at most 200
-     - 0.08659
-     - 0.06976
-     - 0.1344
-     - 0.1007
-     - 0.3235
+     - 0.1295
+     - 0.08075
+     - 0.3642
+     - 0.1149
+     - 1.037
 
 The offset figure of the corner table comes from its own run of 40 samples at each corner, so at tt it differs from the sign-off run only by the samples drawn.
 
-Headroom is shown by the open-loop gain at both ends of the range above. ``make margins`` also prints each device's VSD or VDS minus its VDsat on the schematic (extracted devices have no names to probe), in volts:
+Headroom is shown by the open-loop gain at both ends of the range above. ``make margins`` also prints each device's VSD or VDS minus its VDsat on the schematic (extracted devices have no names to probe), in volts. It was run again with RS, SS and the common-gate reference switch in place and gave the same values to two decimals:
 
 .. list-table::
    :header-rows: 1

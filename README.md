@@ -98,39 +98,42 @@ The channel's pins, from the printed figures of the same run (`python3 scripts/f
 | Rejection at 100 kHz (dB) | 83.63 | 77.64 | 78.54 | 87.31 | 82.75 |
 | Rejection at 1 MHz (dB) | 50.25 | 42.63 | 45.08 | 55.88 | 49.62 |
 
-The same benches on the schematic core (`signoff sim signoff/velsense.toml ... --schematic` at the five corners, with 40 offset samples at tt, same day) give the table below. Extraction adds wiring capacitance to the warm-up window and timer, which makes EN to RUN 30 to 45 % longer and settling 55 to 90 ns longer. Phase margin falls by at most 0.7 degrees, and the DC figures agree within 0.1 %.
+The same benches on the schematic core (`signoff sim signoff/velsense.toml BENCH --schematic` at the five corners, with 40 offset and gain samples at every corner, same day) give the table below. Extraction adds wiring capacitance to the warm-up window and timer, which makes EN to RUN 30 to 55 % longer and settling 40 to 60 ns longer. Phase margin falls by at most 1.1 degrees, and the DC figures agree within 0.1 %. Two schematic figures miss their rows and stand on the open list: the wake excursion at ss_hot (84 mV, where the schematic's shorter warm-up releases OUT while the stage-2 source's gate still lags PBIAS) and one gain sample at ff_cold (50 %, from a DC point that did not converge).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Open-loop DC gain at 0.9 V (dB) | at least 66 | 77.12 | 80.32 | 75.13 | 78.77 | 74.3 |
-| Open-loop DC gain at +60 mV (dB) | at least 66 | 75.87 | 75.92 | 68.47 | 78.28 | 73.88 |
-| Open-loop DC gain at -60 mV (dB) | at least 66 | 74.62 | 79.19 | 69.9 | 77.58 | 69.76 |
-| Closed-loop gain error (%) | at most 1.2 | 0.4292 | 0.3566 | 0.4893 | 0.3865 | 0.5689 |
-| Gain error, worst of 40 mismatch samples (%) | at most 1.2 | 0.6489 | 0.5742 | 0.7115 | 0.605 | 0.7896 |
-| Phase margin (deg) | at least 60 | 74.16 | 76.82 | 76.54 | 70.94 | 71.3 |
+| Open-loop DC gain at 0.9 V (dB) | at least 66 | 77.13 | 80.39 | 75.13 | 78.77 | 74.28 |
+| Open-loop DC gain at +60 mV (dB) | at least 66 | 75.88 | 75.86 | 68.41 | 78.28 | 73.86 |
+| Open-loop DC gain at -60 mV (dB) | at least 66 | 74.6 | 79.19 | 69.78 | 77.58 | 69.87 |
+| Closed-loop gain error (%) | at most 1.2 | 0.4291 | 0.3561 | 0.4898 | 0.3865 | 0.569 |
+| Gain error, worst of 40 mismatch samples (%) | at most 1.2 | 0.5777 | 0.5075 | 0.6341 | 50.4 | 0.7167 |
+| Phase margin (deg) | at least 60 | 73.97 | 76.55 | 76.36 | 70.8 | 71.19 |
 | Closed-loop peaking (dB) | at most 0.5 | 0 | 0 | 0 | 0 | 0 |
-| Settling to 1 mV after EN, ±60 mV (ns) | at most 2000 | 489.9 | 562.1 | 638 | 374.7 | 415 |
-| Settling, stretch (ns) | at most 1000 | 489.9 | 562.1 | 638 | 374.7 | 415 |
-| Wake excursion, 5 pF IBIAS line (mV) | at most 50 | 22.78 | 31.09 | 33.34 | 21.57 | 23.06 |
-| RUN with no reference, 1 and 5 pF (V) | at most 0.2 | 5.912e-07 | 5.78e-07 | 5.973e-07 | 7.918e-07 | 7.429e-07 |
-| EN to RUN, 8 to 12 uA, 1 and 5 pF (ns) | at most 400 | 214.1 | 280.4 | 221.5 | 259.7 | 190 |
-| Reference cut to RUN low (ns) | at most 2000 | 549.9 | 661.2 | 1047 | 256 | 476.2 |
-| Offset sigma, 40 mismatch samples (mV) | at most 1.5 | 0.9548 |  |  |  |  |
-| Offset, mean plus and minus three sigma (mV) | at most 4.5 | 2.947 |  |  |  |  |
-| Supply current on, VDD and VREF pins (uA) | at most 300 | 214.6 | 204.7 | 208.5 | 219.9 | 221.7 |
-| Supply-pin current in power-down (nA) | at most 200 | 0.2235 | 0.07699 | 0.3287 | 0.263 | 0.5883 |
-| Sampled gain error, whole channel (%) | at most 1.2 | 0.4807 | 0.3801 | 0.5822 | 0.4123 | 0.6637 |
-| Held sample against OUT at the hold edge (mV) | at most 1 | 0.343 | 0.245 | 0.271 | 0.4 | 0.448 |
-| Input noise at 10 kHz, stretch (nV/rtHz) | at most 30 | 33.25 | 29.01 | 37.88 | 27.28 | 35.86 |
+| Settling to 1 mV after EN, ±60 mV (ns) | at most 2000 | 500.3 | 558.3 | 647 | 384 | 438 |
+| Settling, stretch (ns) | at most 1000 | 500.3 | 558.3 | 647 | 384 | 438 |
+| Wake excursion against the reference source, 1 and 5 pF (mV) | at most 50 | 37.79 | 39.13 | 84.05 | 42.73 | 37.29 |
+| RUN with no reference, 1 and 5 pF (V) | at most 0.2 | 6.767e-07 | 5.585e-07 | 5.346e-07 | 1.634e-06 | 7.243e-07 |
+| EN to RUN, 8 to 12 uA, 1 and 5 pF (ns) | at most 400 | 204.4 | 251.5 | 207.4 | 250.5 | 191.7 |
+| Reference cut to RUN low (ns) | at most 2000 | 409 | 566.8 | 775.1 | 199.7 | 355.7 |
+| Bench sink's current at the IBIAS pin, error (%) | at most 1 | 0.03766 | 0.2657 | 0.522 | 0.00363 | 0.1231 |
+| Offset sigma, 40 mismatch samples (mV) | at most 1.5 | 0.7286 | 0.727 | 0.7282 | 0.7255 | 0.7278 |
+| Offset, mean plus and minus three sigma (mV) | at most 4.5 | 2.186 | 2.214 | 2.199 | 2.184 | 2.229 |
+| Supply current on, VDD and VREF pins (uA) | at most 300 | 221.2 | 213.6 | 213.3 | 229.2 | 227.7 |
+| Supply-pin current in power-down (nA) | at most 200 | 0.2668 | 0.08306 | 0.5472 | 0.2918 | 1.295 |
+| Supply rejection at 1 MHz, input-referred (dB) | at least 40 | 53.08 | 43.51 | 47.44 | 59.1 | 53.01 |
+| Sampled gain error, whole channel (%) | at most 1.2 | 0.4801 | 0.3776 | 0.5818 | 0.4123 | 0.6656 |
+| Wake to strobe after a seen dropout (ns) | at least 2000 | 2055 | 2055 | 2055 | 2055 | 2055 |
+| Held sample against OUT at the hold edge (mV) | at most 1 | 0.343 | 0.245 | 0.271 | 0.399 | 0.447 |
+| Input noise at 10 kHz, stretch (nV/rtHz) | at most 30 | 33.23 | 28.95 | 37.86 | 27.27 | 35.89 |
 
 `make corners` runs offset with 40 samples, supply and power-down at every corner on the extracted core (same day):
 
-| Row (make corners) | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Offset sigma, 40 mismatch samples (mV) | at most 1.5 | 0.9197 | 0.92 | 0.9207 | 0.9115 | 0.9161 |
-| Offset, mean plus and minus three sigma (mV) | at most 4.5 | 3.014 | 2.983 | 3.03 | 2.978 | 3.047 |
-| Supply current on, VDD and VREF pins (uA) | at most 300 | 214.6 | 204.3 | 208.2 | 220.4 | 222 |
-| Supply-pin current in power-down (nA) | at most 200 | 0.08659 | 0.06976 | 0.1344 | 0.1007 | 0.3235 |
+| Offset sigma, 40 mismatch samples (mV) | at most 1.5 | 0.7551 | 0.7524 | 0.7559 | 0.7499 | 0.755 |
+| Offset, mean plus and minus three sigma (mV) | at most 4.5 | 2.299 | 2.324 | 2.288 | 2.292 | 2.277 |
+| Supply current on, VDD and VREF pins (uA) | at most 300 | 221.2 | 213.2 | 213 | 229.9 | 228.2 |
+| Supply-pin current in power-down (nA) | at most 200 | 0.1295 | 0.08075 | 0.3642 | 0.1149 | 1.037 |
 
 `make crossings` runs the shortest benches at the crossings of the ranges, and doc/crossings.rst records the results. The noise stretch row is missed at tt, ss_hot and ff_hot (33.3, 37.9 and 35.9 nV/rtHz against 30).
 
