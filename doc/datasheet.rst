@@ -121,8 +121,8 @@ The run window counts the clock edge that raises en as clock 0. The synchronised
      - 7
      - after 80 ns
      - 60 ns and earlier
-     - 168 ns (extracted, ff_hot, 12 uA, 5 pF), SCHLOW ns (schematic, same case)
-     - 88 ns extracted, SCHMARGIN ns schematic
+     - 168 ns (extracted, ff_hot, 12 uA, 5 pF), 104 ns (schematic, same case)
+     - 88 ns extracted, 24 ns schematic
    * - Upper
      - 28
      - 500 ns and earlier
@@ -865,7 +865,7 @@ Compensation
 Open items
 ----------
 
-The open list of the project is ``signoff/pending``. It holds the noise stretch row alone, which gates nothing and stays unmet after three recorded attempts (33.2 nV/rtHz at tt and 37.9 at ss_hot against 30, an estimate from ``.noise``).
+The open list of the project is ``signoff/pending``. It holds the noise stretch row, which gates nothing and stays unmet after three recorded attempts (33.2 nV/rtHz at tt and 37.9 at ss_hot against 30, an estimate from ``.noise``), and two findings on the schematic view, which no signed-off row judges. On the schematic the warm-up ends earlier and the wake excursion reaches 84 mV at ss_hot with a 1 pF line, against 20.5 mV on the extracted core, and one gain sample at ff_cold reads 50 % from a DC point that did not converge. With the extracted core the excursion stays at or below 45.0 mV with 12 uA and 33.1 mV with 8 uA (wake bench with ``--at iref=12u`` and ``--at iref=8u`` at the five corners), so the release timing has little margin at 12 uA.
 
 Checks left out of the sign-off
 -------------------------------

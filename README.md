@@ -22,7 +22,7 @@ The amplifier and its bias (velsense_core) are drawn in Magic and extracted with
 - `signoff run signoff/velsense_core.toml` ends in `SIGNOFF PASS`: zero DRC errors, an LVS match, a capacitance-only extraction, core_ol at every corner, and the planted layout fault caught.
 - `signoff run signoff/velsense.toml` ends in `SIGNOFF PASS`: every binding row is met with the extracted core in the channel, and so is every row of the project's own, among them the channel's contract with its neighbours (the wake's excursion against the reference source, the bench sink's current at the IBIAS pin, supply rejection at 1 MHz). The Verilog-A model settles within 2.0 % of the extracted transistors timed from EN and within 3.7 % timed from RUN at tt (against 15 %), its final values agree within 0.005 mV, and the five planted faults are caught.
 
-The open list in `signoff/pending` holds one row, the noise stretch row, which gates nothing: 33.2 nV/rtHz at tt and 37.9 at ss_hot against 30, unmet after three recorded attempts (doc/design_notes.rst, Noise stretch row). Every other row and part of the specification is built and met.
+The open list in `signoff/pending` holds the noise stretch row, which gates nothing (33.2 nV/rtHz at tt and 37.9 at ss_hot against 30, unmet after three recorded attempts, doc/design_notes.rst, Noise stretch row), and two findings on the schematic view that no signed-off row judges: the wake excursion at ss_hot, where the schematic releases OUT earlier than the extracted core, and one unconverged gain sample at ff_cold. Every row and part of the specification is built and met on the extracted core.
 
 ### What the sign-off leaves out
 
