@@ -214,3 +214,8 @@ Model after the stage-2 source's gate filter
 --------------------------------------------
 
 With RS and SS in the core, the model bench at tt gave 24.9 % on model_agreement and 47.0 % on model_run_settle (model 144.6 ns against 272.9 ns from RUN at +60 mV). Part of the wake has the same sign at +60 and -60 mV, and on the transistors it grew once the release kick was gone (a dip to -19.7 mV, then +6.1 mV), while the model gave -7.4 and +2.8 mV. A loop run with 80 uA drawn from OUT showed the cause: the phase margin falls from 73.3 to 65.8 degrees when the output sources current, and the output current reaches 67.5 uA during a step. The release fit had also split the zero-input release into a slow part of 126 mV fading over 31.5 ns, which is not its shape. The model now shifts its loop with the output current, from loop runs with 80 uA drawn from and fed into OUT, scaled to the even part of the +20 and -20 mV releases (a scale of 0.50 at tt, which is not yet explained), and fits the zero-input release with two fading offsets. The model bench gives 2.0 % on model_agreement, 3.7 % on model_run_settle and 0.005 mV on model_final at tt on the final core (``signoff sim signoff/velsense.toml model --corner tt``). doc/model.rst lists the attempts.
+
+Release margin of the gate filter
+---------------------------------
+
+The schematic run of every bench after the common-gate reference switch went in (``signoff sim signoff/velsense.toml wake --schematic`` at the five corners) gave an excursion of 84.1 mV at ss_hot with a 1 pF line and -60 mV, against 20.5 mV on the extracted core. The schematic's warm-up is shorter, 176 ns from EN to RUN there against 250 ns extracted, and PBS still lags PBIAS when SS closes, so M7's current steps at the release. On the extracted core the wake bench with 12 uA gives 45.0 mV at ss_hot (+60 mV) and with 8 uA 33.1 mV, both within the 50 mV of wake_excursion, which is judged at 10 uA. A shorter RS (L = 30 um) let more current into VREF during the warm-up and gave 65.2 mV at ss_hot with 12 uA, so RS stays at 40 um. A longer timer would give PBS time to settle but costs run_time at ss_cold, where 384.8 ns stands against 400. Closing SS earlier than RUNA, from a second tap of the timer, is the change to try next. The case is on the open list.
