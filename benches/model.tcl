@@ -218,8 +218,8 @@ proc warmup_time {times en run} {
     return [expr {[crossing $times $run $half rise $t_en] - $t_en}]
 }
 
-# Area of OUT about its last value, from RUN's rise to the end of the data, in V s
-proc release_area {times out en run {span 2e-6}} {
+# RUN's first rise after EN, with at least span of data after it
+proc release_start {times en run span} {
     set half [expr {0.5 * [tcl::mathfunc::max {*}$en]}]
     if {$half <= 0} {
         fail "EN never rises"
@@ -228,6 +228,12 @@ proc release_area {times out en run {span 2e-6}} {
     if {[lindex $times end] - $t_run < $span} {
         fail [format "the data end %.4g s after RUN, less than %.4g s" [expr {[lindex $times end] - $t_run}] $span]
     }
+    return $t_run
+}
+
+# Area of OUT about its last value, from RUN's rise to the end of the data, in V s
+proc release_area {times out en run {span 2e-6}} {
+    set t_run [release_start $times $en $run $span]
     set final [lindex $out end]
     set area 0.0
     set t0 ""
@@ -347,14 +353,7 @@ proc value_at {times values t} {
 
 # OUT about its last value, sampled every step from RUN's rise over span, in V
 proc release_samples {times out en run span step} {
-    set half [expr {0.5 * [tcl::mathfunc::max {*}$en]}]
-    if {$half <= 0} {
-        fail "EN never rises"
-    }
-    set t_run [crossing $times $run $half rise [crossing $times $en $half rise]]
-    if {[lindex $times end] - $t_run < $span} {
-        fail [format "the data end %.4g s after RUN, less than %.4g s" [expr {[lindex $times end] - $t_run}] $span]
-    }
+    set t_run [release_start $times $en $run $span]
     set final [lindex $out end]
     set samples {}
     set count [expr {int(round($span / $step))}]

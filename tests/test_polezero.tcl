@@ -149,18 +149,6 @@ proc run_analysis {op with_rz without_rz} {
     return [dict create status $status figures $figures stray {} stderr $stderr_text]
 }
 
-proc expect_analysis_failure {name result} {
-    if {[dict get $result status] eq "0"} {
-        report $name 0 "exited 0 with [dict get $result figures]"
-    } elseif {[dict size [dict get $result figures]] > 0} {
-        report $name 0 "failed but printed [dict get $result figures]"
-    } elseif {![string match "*error*" [dict get $result stderr]]} {
-        report $name 0 "failed without an error message"
-    } else {
-        report $name 1
-    }
-}
-
 puts "scratch folder $scratch"
 
 # Recover known roots
@@ -200,13 +188,13 @@ expect_figures "Q-3 doublet passed over for the Q-0.6 pair" \
     {q_rz 0.6 0.001 q_no_rz 1.18844 0.001}
 
 # Analyses that cannot run
-expect_analysis_failure "no operating point" [run_analysis "" $pm45 $pm27]
+expect_failure "no operating point" [run_analysis "" $pm45 $pm27]
 set op_lines [lsearch -all -inline -not -glob [read_lines $op] "rz =*"]
-expect_analysis_failure "operating point without rz" \
+expect_failure "operating point without rz" \
     [run_analysis [write_lines [file join $scratch op_without_rz.txt] $op_lines] $pm45 $pm27]
-expect_analysis_failure "no loop gain without Rz" [run_analysis $op $pm45 ""]
+expect_failure "no loop gain without Rz" [run_analysis $op $pm45 ""]
 set short [write_lines [file join $scratch pm27_short.txt] [lrange [read_lines $pm27] 0 120]]
-expect_analysis_failure "sweep ends at 0.94 MHz, before |T| = 1" [run_analysis $op $pm45 $short]
+expect_failure "sweep ends at 0.94 MHz, before |T| = 1" [run_analysis $op $pm45 $short]
 
 # Broken inputs
 expect_failure "missing file" [list [file join $scratch absent.txt]]
