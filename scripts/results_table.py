@@ -52,8 +52,6 @@ def read_values(path, corners, values):
     with open(path, newline="") as stream:
         for record in csv.DictReader(stream):
             corner = re.split(r"[ ,]", record["where"])[0]
-            if corner not in CORNERS:
-                sys.exit(f"unknown corner in {record['where']!r}")
             if corner not in corners:
                 continue
             values.setdefault((record["row"], corner), []).append(float(record["value"]))
@@ -71,6 +69,10 @@ def main():
     for path in args.values:
         read_values(path, corners, values)
     wanted = args.rows.split(",") if args.rows else None
+    seen = {corner for _, corner in values}
+    missing = [corner for corner in corners if corner not in seen]
+    if missing:
+        sys.exit(f"no value at corner {', '.join(missing)}")
     rows = [row for row in ROWS if wanted is None or row[0] in wanted]
     if wanted and len(rows) != len(wanted):
         sys.exit("unknown row in --rows")

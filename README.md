@@ -17,7 +17,7 @@ The amplifier is a two-stage Miller design. A nulling resistor in series with th
 
 ## Results
 
-The amplifier and its bias (velsense_core) are drawn in Magic and extracted with their wiring capacitance. The feedback network and the RUN buffer stay schematic. velsense_seq is taken through the stock OpenROAD flow, and velsense_model is a Verilog-A model of the channel, compiled with OpenVAF. Both configurations were signed off with `signoff run` on 2026-12-25, at the commit that first carried the common-gate reference switch and the model's load dependence:
+The amplifier and its bias (velsense_core) are drawn in Magic and extracted with their wiring capacitance. The feedback network and the RUN buffer stay schematic. velsense_seq is taken through the stock OpenROAD flow, and velsense_model is a Verilog-A model of the channel, compiled with OpenVAF. Both configurations were signed off with `signoff run` on 2026-12-25 at commit 08c88f8:
 
 - `signoff run signoff/velsense_core.toml` ends in `SIGNOFF PASS`: zero DRC errors, an LVS match, a capacitance-only extraction, core_ol at every corner, and the planted layout fault caught.
 - `signoff run signoff/velsense.toml` ends in `SIGNOFF PASS`: every binding row is met with the extracted core in the channel, and so is every row of the project's own, among them the channel's contract with its neighbours (the wake's excursion against the reference source, the bench sink's current at the IBIAS pin, supply rejection at 1 MHz). The Verilog-A model settles within 2.0 % of the extracted transistors timed from EN and within 3.7 % timed from RUN at tt (against 15 %), its final values agree within 0.005 mV, and the five planted faults are caught.
