@@ -58,7 +58,7 @@ The specification's ranges allow corners that the five sign-off corners do not r
 Results
 -------
 
-These figures come from one run of ``make crossings`` on 2026-12-25 at commit 08c88f8, with RS, SS and the common-gate reference switch in the core, and were typed out by ``python3 scripts/results_table.py`` from the five ``build/signoff/velsense_crossings.sim.*/spec/values.csv`` files. Each cell is the worst value at that corner (both signs of the input, and the 40 mismatch samples of the gain bench). The wake bench ran with a 1 pF IBIAS line for settling, and with 1 and 5 pF lines for the excursion, which is judged against the reference source's own level.
+These figures come from one run of ``make crossings`` on 2026-12-25 at commit c7bd400, with RS, SS and the common-gate reference switch in the core, and were typed out by ``python3 scripts/results_table.py`` from the five ``build/signoff/velsense_crossings.sim.*/spec/values.csv`` files. Each cell is the worst value at that corner (both signs of the input, and the 40 mismatch samples of the gain bench). The wake bench ran with a 1 pF IBIAS line for settling, and with 1 and 5 pF lines for the excursion, which is judged against the reference source's own level.
 
 .. list-table::
    :header-rows: 1
