@@ -219,3 +219,8 @@ Release margin of the gate filter
 ---------------------------------
 
 The schematic run of every bench after the common-gate reference switch went in (``signoff sim signoff/velsense.toml wake --schematic`` at the five corners) gave an excursion of 84.1 mV at ss_hot with a 1 pF line and -60 mV, against 20.5 mV on the extracted core. The schematic's warm-up is shorter, 176 ns from EN to RUN there against 250 ns extracted, and PBS still lags PBIAS when SS closes, so M7's current steps at the release. On the extracted core the wake bench with 12 uA gives 45.0 mV at ss_hot (+60 mV) and with 8 uA 33.1 mV, both within the 50 mV of wake_excursion, which is judged at 10 uA. A shorter RS (L = 30 um) let more current into VREF during the warm-up and gave 65.2 mV at ss_hot with 12 uA, so RS stays at 40 um. A longer timer would give PBS time to settle but costs run_time at ss_cold, where 384.8 ns stands against 400. Closing SS earlier than RUNA, from a second tap of the timer, is the change to try next. The case is on the open list.
+
+Pole-zero fit and the mirror-slip fault after the gate filter
+-------------------------------------------------------------
+
+With RS and SS in the core, the polezero bench stopped at tt: the loop without Rz found no fit within 1e-5 up to order 14 (best 1.11e-5), because PBS adds a node to the loop. The fit may now go to order 16, and it meets the bound with 9 to 12 poles. The same run showed the planted mirror slip no longer failing model_offset. Under the slip, the model bench's new load-scale fit came out negative and the bench exited with an error, which voided its offset figure as well. The bench now keeps its DC figures and leaves out the model's wakes when the scale cannot be fitted, so the settling rows have no value and model_offset fails as it should (``signoff run signoff/velsense.toml``, faults check, 5 of 5 caught).
