@@ -5,7 +5,7 @@
 
 * Reference sink: iref into IBIAS through a low-voltage cascode mirror of kit
 * devices, with the line's capacitance. The cascode holds both mirror drains
-* at one voltage, so the sink stays within 1 % down to about 0.3 V.
+* at one voltage, so the sink keeps its ratio at the pin's lowest level (ss_cold).
 * The current stops at t_cut, which by default lies far beyond any run.
 .subckt bench_ibias IBIAS VSS iref=10u cline=1p t_cut=1
 iref_in VSS REF PWL(0 {iref} {t_cut} {iref} {t_cut + 10n} 0)
