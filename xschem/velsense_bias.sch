@@ -742,10 +742,10 @@ C {devices/lab_pin.sym} 3000 1550 0 1 {name=l237 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 3000 1650 0 1 {name=l238 sig_type=std_logic lab=BD}
 C {devices/lab_pin.sym} 3080 1600 0 1 {name=l239 sig_type=std_logic lab=VDD}
 T {MOS capacitor, 22 um2 of gate} 820 1700 0 0 0.3 0.3 {layer=4}
-T {stage-2 source gate: PBIAS through RS
-in the warm-up, so M7 turns on at the
-pace of the mirror that feeds M6; SS
-shorts RS in run} 220 1870 0 0 0.3 0.3 {layer=4}
+T {M7's gate follows PBIAS through RS in
+the warm-up, so M7 turns on at the pace
+of the mirror that feeds M6. SS shorts
+RS in run} 220 1870 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 280 2040 0 0 {name=SS
 L=0.15
 W=1
