@@ -1,7 +1,7 @@
 velsense datasheet
 ==================
 
-velsense is a low-side current-sense amplifier with a fixed gain of 8, built on SKY130 1.8 V devices for a motor-control microcontroller. You wake it just before each ADC sample, and it settles to within 1 mV of its final output 2 us after enable while it drives the ADC's 10 pF sampling capacitor behind its 500 Ohm switch. Between samples it is powered down and draws well under a microampere. velsense_seq, a small synchronous sequencer, wakes it, times the ADC's strobe and refuses to sample when the bias reference is missing or weak.
+velsense is a low-side current-sense amplifier with a fixed gain of 8, built on SKY130 1.8 V devices for a motor-control microcontroller. You wake it just before each ADC sample, and it settles to within 1 mV of its final output 2 us after enable while it drives the ADC's 10 pF sampling capacitor behind its 500 Ohm switch. Between samples it is powered down and draws well under a microampere. velsense_seq, a small synchronous sequencer, wakes it, times the ADC's strobe and refuses a wake whose bias reference is missing or weak from its start.
 
 The output is
 
@@ -40,7 +40,7 @@ Pins
      - to the ADC input
    * - RUN
      - output
-     - VDD-level status to velsense_seq, high while the warm-up has ended and the reference is present
+     - VDD-level status to velsense_seq, which rises when the warm-up has ended and falls within 0.93 us after the reference stops
 
 Operation
 ---------
@@ -60,7 +60,7 @@ Wake-up has two phases. The bias block times the warm-up from the reference curr
      - IBIAS is disconnected and PBIAS is pulled to VDD, so every current source is off. S1a and S1b isolate the inputs, S0 ties OUT to VREF, and O1 and MIR are held at VSS. RUN is low.
    * - Warm-up
      - high
-     - The reference is connected through a common-gate switch whose gate is set from VSS, so the IBIAS line keeps a level of its own and does not follow VDD, and PBIAS settles. For the first 65 ns or so (tt) a diode six times the size of the bias diode helps charge the IBIAS line, which was pulled to 0 V in power-down, and the timer is held. O1 is linked to the mirror so that M6 carries the stage-2 current, and S0 still holds OUT at VREF. The gate of the stage-2 source M7 (PBS) follows PBIAS through RS, about 40 kOhm, so M7 turns on no faster than the mirror can feed M6, and little current flows through S0. The inputs are connected.
+     - The reference is connected through a common-gate switch whose gate is set from VSS, and PBIAS settles. For the first 65 ns or so (tt) a diode six times the size of the bias diode helps charge the IBIAS line, which was pulled to 0 V in power-down, and the timer is held. O1 is linked to the mirror so that M6 carries the stage-2 current, and S0 still holds OUT at VREF. The gate of the stage-2 source M7 (PBS) follows PBIAS through RS, about 40 kOhm, so M7 turns on no faster than the mirror can feed M6, and little current flows through S0. The inputs are connected.
    * - Run
      - high
      - RUNA rises when a capacitor charged by half the reference crosses an inverter's threshold. SS shorts RS, S0 and the O1 link open, the loop settles, and RUN rises.
@@ -135,7 +135,7 @@ The lower bound refuses a RUN raised early by the charge of the IBIAS line (27 n
 Status output RUN
 -----------------
 
-RUN is high while the warm-up has ended and the reference is present. A leak on the timer capacitor watches the reference all the time, so RUN falls when the reference current stops during a run, and it stays low with no reference at all. Because the warm-up is timed by the reference, the time from EN to RUN measures the reference's strength, and velsense_seq takes its run window from it. The run bench gives these times from EN to RUN in ns, with a 1 pF IBIAS line (extracted core, ``signoff sim signoff/velsense.toml run --at iref=2u,8u,10u,12u --at cline=1p`` on 2026-12-25). At 2 uA the timer current falls below the leak at four corners, and RUN does not rise. At ss_hot it rises after 1471 ns, outside the run window, so velsense_seq raises fault.
+RUN rises when the warm-up has ended and falls within 0.93 us after the reference stops (run bench, reference cut 2 us after EN, every corner). A leak discharges the timer capacitor once the reference current stops, and with no reference at all RUN stays low. velsense_seq refuses a wake whose reference is missing or weak from its start, but a reference lost less than that time, plus the synchroniser's two clocks, before the strobe is sampled with fault low, and that sample is wrong. Because the warm-up is timed by the reference, the time from EN to RUN measures the reference's strength, and velsense_seq takes its run window from it. The run bench gives these times from EN to RUN in ns, with a 1 pF IBIAS line (extracted core, ``signoff sim signoff/velsense.toml run --at iref=2u,8u,10u,12u --at cline=1p`` on 2026-12-25). At 2 uA the timer current falls below the leak at four corners, and RUN does not rise. At ss_hot it rises after 1471 ns, outside the run window, so velsense_seq raises fault.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ RUN is high while the warm-up has ended and the reference is present. A leak on 
      - 198
      - 180
 
-With a 5 pF line, EN to RUN is at most 385 ns (ss_cold, 8 uA). With no reference, RUN stays below 0.1 mV for lines of 1 and 5 pF at every corner. When the reference is cut 2 us after EN, RUN falls within 0.93 us at every corner.
+With a 5 pF line, EN to RUN is at most 385 ns (ss_cold, 8 uA). With no reference, RUN stays below 0.1 mV for lines of 1 and 5 pF at every corner.
 
 IBIAS line
 ----------
@@ -211,7 +211,7 @@ VREF comes from a buffer shared with the ADC. In run it supplies the feedback ne
      - 30.74
      - 15.38
 
-IBIAS takes its current from the chip's bias generator. The common-gate reference switch sets the pin's voltage from VSS, so it depends on the process and temperature, not on VDD. The table gives the pin's voltage in run and the error of the benches' sink, a low-voltage cascode mirror, at that voltage (run bench, same run). A sink that you connect must deliver its current within 1 % down to 0.36 V, the lowest pin voltage at 12 uA (ss_cold), and hold the line at 0 V or leave it to the channel while EN is low.
+IBIAS takes its current from the chip's bias generator. While the common-gate reference switch is saturated, it sets the pin's voltage from VSS. At low supply the switch runs in triode and the pin follows PBIAS, so it rises with VDD, most on slow transistors at -40 C. The table gives the pin's voltage in run and the error of the benches' sink, a low-voltage cascode mirror, at that voltage (run bench, same run). A sink that you connect must deliver its current within 1 % down to 0.36 V, the lowest pin voltage at 12 uA (ss_cold), and hold the line at 0 V or leave it to the channel while EN is low.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ IBIAS takes its current from the chip's bias generator. The common-gate referenc
 Supply rejection
 ----------------
 
-The psrr bench drives VDD with a small signal in the closed loop at zero input and refers the output to the input by the signal gain at the same frequency (extracted core, same run). The row psrr_1mhz asks for at least 40 dB at 1 MHz at every corner. At ss_cold the common-gate switch runs close to triode, since PBIAS sits only 0.40 V above VSS there, and the rejection is lowest.
+The psrr bench drives VDD with a small signal in the closed loop at zero input and refers the output to the input by the signal gain at the same frequency (extracted core, same run). The bench runs a 1 pF IBIAS line at 10 uA. The row psrr_1mhz asks for at least 40 dB at 1 MHz at every corner with that line and reference, and the table below holds for them only. At low supply the common-gate switch runs in triode, so the line follows PBIAS and its capacitance loads the bias node against the supply, and the rejection is lowest at ss_cold. With a 5 pF line the rejection at 1 MHz falls below 40 dB at ss_cold and ss_hot, and with 8 uA at tt and ff_hot as well (modified copies of the psrr bench on the extracted core, design review case D11). This is on the open list.
 
 .. list-table::
    :header-rows: 1
@@ -447,7 +447,7 @@ Each cell is the worst value at that corner, from the extracted core in ``signof
      - 
      - 
      - 1.037
-   * - Supply rejection at 1 MHz, input-referred (dB)
+   * - Supply rejection at 1 MHz, input-referred, 1 pF line at 10 uA (dB)
      - at least 40
      - 50.25
      - 42.63
@@ -679,7 +679,7 @@ The same benches on the schematic core (``signoff sim signoff/velsense.toml BENC
      - 0.5472
      - 0.2918
      - 1.295
-   * - Supply rejection at 1 MHz, input-referred (dB)
+   * - Supply rejection at 1 MHz, input-referred, 1 pF line at 10 uA (dB)
      - at least 40
      - 53.08
      - 43.51
@@ -865,7 +865,7 @@ Compensation
 Open items
 ----------
 
-The open list of the project is ``signoff/pending``. It holds the noise stretch row, which gates nothing and stays unmet after three recorded attempts (33.2 nV/rtHz at tt and 37.9 at ss_hot against 30, an estimate from ``.noise``), and two findings on the schematic view, which no signed-off row judges. On the schematic the warm-up ends earlier and the wake excursion reaches 84 mV at ss_hot with a 1 pF line, against 20.5 mV on the extracted core, and one gain sample at ff_cold reads 50 % from a DC point that did not converge. With the extracted core the excursion stays at or below 45.0 mV with 12 uA and 33.1 mV with 8 uA (wake bench with ``--at iref=12u`` and ``--at iref=8u`` at the five corners), so the release timing has little margin at 12 uA.
+The open list of the project is ``signoff/pending``. It holds the noise stretch row, which gates nothing and stays unmet after three recorded attempts (33.2 nV/rtHz at tt and 37.9 at ss_hot against 30, an estimate from ``.noise``), two findings on the extracted core that no bench runs, and two findings on the schematic view, which no signed-off row judges. With a 5 pF IBIAS line the supply rejection at 1 MHz falls below the 40 dB of psrr_1mhz (see Supply rejection), and a reference lost less than 0.93 us and two clocks before the strobe is sampled with fault low (see Status output RUN). On the schematic the warm-up ends earlier and the wake excursion reaches 84 mV at ss_hot with a 1 pF line, against 20.5 mV on the extracted core, and one gain sample at ff_cold reads 50 % from a DC point that did not converge. With the extracted core the excursion stays at or below 45.0 mV with 12 uA and 33.1 mV with 8 uA (wake bench with ``--at iref=12u`` and ``--at iref=8u`` at the five corners), so the release timing has little margin at 12 uA.
 
 Checks left out of the sign-off
 -------------------------------

@@ -201,7 +201,7 @@ The psrr bench first gave 40.8 dB at tt, 37.7 dB at ss_hot and 39.3 dB at ff_hot
 * The gates of M5 and M7 on a node filtered from PBIAS by 150 kOhm, shorted through the warm-up: 40.3 dB, but settling grew by 150 to 250 ns from the slow tail of the filter, and the warm-up charge into VREF was not reduced.
 * M7's gate filtered by 50 kOhm and 2 pF to VDD, shorted through the warm-up: 41.4 dB, but the 2 pF on PBIAS in the warm-up took EN to RUN to 405 to 480 ns, over the 400 ns of run_time.
 
-The fifth attempt is kept. The reference switch SW is now a common-gate nfet_01v8_lvt (W = 20 um, L = 0.5 um) whose gate CG comes from two diodes in weak inversion fed by a long PMOS from VDD, so the line sits at a level set from VSS and no longer follows VDD. CG carries about a fifth of the VDD ripple. At ss_cold PBIAS sits only 0.40 V above VSS and the switch runs just into triode there, which is where the rejection is lowest. On the extracted core the psrr bench gives 42.6 dB at ss_cold and 45.1 to 55.9 dB at the other corners at 1 MHz (``signoff sim signoff/velsense.toml psrr`` at the five corners). Two other ways of driving CG failed in scratch decks of the schematic. A mirror of PBIAS made PBIAS, CG and SW oscillate in transient, and pulling CG to VDD during the line-charge window left PBIAS floating when the window closed, which delayed RUN by up to 332 ns at tt with 8 uA and a 5 pF line.
+The fifth attempt is kept. The reference switch SW is now a common-gate nfet_01v8_lvt (W = 20 um, L = 0.5 um) whose gate CG comes from two diodes in weak inversion fed by a long PMOS from VDD, so while the switch is saturated the line sits at a level set from VSS and no longer follows VDD. CG carries about a fifth of the VDD ripple. At ss_cold PBIAS sits only 0.40 V above VSS and the switch runs in triode there, which is where the rejection is lowest. On the extracted core the psrr bench gives 42.6 dB at ss_cold and 45.1 to 55.9 dB at the other corners at 1 MHz (``signoff sim signoff/velsense.toml psrr`` at the five corners). Two other ways of driving CG failed in scratch decks of the schematic. A mirror of PBIAS made PBIAS, CG and SW oscillate in transient, and pulling CG to VDD during the line-charge window left PBIAS floating when the window closed, which delayed RUN by up to 332 ns at tt with 8 uA and a 5 pF line.
 
 CG takes about 30 ns to rise after EN, so the line charges later in the warm-up, and EN to RUN at ss_cold with 8 uA and a 5 pF line rose to 409.9 ns on the extracted core. With the timer capacitor CD at 12.8 um a side it was 399.1 ns, and at 12 um it is 384.8 ns (run bench at the five corners). The shortest EN to RUN is then 168 ns (ff_hot, 12 uA), well inside the sequencer's window, and the wake bench still shows the bias settled before the release (excursion at most 29.1 mV, VREF pin at most 37.9 uA returned).
 

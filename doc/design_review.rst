@@ -119,7 +119,7 @@ The channel as first built, every leaf at transistor level on the schematic, was
    * - C4
      - With the reference absent the channel never ran, and the sequencer still strobed a zero reading with no flag.
      - medium
-     - velsense brings out RUN, buffered, high while the warm-up has ended and the reference is present. The sequencer's half is A1.
+     - velsense brings out RUN, buffered, which rises when the warm-up has ended and stays low with no reference. The sequencer's half is A1.
      - run (see A2 to A4), and channel with the reference absent and at 2 uA at every corner, rows weak_reference_strobes (no strobe) and weak_reference_fault (fault raised).
    * - C5
      - A 5 pF IBIAS line pulled PBIAS far below its operating point at EN, the timer mirror of PBIAS then ran fast, and the warm-up ended before the bias had settled (276 mV of excursion at ff_cold).
@@ -204,7 +204,7 @@ The signed-off channel (the core drawn and extracted, the network and RUN buffer
    * - D2
      - The IBIAS pin sat at 0.37 V at ss_cold, where the bench's simple NMOS sink delivered 9.67 uA. No compliance was stated.
      - medium
-     - The bench sink is a low-voltage cascode mirror of kit devices. The pin is not raised: PBIAS sits 0.40 V above VSS at ss_cold, and a higher pin needs a bias diode of another threshold flavour, which M5 and M7 would have to follow. The common-gate reference switch of D5 now sets the pin from VSS, at 0.36 to 0.62 V, where the sink delivers 10 uA within 0.53 %. The datasheet states the range and the compliance a sink needs.
+     - The bench sink is a low-voltage cascode mirror of kit devices. The pin is not raised: PBIAS sits 0.40 V above VSS at ss_cold, and a higher pin needs a bias diode of another threshold flavour, which M5 and M7 would have to follow. With the common-gate reference switch of D5 the pin sits at 0.36 to 0.62 V at the five corners, where the sink delivers 10 uA within 0.53 %. The datasheet states the range and the compliance a sink needs.
      - run at every corner prints ibias_pin_v and sink_ua, with the row sink_current (10 uA within 1 %).
    * - D3
      - M3 and M4 were one two-finger unit each, side by side, so their centroids sat a unit pitch apart.
@@ -219,7 +219,7 @@ The signed-off channel (the core drawn and extracted, the network and RUN buffer
    * - D5
      - A 50 mV, 1 MHz ripple on VDD left OUT 5.5 mV off at ss_hot, and nothing measured supply rejection.
      - medium
-     - The IBIAS line's capacitance pulled PBIAS off VDD through the bias diode. The reference switch SW is now a common-gate device whose gate is set from VSS, so the line no longer follows VDD. The rejection at 1 MHz is 42.6 dB at ss_cold and 45.1 to 55.9 dB elsewhere (extracted). Four earlier attempts are in the design notes.
+     - The IBIAS line's capacitance pulled PBIAS off VDD through the bias diode. The reference switch SW is now a common-gate device whose gate is set from VSS, so the line no longer follows VDD while the switch is saturated. The rejection at 1 MHz is 42.6 dB at ss_cold and 45.1 to 55.9 dB elsewhere (extracted). Four earlier attempts are in the design notes.
      - psrr at every corner, row psrr_1mhz (at least 40 dB at 1 MHz).
    * - D6
      - Settling timed from EN carried a warm-up copied from the transistors, and a model with a gain of 8.3 or swapped slew rates still passed.
@@ -246,6 +246,11 @@ The signed-off channel (the core drawn and extracted, the network and RUN buffer
      - low
      - RUN falls 10 ns after en in the sequencer bench and the reset test. The channel's second wake has a 40 ns dropout across two clock edges, so en falls, RUN falls and rises again and the count restarts. The channel shows RUN falling 4.0 to 10.0 ns after en (10.0 ns at ss_cold), so the bench's 10 ns has no margin there. A scratch copy of the bench with RUN falling 19 ns after en passed every case, and one at 30 ns failed dropout cases because its model of RUN kept RUN high through the restart.
      - seq (row logic_bench); channel at every corner, row restart_strobe (the strobe at least 2000 ns after the second rise of wake).
+   * - D11
+     - Unlike the datasheet, a reference lost late in a wake is sampled with fault low, the IBIAS pin follows VDD, and 5 pF lines cut 1 MHz rejection below 40 dB.
+     - high
+     - Narrowed, both misses listed as open.
+     - datasheet
 
 Planted faults
 --------------

@@ -26,7 +26,7 @@ ROWS = [
     ("offset_spread", "Offset, mean plus and minus three sigma (mV)", "at most 4.5", "abs"),
     ("supply_on", "Supply current on, VDD and VREF pins (uA)", "at most 300", "max"),
     ("supply_off", "Supply-pin current in power-down (nA)", "at most 200", "max"),
-    ("psrr_1mhz", "Supply rejection at 1 MHz, input-referred (dB)", "at least 40", "min"),
+    ("psrr_1mhz", "Supply rejection at 1 MHz, input-referred, 1 pF line at 10 uA (dB)", "at least 40", "min"),
     ("function", "Sampled gain error, whole channel (%)", "at most 1.2", "max"),
     ("restart_strobe", "Wake to strobe after a seen dropout (ns)", "at least 2000", "min"),
     ("hold_step", "Held sample against OUT at the hold edge (mV)", "at most 1", "max"),

@@ -228,10 +228,10 @@ C {devices/lab_pin.sym} 1240 110 0 1 {name=l15 sig_type=std_logic lab=ENA}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {reference} 220 240 0 0 0.5 0.5 {}
 T {common-gate NMOS with its gate CG held
-off VSS, so the IBIAS line sits at a level
-that does not follow VDD and PBIAS does not
-carry the line's ripple current. At ss_cold
-it runs in triode just below PBIAS} 220 310 0 0 0.3 0.3 {layer=4}
+off VSS. Saturated, it sets the IBIAS line
+from VSS and keeps the line's ripple current
+off PBIAS. At low supply it runs in triode
+and the line follows PBIAS} 220 310 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 440 0 0 {name=SW
 L=0.5
 W=20

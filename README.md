@@ -20,9 +20,9 @@ The amplifier is a two-stage Miller design. A nulling resistor in series with th
 The amplifier and its bias (velsense_core) are drawn in Magic and extracted with their wiring capacitance. The feedback network and the RUN buffer stay schematic. velsense_seq is taken through the stock OpenROAD flow, and velsense_model is a Verilog-A model of the channel, compiled with OpenVAF. Both configurations were signed off with `signoff run` on 2026-12-25 at commit 08c88f8:
 
 - `signoff run signoff/velsense_core.toml` ends in `SIGNOFF PASS`: zero DRC errors, an LVS match, a capacitance-only extraction, core_ol at every corner, and the planted layout fault caught.
-- `signoff run signoff/velsense.toml` ends in `SIGNOFF PASS`: every binding row is met with the extracted core in the channel, and so is every row of the project's own, among them the channel's contract with its neighbours (the wake's excursion against the reference source, the bench sink's current at the IBIAS pin, supply rejection at 1 MHz). The Verilog-A model settles within 2.0 % of the extracted transistors timed from EN and within 3.7 % timed from RUN at tt (against 15 %), its final values agree within 0.005 mV, and the five planted faults are caught.
+- `signoff run signoff/velsense.toml` ends in `SIGNOFF PASS`: every binding row is met with the extracted core in the channel, and so is every row of the project's own, among them the channel's contract with its neighbours (the wake's excursion against the reference source, the bench sink's current at the IBIAS pin, supply rejection at 1 MHz with a 1 pF IBIAS line at 10 uA). The Verilog-A model settles within 2.0 % of the extracted transistors timed from EN and within 3.7 % timed from RUN at tt (against 15 %), its final values agree within 0.005 mV, and the five planted faults are caught.
 
-The open list in `signoff/pending` holds the noise stretch row, which gates nothing (33.2 nV/rtHz at tt and 37.9 at ss_hot against 30, unmet after three recorded attempts, doc/design_notes.rst, Noise stretch row), and two findings on the schematic view that no signed-off row judges: the wake excursion at ss_hot, where the schematic releases OUT earlier than the extracted core, and one unconverged gain sample at ff_cold. Every row and part of the specification is built and met on the extracted core.
+The open list in `signoff/pending` holds the noise stretch row, which gates nothing (33.2 nV/rtHz at tt and 37.9 at ss_hot against 30, unmet after three recorded attempts, doc/design_notes.rst, Noise stretch row), two findings on the extracted core that no bench runs (supply rejection at 1 MHz below 40 dB with a 5 pF IBIAS line, and a reference lost shortly before the strobe, which is sampled with fault low, both described in doc/datasheet.rst under Supply rejection and Status output RUN), and two findings on the schematic view that no signed-off row judges: the wake excursion at ss_hot, where the schematic releases OUT earlier than the extracted core, and one unconverged gain sample at ff_cold. Every row and part of the specification is built and met on the extracted core.
 
 ### What the sign-off leaves out
 
@@ -55,7 +55,7 @@ The first table holds the extracted figures of that run, typed out by `python3 s
 | Offset, mean plus and minus three sigma (mV) | at most 4.5 | 2.299 |  |  |  |  |
 | Supply current on, VDD and VREF pins (uA) | at most 300 | 221.2 |  |  |  |  |
 | Supply-pin current in power-down (nA) | at most 200 |  |  |  |  | 1.037 |
-| Supply rejection at 1 MHz, input-referred (dB) | at least 40 | 50.25 | 42.63 | 45.08 | 55.88 | 49.62 |
+| Supply rejection at 1 MHz, input-referred, 1 pF line at 10 uA (dB) | at least 40 | 50.25 | 42.63 | 45.08 | 55.88 | 49.62 |
 | Sampled gain error, whole channel (%) | at most 1.2 | 0.4803 | 0.3753 | 0.5789 | 0.4157 | 0.6672 |
 | Wake to strobe after a seen dropout (ns) | at least 2000 | 2055 | 2055 | 2055 | 2055 | 2055 |
 | Held sample against OUT at the hold edge (mV) | at most 1 | 0.341 | 0.247 | 0.272 | 0.391 | 0.451 |
@@ -79,7 +79,7 @@ The rows below are judged at tt alone, from the same run. The pole-zero fit and 
 | Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.2214 |
 | Violations after detailed routing | at most 0 | 0 |
 
-The channel's pins, from the printed figures of the same run (`python3 scripts/figure_table.py`, worst at each corner over both signs and 1 and 5 pF lines for VREF, over 8, 10 and 12 uA for IBIAS). The reference buffer of the benches has 100 Ohm of output resistance and 20 pF of decoupling, and sinks at most 25 uA.
+The channel's pins, from the printed figures of the same run (`python3 scripts/figure_table.py`, worst at each corner over both signs and 1 and 5 pF lines for VREF, over 8, 10 and 12 uA for IBIAS, and with a 1 pF line at 10 uA for the rejection). The reference buffer of the benches has 100 Ohm of output resistance and 20 pF of decoupling, and sinks at most 25 uA.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The same benches on the schematic core (`signoff sim signoff/velsense.toml BENCH
 | Offset, mean plus and minus three sigma (mV) | at most 4.5 | 2.186 | 2.214 | 2.199 | 2.184 | 2.229 |
 | Supply current on, VDD and VREF pins (uA) | at most 300 | 221.2 | 213.6 | 213.3 | 229.2 | 227.7 |
 | Supply-pin current in power-down (nA) | at most 200 | 0.2668 | 0.08306 | 0.5472 | 0.2918 | 1.295 |
-| Supply rejection at 1 MHz, input-referred (dB) | at least 40 | 53.08 | 43.51 | 47.44 | 59.1 | 53.01 |
+| Supply rejection at 1 MHz, input-referred, 1 pF line at 10 uA (dB) | at least 40 | 53.08 | 43.51 | 47.44 | 59.1 | 53.01 |
 | Sampled gain error, whole channel (%) | at most 1.2 | 0.4801 | 0.3776 | 0.5818 | 0.4123 | 0.6656 |
 | Wake to strobe after a seen dropout (ns) | at least 2000 | 2055 | 2055 | 2055 | 2055 | 2055 |
 | Held sample against OUT at the hold edge (mV) | at most 1 | 0.343 | 0.245 | 0.271 | 0.399 | 0.447 |
