@@ -155,7 +155,7 @@ Run the project's own tests (the measurement scripts and their known-answer case
 
 Longer runs stay outside CI, and their results are recorded in the documents: `make corners` (offset, supply and power-down at every corner), `make crossings` (doc/crossings.rst), `make margins` (VDSAT margins on the schematic), `make polezero` (the pole-zero fit in the datasheet, on both views), `make plots` (the datasheet's plots), `make flow` (the sequencer through the OpenROAD flow into build/flow), `make logic` (the sequencer's testbench and reset test) and `make record` (the model sampling a sine over 256 wakes, recorded in doc/records/model_sine.txt, about 11 minutes).
 
-CI runs `.ci/run`, which installs what it needs, builds everything, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. On a clean clone with an empty HOME it took 7 min 23 s on an 8-core machine (2026-12-25, commit 727ed32), with `SIGNOFF PASS` for both configurations and 261 tests passed. A run on 2 cores was not measured. That run used 29 min of CPU time, so on 2 cores it needs at least about 15 minutes.
+CI runs `.ci/run`, which installs what it needs, builds everything, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. On a clean clone with an empty HOME it took 10 min 9 s on an 8-core machine (2026-12-26, commit 2235649), with `SIGNOFF PASS` for both configurations and 261 tests passed. A run on 2 cores was not measured. That run used 41 min of CPU time (2395 s user, 69 s system), so on 2 cores it needs at least about 21 minutes.
 
 ## Layout of the repository
 
